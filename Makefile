@@ -1,0 +1,65 @@
+# atrelo: 2 MHz low-IF limiting amplifier with logarithmic RSSI, IHP SG13G2.
+# Leaf cells are xschem schematics (xschem/*.sch), netlisted here; the SPICE levels
+# (spice/) and the benches (benches/) include them. The sign-off is the machine's
+# `signoff` command; only its SIGNOFF PASS is signed off.
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= ihp-sg13g2
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG    := signoff/atrelo.toml
+CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det
+NETLISTS  := $(CELLS:%=build/xschem/%.spice)
+CORNERS   := tt ss_hot ss_cold ff_hot
+SPEED     ?= fast
+comma     := ,
+space     := $(empty) $(empty)
+export PDK_ROOT PDK
+
+.PHONY: all netlist rtl test typ wake core-layout model sweep-range clean
+
+all: netlist rtl
+
+# xschem netlists each leaf schematic as a subcircuit (top_is_subckt); runs started
+# together need undo_type memory, and xschem wants a ~/.xschem folder (kit notes)
+netlist: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/xschem/$*.log"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem: a symbol is missing in $*"; exit 1; }
+
+# the sequencer's simulation model for ngspice's d_cosim: a vvp from Icarus 13, the version
+# of ngspice's libvvp.so (a vvp from another major version is refused at load)
+IVERILOG ?= iverilog
+rtl: build/rtl/wake_seq.vvp
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	@mkdir -p build/rtl
+	@$(IVERILOG) -V 2>&1 | head -1 | grep -q 'version 13\.' || { echo "rtl: Icarus 13 is needed (d_cosim's libvvp)"; exit 1; }
+	$(IVERILOG) -g2012 -Wall -s wake_seq -o $@ $<
+
+# the whole sign-off, as CI runs it
+test: netlist rtl
+	signoff run $(CONFIG)
+
+# the whole block at typical: a 2 MHz tone from 1 kOhm stepped in 10 dB levels
+typ: netlist rtl
+	signoff sim $(CONFIG) typ --corner tt --out build/typ
+	@cat build/typ/spec/typ/tt/post.log
+
+# enable edge to a valid RSSI, at each corner
+wake: netlist rtl
+	@case "$(SPEED)" in fast) ;; slow) echo "wake SPEED=slow: not built yet (fast is the specification's)"; exit 1;; \
+	  *) echo "SPEED is fast or slow"; exit 2;; esac
+	signoff sim $(CONFIG) wake --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/wake
+
+core-layout:
+	@echo "core-layout: not built yet (the drawn core is the second issue's)"; exit 1
+model:
+	@echo "model: not built yet (the real-number model is the third issue's)"; exit 1
+sweep-range:
+	@echo "sweep-range: not built yet (it runs on the model, the third issue's)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+* opcheck: the bias at each corner (design review R3): ibias must take its PTAT/R value,
+* 10.0 (tt), 11.3 (ss_hot), 7.1 (ss_cold), 13.8 uA (ff_hot), within 1%. From a settled
+* power-down the block wakes with no input; at 20 us the bench reads the current into
+* the ibias pin and the chain's common mode and vcm.
+.include common/if_source.inc
+.include common/ibias_ptat.inc
+.include common/top.inc
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
+Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
+Vslow slow 0 0
+Vamp amp 0 0
+Vofs ofs 0 0
+Xsrc inp inn vcm amp ofs if_source
+Xib ibin en vdd ibias_ptat
+Vib ibin ibias 0
+* the corner's temperature as a node, for the control block
+Btemp tnode 0 V = temper
+Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
+.option method=gear maxord=2
+.control
+set num_threads=1
+save i(Vib) v(vdd) v(tnode) v(vcm) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(rssi)
+tran 10n 20u 0 20n
+meas tran ib find i(Vib) at=20u
+meas tran vcm find v(vcm) at=20u
+meas tran vo find v(outp) at=20u
+meas tran vo1 find v(xdut.o1p) at=20u
+meas tran rs find v(rssi) at=20u
+meas tran vsup find v(vdd) at=20u
+meas tran tc find v(tnode) at=20u
+* the R3 table, by the corner's supply and temperature
+let expect = 10.0
+if vsup < 1.1
+  let expect = 11.3
+  if tc < 0
+    let expect = 7.1
+  end
+end
+if vsup > 1.3
+  let expect = 13.8
+end
+let ib_ua = ib*1e6
+let ibias_err_pct = 100*abs(ib_ua - expect)/expect
+echo "ibias_ua = $&ib_ua"
+echo "ibias_err_pct = $&ibias_err_pct"
+echo "vcm_v = $&vcm"
+echo "out_cm_v = $&vo"
+echo "st1_out_v = $&vo1"
+echo "rssi_idle_v = $&rs"
+.endc
+.end

@@ -1,0 +1,98 @@
+* rssi_dc: rssi_iv + sfbuf from ideal rectifier currents over the isum range (design review R1)
+* Ideal currents, scaled with the bench's PTAT/R bias as the rectifiers' are (k = ibias/10 uA,
+* 1 at tt): iped = 0.72 uA*k, one rectifier's no-input current; the pedestal 6 x 0.72 =
+* 4.32 uA*k. The 100 uV point is isum = 5.5 uA*k, lim_core's measured isum at 100 uV rms
+* (tt, a scratch successive-detection run: 4.30 uA pedestal + 1.2 uA). The 32 mV point is
+* isum = 12 uA*k, all six rectifiers at full drive (the measured 31 mV isum is 9.3 uA):
+* the harder case for headroom. The conform bench reads the real pin at 100 uV too.
+* Figures: floor_v (rssi pin at the 100 uV current, >= 0.1 V); top_margin_v (at the 32 mV
+* current, the smallest Vds - Vdsat of the isum mirror's output, the pedestal sink, the
+* follower and its tail, > 0; Vdsat from the device model's vdss); slope_mv_ua and bow_mv
+* (least-squares line of the pin against isum from the 100 uV to the 32 mV current, and the
+* largest deviation from it), information.
+.include common/ibias_ptat.inc
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+* the block's bias cell from the bench's PTAT/R current; vib reads ibias for the scale k
+vddb vddb 0 {vdd}
+xib ibin en vddb ibias_ptat
+vib ibin ibias 0
+xbias vdd 0 ibias en vbn vbp vcm bias
+* logic levels: fast mode, filter resistor not shorted
+vrf rf_short 0 0
+vsq slow_q 0 0
+* ideal rectifier currents (drawn out of the isum and iped nodes); vsw = isum/k in uA
+vsw sw 0 4.32
+bisum isum 0 I = v(sw)*1e-6*i(vib)/10e-6
+biped iped 0 I = 0.72e-6*i(vib)/10e-6
+xdut vdd 0 isum iped vbn vbp rf_short slow_q vfil rssi_iv
+xbuf vdd 0 vfil out vbn sfbuf
+rload out 0 100k
+cload out 0 2p
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* operating point at the 32 mV current (12 uA*k)
+alter vsw dc = 12
+op
+let k = i(vib)/10e-6
+let kua = k*10
+echo "ibias_ua = $&kua"
+let vd = v(vdd)
+let m_mir = vd - v(xdut.niv) - @n.xdut.xms2.nsg13_lv_pmos[vdss]
+let m_ped = v(xdut.niv) - @n.xdut.xmn2.nsg13_lv_nmos[vdss]
+let m_fol = vd - v(out) - @n.xbuf.xmf.nsg13_lv_nmos[vdss]
+let m_tail = v(out) - @n.xbuf.xmt.nsg13_lv_nmos[vdss]
+echo "top_mirror_margin_v = $&m_mir"
+echo "top_ped_margin_v = $&m_ped"
+echo "top_follower_margin_v = $&m_fol"
+echo "top_tail_margin_v = $&m_tail"
+let tm = m_mir
+if m_ped < tm
+  let tm = m_ped
+end
+if m_fol < tm
+  let tm = m_fol
+end
+if m_tail < tm
+  let tm = m_tail
+end
+echo "top_margin_v = $&tm"
+let top_pin = v(out)
+let top_niv = v(xdut.niv)
+let top_flr = v(xdut.flr)
+echo "top_pin_v = $&top_pin"
+echo "top_niv_v = $&top_niv"
+echo "top_flr_v = $&top_flr"
+* operating point at the 100 uV current (5.5 uA*k): the floor
+alter vsw dc = 5.5
+op
+let fl = v(out)
+let flr1 = v(xdut.flr)
+echo "floor_v = $&fl"
+echo "floor_flr_v = $&flr1"
+* no-input operating point: block supply current (isum/iped excluded: the rectifiers' own)
+alter vsw dc = 4.32
+op
+let k = i(vib)/10e-6
+let idd = (-i(vdd) - 4.32e-6*k - 0.72e-6*k)*1e6
+let p0 = v(out)
+echo "idd_blocks_ua = $&idd"
+echo "pin_noinput_v = $&p0"
+* sweep over the 100 uV to 32 mV currents: line fit and bow
+dc vsw 5.5 12 0.1
+let k = i(vib)[0]/10e-6
+let x = v(sw)*k
+let y = v(out)
+let mx = mean(x)
+let my = mean(y)
+let sl = (mean(x*y) - mx*my)/(mean(x*x) - mx*mx)
+let dev = y - (my + sl*(x - mx))
+let bow = vecmax(abs(dev))*1e3
+let slope = sl*1e3
+let fl_span = (vecmax(v(xdut.flr)) - vecmin(v(xdut.flr)))*1e3
+echo "slope_mv_ua = $&slope"
+echo "bow_mv = $&bow"
+echo "flr_move_mv = $&fl_span"
+.endc
+.end

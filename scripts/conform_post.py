@@ -1,0 +1,37 @@
+"""conform post: err_db, slope_mv_db, drift_db, gate_rail_mv from conform.txt.
+
+Level k (k = 0..21) ends at 30 us + k*10 us; its RSSI is the mean over its last 5 us.
+Drift: the means of the first and last 1 us of those 5 us (each four ripple periods),
+in dB of the fitted slope. The line is a least-squares fit of RSSI against input in dB."""
+import sys, os
+sys.path.insert(0, os.path.dirname(__file__))
+import numpy as np
+from wave import load, col, mean_over, gate_rail_mv, GATES, say
+
+w = load("conform.txt")
+t = col(w, "time")
+rssi = col(w, "v(rssi)")
+amp = col(w, "v(amp)")
+valid = col(w, "v(rssi_valid)")
+ends = 30e-6 + 10e-6 * np.arange(22)
+levels_db, v, drift = [], [], []
+for te in ends:
+    a = np.interp(te - 2.5e-6, t, amp) / np.sqrt(2)
+    levels_db.append(20 * np.log10(a / 1e-6))          # dB re 1 uV rms
+    v.append(mean_over(t, rssi, te - 5e-6, te))
+    drift.append(mean_over(t, rssi, te - 1e-6, te) - mean_over(t, rssi, te - 5e-6, te - 4e-6))
+levels_db, v, drift = map(np.array, (levels_db, v, drift))
+if np.interp(ends[0] - 5e-6, t, valid) < 0.5 * valid.max():
+    raise SystemExit("rssi_valid is not high at the first level")
+slope, icpt = np.polyfit(levels_db, v, 1)
+if slope <= 0:
+    raise SystemExit(f"RSSI does not rise with input (slope {slope*1e3:.3f} mV/dB)")
+err = (v - (icpt + slope * levels_db)) / slope
+print("levels (uV rms): " + " ".join(f"{10**(d/20):.1f}" for d in levels_db))
+for d, vv, e, dr in zip(levels_db, v, err, drift):
+    print(f"  {10**(d/20):9.1f} uV  rssi {vv*1e3:8.2f} mV  err {e:+6.2f} dB  drift {dr/slope:+6.3f} dB")
+say("err_db", float(np.max(np.abs(err))))
+say("slope_mv_db", slope * 1e3)
+say("drift_db", float(np.max(np.abs(drift))) / slope)
+say("rssi_100uv_v", v[0])
+say("gate_rail_mv", gate_rail_mv(w, GATES))

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# setup: installs what atrelo's build and benches use on a fresh machine of this kind
+# (the EDA tools and the IHP SG13G2 kit come with it; this checks they are there).
+set -euo pipefail
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq make rsync >/dev/null
+# the post scripts' one import
+python3 -m pip install --quiet numpy
+# tools the project needs: a missing one fails here, never a silent skip
+for tool in signoff ngspice xschem iverilog vvp; do
+  command -v "$tool" >/dev/null || { echo "setup: missing tool: $tool"; exit 1; }
+done
+iverilog -V 2>&1 | head -1 | grep -q 'version 13\.' || { echo "setup: Icarus 13 is needed (d_cosim's libvvp)"; exit 1; }
+test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"; exit 1; }
+echo "setup: done"

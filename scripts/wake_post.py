@@ -1,0 +1,35 @@
+"""wake post: t_valid_us, valid_early_us, band_mv, gate_rail_mv from wake.txt.
+
+Final RSSI: mean over 45-50 us; the +1 dB step at 50 us gives the band (mean over
+65-70 us less the final). The RSSI is read through a 0.5 us moving mean (two periods of
+the 4 MHz rectified ripple). t_valid is the later of rssi_valid's last rise and the last
+time the RSSI was outside the band before 50 us."""
+import sys, os
+sys.path.insert(0, os.path.dirname(__file__))
+import numpy as np
+from wave import load, col, mean_over, moving_mean, gate_rail_mv, GATES, vdd, say
+
+T_EN = 1e-6                      # the enable edge in benches/wake.sp
+w = load("wake.txt")
+t = col(w, "time")
+rssi = col(w, "v(rssi)")
+valid = col(w, "v(rssi_valid)") > 0.5 * vdd()
+final = mean_over(t, rssi, 45e-6, 50e-6)
+band = abs(mean_over(t, rssi, 65e-6, 70e-6) - final)
+if band < 1e-4:
+    raise SystemExit(f"the +1 dB step moved the RSSI by {band*1e3:.3f} mV: no band")
+avg = moving_mean(t, rssi, 0.5e-6)
+pre = (t >= T_EN) & (t < 50e-6)
+outside = pre & (np.abs(avg - final) > band)
+rise = np.where(pre[1:] & valid[1:] & ~valid[:-1])[0]
+if not valid[pre][-1] or len(rise) == 0:
+    raise SystemExit("rssi_valid is not high before the +1 dB step")
+t_rise = t[rise[-1] + 1]
+t_out = t[np.where(outside)[0][-1]] if outside.any() else T_EN
+dt = t[1] - t[0]
+say("t_valid_us", (max(t_rise, t_out) - T_EN) * 1e6)
+say("valid_early_us", float(np.sum(outside & valid)) * dt * 1e6)
+say("band_mv", band * 1e3)
+say("final_rssi_mv", final * 1e3)
+say("t_rssi_valid_us", (t_rise - T_EN) * 1e6)
+say("gate_rail_mv", gate_rail_mv(w, GATES))

@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lim_stage: one gain stage of the atrelo limiting chain (five in cascade, DC-coupled).} -40 -600 0 0 0.3 0.3 {}
+T {NMOS source-coupled pair, rppd loads, NMOS tail mirrored from vbn (bias contract: a unit} -40 -560 0 0 0.3 0.3 {}
+T {w=1u l=8u carries 1 uA, PTAT/R). Near weak inversion gm = ID/(n*UT), so} -40 -520 0 0 0.3 0.3 {}
+T {gm*R_L = (I_T/2)*R_L/(n*UT): a ratio of rppd resistors times ln 8 over n with PTAT/R} -40 -480 0 0 0.3 0.3 {}
+T {bias. The kit's pair output resistance (DIBL: r_o ~ 50 kOhm at 18 uA, L = 1 um) is not} -40 -440 0 0 0.3 0.3 {}
+T {a resistor ratio and takes ~2 dB off gm*R_L, so R_L is 20.6 kOhm, not the plan's 12.5.} -40 -400 0 0 0.3 0.3 {}
+T {Measured with its real load (next stage + rectifier), build/dev/h1/stage.sp:} -40 -360 0 0 0.3 0.3 {}
+T {tt 15.5 dB, 30 MHz; ss_cold 16.0 dB, 27 MHz; ss_hot 14.6 dB, 29 MHz; ff_hot 14.8 dB, 33 MHz} -40 -320 0 0 0.3 0.3 {}
+T {output CM = VDD - I_T*R_L/2: 0.83 V tt, 0.81 ss_cold, 0.65 ss_hot, 0.84 ff_hot} -40 -280 0 0 0.3 0.3 {}
+T {Ports: vdd vss inp inn outp outn vbn   (outp rises with inp)} -40 -240 0 0 0.3 0.3 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=outp}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=outn}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l_M1_D sig_type=std_logic lab=outn}
+C {lab_pin.sym} 180 0 0 1 {name=l_M1_G sig_type=std_logic lab=inp}
+C {lab_pin.sym} 220 30 0 0 {name=l_M1_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 0 0 0 {name=l_M1_B sig_type=std_logic lab=vss}
+T {input pair: W*L = 40 um2 for sigma(Vos) <= 0.8 mV and low 1/f; W/L = 40 puts 18 uA near} 320 -60 0 0 0.2 0.2 {}
+T {weak inversion, gm/ID = 22.6 /V at tt; 4 fingers of 10 um for a common-centroid row} 320 -38 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=l_M2_D sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 0 0 1 {name=l_M2_G sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1120 30 0 0 {name=l_M2_S sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1120 0 0 0 {name=l_M2_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RL1 w=1u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l_RL1_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 30 0 0 {name=l_RL1_M sig_type=std_logic lab=outn}
+T {loads: rppd 20.6 kOhm (1 um wide, 80 um long): 18 uA drops 0.37 V at tt, so} 2120 -60 0 0 0.2 0.2 {}
+T {(R_L || r_o) = 14.8 kOhm gives 15.5 dB; the tail keeps >= 0.19 V over Vdsat at ss_hot} 2120 -38 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 0 0 0 {name=RL2 w=1u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 -30 0 0 {name=l_RL2_P sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2900 30 0 0 {name=l_RL2_M sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MT l=8u w=36u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l_MT_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 180 260 0 1 {name=l_MT_G sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 290 0 0 {name=l_MT_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 260 0 0 {name=l_MT_B sig_type=std_logic lab=vss}
+T {tail: 36 uA from vbn as 36 bias units (w=1u l=8u fingers, the bias diode's own finger:} 320 200 0 0 0.2 0.2 {}
+T {the kit's lv MOS current per um depends on finger width); L = 8 um keeps the copy within} 320 222 0 0 0.2 0.2 {}
+T {a few % from its ~0.5 V drain to the diode's ~0.42 V, and gives CM rejection} 320 244 0 0 0.2 0.2 {}

@@ -1,0 +1,219 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rssi_iv: RSSI current-to-voltage stage with the fast/slow filter (atrelo).} -40 -960 0 0 0.3 0.3 {}
+T {} -40 -920 0 0 0.3 0.3 {}
+T {dI = Isum - 6*Iped flows through R_iv from the I-V node niv into a regulated} -40 -880 0 0 0.3 0.3 {}
+T {floor node flr. The six rectifier currents Isum (4.8 uA at no input, ~12 uA at full} -40 -840 0 0 0.3 0.3 {}
+T {drive) enter a PMOS diode at isum and are mirrored 1:1 into niv; the zero-input replica} -40 -800 0 0 0.3 0.3 {}
+T {rectifier's current (0.8 uA) enters a PMOS diode at iped, is mirrored x6 into an NMOS} -40 -760 0 0 0.3 0.3 {}
+T {diode and sunk from niv, so the whole pedestal comes off (design review R1).} -40 -720 0 0 0.3 0.3 {}
+T {Floor: flr = 0.075 V + V_GS of a replica of the follower at its current density (1/10} -40 -680 0 0 0.3 0.3 {}
+T {size at 1/10 current), held by a loop: the replica's current is pinned to its 1 uA sink,} -40 -640 0 0 0.3 0.3 {}
+T {and the RSSI current goes down a shunt NMOS whose gate is the loop's high-impedance node.} -40 -600 0 0 0.3 0.3 {}
+T {flr moves 0.4-2 mV over the whole dI range (a plain diode at 4 uA would move ~20 mV along} -40 -560 0 0 0.3 0.3 {}
+T {n*UT*ln(1+dI/I)). rssi = flr + dI*R_iv - V_GS(follower): ~0.08 V at no input (tt).} -40 -520 0 0 0.3 0.3 {}
+T {Then R_f to C_fast (tau ~1.1 us), C_slow switched in by slow_q (tau ~20 us), a switch} -40 -480 0 0 0.3 0.3 {}
+T {across R_f while rf_short = 1. vfil drives sfbuf's gate: rssi = vfil - V_GS(follower).} -40 -440 0 0 0.3 0.3 {}
+T {Switches are transmission gates driven by this block's own inverters on vdd (R7).} -40 -400 0 0 0.3 0.3 {}
+T {Power-down: vbn to vss and vbp to vdd turn off every branch; the rectifiers stop} -40 -360 0 0 0.3 0.3 {}
+T {feeding isum/iped; the inverters draw no static current.} -40 -320 0 0 0.3 0.3 {}
+T {Supply at tt, no input: 4.9 (isum copy) + 4.9 (pedestal diode) + 1.3 (Io) + 1.8 (floor} -40 -280 0 0 0.3 0.3 {}
+T {loop) = 13 uA; at full drive the isum copy rises to ~12 uA (20 uA in all).} -40 -240 0 0 0.3 0.3 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=isum}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=iped}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=vbp}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=rf_short}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=slow_q}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=vfil}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Ms1 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l_Ms1_D sig_type=std_logic lab=isum}
+C {lab_pin.sym} 180 0 0 1 {name=l_Ms1_G sig_type=std_logic lab=isum}
+C {lab_pin.sym} 220 -30 0 0 {name=l_Ms1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 0 0 0 {name=l_Ms1_B sig_type=std_logic lab=vdd}
+T {--- isum mirror, 1:1. W=96u L=2u (24 fingers): ~0.14 uA/um at 13.6 uA, near weak} 320 -60 0 0 0.2 0.2 {}
+T {inversion, so the output keeps Vds - Vdsat >= 0.11 V under niv at ss_hot (the worst} 320 -38 0 0 0.2 0.2 {}
+T {corner: 1.08 V, slope +26% at 105 C); L=2u for output resistance (its gds bends the} 320 -16 0 0 0.2 0.2 {}
+T {top of the curve); 192 um2 for matching (a gain error is a slope error).} 320 6 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Ms2 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 30 0 0 {name=l_Ms2_D sig_type=std_logic lab=niv}
+C {lab_pin.sym} 1080 0 0 1 {name=l_Ms2_G sig_type=std_logic lab=isum}
+C {lab_pin.sym} 1120 -30 0 0 {name=l_Ms2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 0 0 0 {name=l_Ms2_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=Mp1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l_Mp1_D sig_type=std_logic lab=iped}
+C {lab_pin.sym} 1980 0 0 1 {name=l_Mp1_G sig_type=std_logic lab=iped}
+C {lab_pin.sym} 2020 -30 0 0 {name=l_Mp1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 0 0 0 {name=l_Mp1_B sig_type=std_logic lab=vdd}
+T {--- pedestal: iped (0.8 uA) diode, unit finger 2u/2u; x6 copy as six such fingers.} 2120 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=Mp2 l=2u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 30 0 0 {name=l_Mp2_D sig_type=std_logic lab=ped}
+C {lab_pin.sym} 2880 0 0 1 {name=l_Mp2_G sig_type=std_logic lab=iped}
+C {lab_pin.sym} 2920 -30 0 0 {name=l_Mp2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 0 0 0 {name=l_Mp2_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mn1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l_Mn1_D sig_type=std_logic lab=ped}
+C {lab_pin.sym} 180 260 0 1 {name=l_Mn1_G sig_type=std_logic lab=ped}
+C {lab_pin.sym} 220 290 0 0 {name=l_Mn1_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 260 0 0 {name=l_Mn1_B sig_type=std_logic lab=vss}
+T {NMOS 1:1 mirror sinks the 4.8 uA pedestal from niv; L=4u for low gds (niv swings} 320 200 0 0 0.2 0.2 {}
+T {0.3 V across the range; gds there bends the curve); Vds - Vdsat >= 0.49 V everywhere.} 320 222 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=Mn2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 230 0 0 {name=l_Mn2_D sig_type=std_logic lab=niv}
+C {lab_pin.sym} 1080 260 0 1 {name=l_Mn2_G sig_type=std_logic lab=ped}
+C {lab_pin.sym} 1120 290 0 0 {name=l_Mn2_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 260 0 0 {name=l_Mn2_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 260 0 0 {name=Mio l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 290 0 0 {name=l_Mio_D sig_type=std_logic lab=flr}
+C {lab_pin.sym} 1980 260 0 1 {name=l_Mio_G sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2020 230 0 0 {name=l_Mio_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 260 0 0 {name=l_Mio_B sig_type=std_logic lab=vdd}
+T {--- Io ~1 uA from vbp (L=2u, the bias contract; 1.2-1.4 uA as drawn, narrow width, not} 2120 200 0 0 0.2 0.2 {}
+T {critical) into the floor node: keeps the shunt conducting when dI is near 0 or below.} 2120 222 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 260 0 0 {name=Riv w=0.5u l=106.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 230 0 0 {name=l_Riv_P sig_type=std_logic lab=niv}
+C {lab_pin.sym} 2900 290 0 0 {name=l_Riv_M sig_type=std_logic lab=flr}
+T {--- R_iv = 55 kOhm rppd (260 ohm/sq, 0.5 um wide, 211 squares): 5.5 mV/dB at niv for} 3020 200 0 0 0.2 0.2 {}
+T {0.1 uA/dB; the follower's body effect leaves ~4.3 mV/dB at the pin (tt).} 3020 222 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 520 0 0 {name=Civ model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 490 0 0 {name=l_Civ_c0 sig_type=std_logic lab=niv}
+C {lab_pin.sym} 200 550 0 0 {name=l_Civ_c1 sig_type=std_logic lab=vss}
+T {C_niv = 2 pF MIM on the I-V node: first pole at 1.4 MHz, takes the 4 MHz rectifier} 320 460 0 0 0.2 0.2 {}
+T {ripple off before R_f.} 320 482 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=Mrp l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 490 0 0 {name=l_Mrp_D sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1080 520 0 1 {name=l_Mrp_G sig_type=std_logic lab=flr}
+C {lab_pin.sym} 1120 550 0 0 {name=l_Mrp_S sig_type=std_logic lab=frs}
+C {lab_pin.sym} 1120 520 0 0 {name=l_Mrp_B sig_type=std_logic lab=vss}
+T {--- regulated floor. Replica of sfbuf's follower (w=20u l=1u at 10 uA): w=2u l=1u at} 1220 460 0 0 0.2 0.2 {}
+T {1 uA, same density, same 2 um fingers. Its drain current is forced to equal the 1 uA} 1220 482 0 0 0.2 0.2 {}
+T {sink XMsk0-9 through the PMOS mirror XMpa/XMpb; the loop sets flr = V(frs) + V_GS.} 1220 504 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 520 0 0 {name=Rs w=0.5u l=145u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 490 0 0 {name=l_Rs_P sig_type=std_logic lab=frs}
+C {lab_pin.sym} 2000 550 0 0 {name=l_Rs_M sig_type=std_logic lab=vss}
+T {the "+0.1 V": the replica's 1 uA (PTAT/R) through 75 kOhm rppd (0.5 um wide, 287} 2120 460 0 0 0.2 0.2 {}
+T {squares) = 0.075 V at 27 C, PTAT over corners; it lifts the floor and the whole output.} 2120 482 0 0 0.2 0.2 {}
+T {0.075 rather than 0.1 V: the pin at the 100 uV current is >= 0.137 V at every corner} 2120 504 0 0 0.2 0.2 {}
+T {with it, and each mV less is headroom for the isum mirror at ss_hot.} 2120 526 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 520 0 0 {name=Mpa l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 550 0 0 {name=l_Mpa_D sig_type=std_logic lab=fa}
+C {lab_pin.sym} 2880 520 0 1 {name=l_Mpa_G sig_type=std_logic lab=fa}
+C {lab_pin.sym} 2920 490 0 0 {name=l_Mpa_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 520 0 0 {name=l_Mpa_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=Mpb l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 810 0 0 {name=l_Mpb_D sig_type=std_logic lab=fx}
+C {lab_pin.sym} 180 780 0 1 {name=l_Mpb_G sig_type=std_logic lab=fa}
+C {lab_pin.sym} 220 750 0 0 {name=l_Mpb_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 780 0 0 {name=l_Mpb_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 780 0 0 {name=Msk l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 750 0 0 {name=l_Msk_D sig_type=std_logic lab=fx}
+C {lab_pin.sym} 1080 780 0 1 {name=l_Msk_G sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1120 810 0 0 {name=l_Msk_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 780 0 0 {name=l_Msk_B sig_type=std_logic lab=vss}
+T {1 uA sink from vbn, sets the replica's current: one bias unit (w=1u l=8u, the bias} 1220 720 0 0 0.2 0.2 {}
+T {contract), the same finger as the follower's tail, so the replica sits at the follower's} 1220 742 0 0 0.2 0.2 {}
+T {density at every corner.} 1220 764 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=Msh l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 750 0 0 {name=l_Msh_D sig_type=std_logic lab=flr}
+C {lab_pin.sym} 1980 780 0 1 {name=l_Msh_G sig_type=std_logic lab=fx}
+C {lab_pin.sym} 2020 810 0 0 {name=l_Msh_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 780 0 0 {name=l_Msh_B sig_type=std_logic lab=vss}
+T {shunt: carries Io + dI (1 to ~8.5 uA) from flr to vss; w=4u l=1u keeps its gate} 2120 720 0 0 0.2 0.2 {}
+T {(fx) near 0.3-0.4 V so the sink XMsk stays saturated.} 2120 742 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 780 0 0 {name=Cc model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 750 0 0 {name=l_Cc_c0 sig_type=std_logic lab=fx}
+C {lab_pin.sym} 2900 810 0 0 {name=l_Cc_c1 sig_type=std_logic lab=flr}
+T {Miller capacitor fx-flr: dominant pole of the floor loop (loop UGB ~ gm_rep/Cc).} 3020 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1040 0 0 {name=Rf w=0.5u l=1946u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1010 0 0 {name=l_Rf_P sig_type=std_logic lab=niv}
+C {lab_pin.sym} 200 1070 0 0 {name=l_Rf_M sig_type=std_logic lab=vfil}
+T {--- filter. R_f = 1 MOhm rppd (0.5 um wide, 3846 squares) to C_fast = 0.8 pF: tau ~1.1 us} 320 980 0 0 0.2 0.2 {}
+T {with the C_niv pole and the follower gate (1.3 us measured with 1 pF).} 320 1002 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 1040 0 0 {name=Cf model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 0 {name=l_Cf_c0 sig_type=std_logic lab=vfil}
+C {lab_pin.sym} 1100 1070 0 0 {name=l_Cf_c1 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 1040 0 0 {name=Cs model=cap_cmim w=112.5u l=112.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1010 0 0 {name=l_Cs_c0 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 2000 1070 0 0 {name=l_Cs_c1 sig_type=std_logic lab=vss}
+T {C_slow = 19 pF (12670 um2) joined to vfil by a transmission gate while slow_q = 1 and} 2120 980 0 0 0.2 0.2 {}
+T {held at the floor node flr while slow_q = 0: a defined state (a floating C_slow left the} 2120 1002 0 0 0.2 0.2 {}
+T {operating point unsolvable at ss_cold), and the open gate's NMOS then sits at} 2120 1024 0 0 0.2 0.2 {}
+T {V_GS = -V(flr) ~ -0.3 V, so its leakage out of vfil (through R_f, 1 MOhm) is ~1000x} 2120 1046 0 0 0.2 0.2 {}
+T {below V_GS = 0 (holding C_slow at vss drew 17-26 nA, -14 to -26 mV on vfil, at ff_hot);} 2120 1068 0 0 0.2 0.2 {}
+T {what leaks goes into the regulated floor. L = 2u; on resistance ~15 kOhm x 19 pF << 20 us.} 2120 1090 0 0 0.2 0.2 {}
+T {On each mode change the sequencer shorts R_f and drops rssi_valid while C_slow charges.} 2120 1112 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1040 0 0 {name=Msn l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1010 0 0 {name=l_Msn_D sig_type=std_logic lab=vfil}
+C {lab_pin.sym} 2880 1040 0 1 {name=l_Msn_G sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 2920 1070 0 0 {name=l_Msn_S sig_type=std_logic lab=cs}
+C {lab_pin.sym} 2920 1040 0 0 {name=l_Msn_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=Msp l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1330 0 0 {name=l_Msp_D sig_type=std_logic lab=vfil}
+C {lab_pin.sym} 180 1300 0 1 {name=l_Msp_G sig_type=std_logic lab=sqbn}
+C {lab_pin.sym} 220 1270 0 0 {name=l_Msp_S sig_type=std_logic lab=cs}
+C {lab_pin.sym} 220 1300 0 0 {name=l_Msp_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=Msd l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1270 0 0 {name=l_Msd_D sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1080 1300 0 1 {name=l_Msd_G sig_type=std_logic lab=sqbn}
+C {lab_pin.sym} 1120 1330 0 0 {name=l_Msd_S sig_type=std_logic lab=flr}
+C {lab_pin.sym} 1120 1300 0 0 {name=l_Msd_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=Mrn l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1270 0 0 {name=l_Mrn_D sig_type=std_logic lab=niv}
+C {lab_pin.sym} 1980 1300 0 1 {name=l_Mrn_G sig_type=std_logic lab=rfb}
+C {lab_pin.sym} 2020 1330 0 0 {name=l_Mrn_S sig_type=std_logic lab=vfil}
+C {lab_pin.sym} 2020 1300 0 0 {name=l_Mrn_B sig_type=std_logic lab=vss}
+T {rf_short: transmission gate across R_f (on resistance ~20 kOhm << 1 MOhm; L = 0.5u} 2120 1240 0 0 0.2 0.2 {}
+T {for low leakage across R_f when open).} 2120 1262 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1300 0 0 {name=Mrp2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 1330 0 0 {name=l_Mrp2_D sig_type=std_logic lab=niv}
+C {lab_pin.sym} 2880 1300 0 1 {name=l_Mrp2_G sig_type=std_logic lab=rfbn}
+C {lab_pin.sym} 2920 1270 0 0 {name=l_Mrp2_S sig_type=std_logic lab=vfil}
+C {lab_pin.sym} 2920 1300 0 0 {name=l_Mrp2_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1560 0 0 {name=Is1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l_Is1n_D sig_type=std_logic lab=sqbn}
+C {lab_pin.sym} 180 1560 0 1 {name=l_Is1n_G sig_type=std_logic lab=slow_q}
+C {lab_pin.sym} 220 1590 0 0 {name=l_Is1n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1560 0 0 {name=l_Is1n_B sig_type=std_logic lab=vss}
+T {--- own inverters on vdd (R7): two in a row give the true and complement gate levels} 320 1500 0 0 0.2 0.2 {}
+T {at the rails from the sequencer's 0/vdd levels. Minimum-ish devices, no static current.} 320 1522 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1560 0 0 {name=Is1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1590 0 0 {name=l_Is1p_D sig_type=std_logic lab=sqbn}
+C {lab_pin.sym} 1080 1560 0 1 {name=l_Is1p_G sig_type=std_logic lab=slow_q}
+C {lab_pin.sym} 1120 1530 0 0 {name=l_Is1p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 1560 0 0 {name=l_Is1p_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1560 0 0 {name=Is2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1530 0 0 {name=l_Is2n_D sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 1980 1560 0 1 {name=l_Is2n_G sig_type=std_logic lab=sqbn}
+C {lab_pin.sym} 2020 1590 0 0 {name=l_Is2n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1560 0 0 {name=l_Is2n_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1560 0 0 {name=Is2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 1590 0 0 {name=l_Is2p_D sig_type=std_logic lab=sqb}
+C {lab_pin.sym} 2880 1560 0 1 {name=l_Is2p_G sig_type=std_logic lab=sqbn}
+C {lab_pin.sym} 2920 1530 0 0 {name=l_Is2p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 1560 0 0 {name=l_Is2p_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1820 0 0 {name=Ir1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1790 0 0 {name=l_Ir1n_D sig_type=std_logic lab=rfbn}
+C {lab_pin.sym} 180 1820 0 1 {name=l_Ir1n_G sig_type=std_logic lab=rf_short}
+C {lab_pin.sym} 220 1850 0 0 {name=l_Ir1n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1820 0 0 {name=l_Ir1n_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1820 0 0 {name=Ir1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1850 0 0 {name=l_Ir1p_D sig_type=std_logic lab=rfbn}
+C {lab_pin.sym} 1080 1820 0 1 {name=l_Ir1p_G sig_type=std_logic lab=rf_short}
+C {lab_pin.sym} 1120 1790 0 0 {name=l_Ir1p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 1820 0 0 {name=l_Ir1p_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1820 0 0 {name=Ir2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1790 0 0 {name=l_Ir2n_D sig_type=std_logic lab=rfb}
+C {lab_pin.sym} 1980 1820 0 1 {name=l_Ir2n_G sig_type=std_logic lab=rfbn}
+C {lab_pin.sym} 2020 1850 0 0 {name=l_Ir2n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1820 0 0 {name=l_Ir2n_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1820 0 0 {name=Ir2p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 1850 0 0 {name=l_Ir2p_D sig_type=std_logic lab=rfb}
+C {lab_pin.sym} 2880 1820 0 1 {name=l_Ir2p_G sig_type=std_logic lab=rfbn}
+C {lab_pin.sym} 2920 1790 0 0 {name=l_Ir2p_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 1820 0 0 {name=l_Ir2p_B sig_type=std_logic lab=vdd}

@@ -1,0 +1,29 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sfbuf: RSSI output buffer (atrelo). NMOS source follower with an NMOS sink tail,} -40 -400 0 0 0.3 0.3 {}
+T {driving the rssi pin (load 2 pF || 100 kOhm). rssi = in - V_GS; rssi_iv's floor node} -40 -360 0 0 0.3 0.3 {}
+T {replicates this V_GS (w=2u l=1u at 1 uA, one tenth of the follower), so keep the two} -40 -320 0 0 0.3 0.3 {}
+T {at the same L and finger width if either changes.} -40 -280 0 0 0.3 0.3 {}
+T {Power-down: vbn at vss turns the tail off; the follower then carries only leakage.} -40 -240 0 0 0.3 0.3 {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=in}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=out}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mf l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l_Mf_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 0 0 1 {name=l_Mf_G sig_type=std_logic lab=in}
+C {lab_pin.sym} 220 30 0 0 {name=l_Mf_S sig_type=std_logic lab=out}
+C {lab_pin.sym} 220 0 0 0 {name=l_Mf_B sig_type=std_logic lab=vss}
+T {follower: w=20u (10 fingers of 2 um) l=1u at 10 uA + the load's pin/100k: 0.5 uA/um,} 320 -60 0 0 0.2 0.2 {}
+T {moderate-to-weak inversion, V_GS ~0.3 V at tt; bulk at vss (no isolated p-well).} 320 -38 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=Mt l=8u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=l_Mt_D sig_type=std_logic lab=out}
+C {lab_pin.sym} 1080 0 0 1 {name=l_Mt_G sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1120 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
+T {tail: 10 uA from vbn: ten bias units (w=1u l=8u each, the bias contract); Vdsat ~0.1 V.} 1220 -60 0 0 0.2 0.2 {}

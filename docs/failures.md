@@ -1,0 +1,74 @@
+# Design failures
+
+Each failure met while building atrelo, with its cause and its fix. Figures name the
+bench (a deck in `benches/` or a scratch run) and the corner that showed them.
+
+## Bias and mirrors
+
+**Mirrors copied 18% high across drain voltage.** A tail mirrored from a weak-inversion
+L = 2 um diode carried 1.18 uA for 1 uA once its drain sat at 0.8 V (scratch run, tt).
+Cause: in weak inversion the drain-induced barrier lowering of a 2 um device moves the
+current by tens of percent between the diode's 0.33 V and a tail's 0.5 to 1 V. Fix: the
+bias unit is w=1u l=8u at 1 uA (moderate inversion): +1% at 0.5 V, +7% at 1.0 V.
+
+**Tails of one finger carried the wrong current.** A 36 um single-finger tail gave 64 uA
+for 36 (the helper's scratch runs), and narrow 2 to 3 um rectifier tails missed by -35% to
++24% over the corners. Cause: the kit's lv MOS gives a current per um of width that depends
+on the finger's width (at equal V_GS, per um: 0.59 at 1 um, 1.0 at 10 um, 1.58 at 36 um,
+L = 2 um). Fix: every device mirrored from vbn is a number of the bias diode's own 1 um
+fingers at L = 8 um (ng = N); the bias diode is ten of them.
+
+**The floor replica's 1 uA sink ran at the wrong density.** A single narrow w=1u l=2u sink
+carried 0.4 to 0.8 of its share; the RSSI pin at no input fell to 0.031 V at ss_cold.
+Cause: the same finger-width effect. Fix: one bias unit (w=1u l=8u).
+
+## Gain chain and rectifiers
+
+**Stage gain 11.9 dB, not 14.** With the plan's R_L = 12.5 kOhm the stage gave 11.9 dB at tt
+(scratch stage bench). Cause: the input pair's own output resistance (about 50 kOhm at
+18 uA, L = 1 um, from DIBL) sits in parallel with R_L. Fix: R_L = 20.6 kOhm (15.5 dB at
+tt with its real load); the vcm replica's resistors follow it.
+
+**Rectifier small devices in triode.** Weak-inversion unit devices (V_GS about 0.3 V) put
+the rectifiers' common source so high that the small devices ran in triode into the isum
+node at VDD - 0.45 V. Fix: a strong-inversion unit, w=0.3u l=4u (V_GS 0.45 to 0.65 V).
+
+**Offset loop corner at 390 kHz.** With the plan's beta = 0.05 and a chain of 78 to 82 dB
+(not 70), the loop's high-pass corner would have been 360 to 390 kHz. Fix: more
+degeneration in the aux pair (233 kOhm between its sources), beta = 0.019: f_hp 150 kHz at
+tt, 193 kHz at ss_cold (chain_ac).
+
+## RSSI stage
+
+**Operating point unsolvable at ss_cold.** A floating C_slow plate (switched out in fast
+mode) left the DC solution undefined. Fix: the plate is held at a defined node while out.
+
+**fast and slow mode disagreed by 14 to 26 mV at ff_hot.** C_slow held at vss while out:
+the open switch's NMOS leaked 17 to 26 nA out of vfil through R_f (1 MOhm). Fix: hold the
+plate at the regulated floor node, so the open NMOS sits at V_GS = -0.3 V; the modes now
+agree within 0.2 mV.
+
+## Sequencer and its simulation
+
+**The first reset never fired.** rssi_valid sat at vdd/2 from the first enable and os_fast
+did not rise until en had been dropped once. Cause: Icarus starts every flop at X, and
+d_cosim's shim sets the inputs to 0 before any process waits on them, so en held low from
+t = 0 is never a falling edge for the asynchronous reset. Fix: the simulation wrapper
+(spice/wake_seq_cosim.spice) gives the model one falling edge of en at 1 ns; the silicon's
+reset is a level and is unchanged.
+
+**A vvp from Icarus 12 stopped ngspice.** /usr/bin/iverilog is 12.0, and ngspice's libvvp
+is 13.0, which refuses it at load. Fix: the Makefile checks for Icarus 13.
+
+**rssi_valid high for 15.6 us on an unsettled RSSI.** Wake at ss_cold with 7.4 mV in
+series with inp and 100 uV rms (wake_offset): with OS_COUNT = 80 the RSSI came within
+1 dB only at 30 us. Cause: the sped-up loop had not slewed its capacitor to Vos/beta when
+os_fast fell, and the rest went 12 times slower. Fix: OS_COUNT = 112: valid at 18.4 us,
+never early.
+
+## Simulation
+
+**'Timestep too small' at ss_hot.** The wake, ripple and conformance transients stopped at
+1.376 us, when os_fast closes the loop's speed-up switches, on the nodes of the 2.5 MOhm
+rppd strings. Fix: gear integration of order 2 (`maxord=2`) and a 1 TOhm shunt on every
+node (`rshunt=1e12`, about 1 pA a node at 1 V, in the configuration's [spice] options).
