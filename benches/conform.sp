@@ -6,22 +6,11 @@
 * checks it drifted < 0.05 dB over those 5 us (design review R8: else the figure fails),
 * fits a straight line in dB and prints err_db and slope_mv_db.
 * The input is noiseless: noise in the conformance input is the second issue's (R10).
-.include common/if_source.inc
-.include common/ibias_ptat.inc
-.include common/top.inc
-.include common/loads.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
+.include common/block.inc
 Vslow slow 0 0
 * level k from 30 us + (k-1)*10 us; peak = rms * sqrt 2; the last level is 32 mV rms
 Bamp amp 0 V = 1.41421*min(100e-6*pow(10, max(0, floor((time-30e-6)/10e-6)+1)/8), 32e-3)
 Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xib ibias en vdd ibias_ptat
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
 save v(rssi) v(amp) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)

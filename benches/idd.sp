@@ -3,21 +3,10 @@
 * 32 mV rms (the rectifiers and the RSSI stage draw most there); the current is the mean
 * over 30-40 us, after the wake (the bias current ibias comes from the bench's source
 * and is not counted, as the architecture's port table says).
-.include common/if_source.inc
-.include common/ibias_ptat.inc
-.include common/top.inc
-.include common/loads.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
+.include common/block.inc
 Vslow slow 0 0
 Vamp amp 0 {32m*1.41421}
 Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xib ibias en vdd ibias_ptat
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
 save i(Vdd) v(rssi_valid) v(vdd)

@@ -4,23 +4,12 @@
 * slow is dropped for 1 us, which makes the sequencer re-run the slow filter's short
 * (design review R5); the level is read over 85-90 us; at 90 us the same to +1.25 dB,
 * read over 125-130 us.
-.include common/if_source.inc
-.include common/ibias_ptat.inc
-.include common/top.inc
-.include common/loads.inc
+.include common/block.inc
 .param arms=3m
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
 Vslow slow 0 PWL(0 {vdd} 50u {vdd} 50.01u 0 51u 0 51.01u {vdd} 90u {vdd} 90.01u 0 91u 0 91.01u {vdd})
 * -1.25 dB = x0.8660, +1.25 dB = x1.1548
 Vamp amp 0 PWL(0 {arms*1.41421} 50u {arms*1.41421} 50.001u {arms*1.41421*0.86596} 90u {arms*1.41421*0.86596} 90.001u {arms*1.41421*1.15478})
 Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xib ibias en vdd ibias_ptat
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
 save v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)

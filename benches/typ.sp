@@ -2,21 +2,10 @@
 * in 10 dB levels, 100 uV to 31.6 mV rms, after a wake from a settled power-down.
 * Level k (k = 0..5) ends at 30 us + k*10 us. The post script prints, level by level, the
 * limiter outputs' differential swing (peak to peak) and the RSSI (mean of the last 5 us).
-.include common/if_source.inc
-.include common/ibias_ptat.inc
-.include common/top.inc
-.include common/loads.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
+.include common/block.inc
 Vslow slow 0 0
 Bamp amp 0 V = 1.41421*100e-6*pow(10, min(5, max(0, floor((time-30e-6)/10e-6)+1))/2)
 Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xib ibias en vdd ibias_ptat
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
 save v(rssi) v(amp) v(outp) v(outn) v(rssi_valid)

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, moving_mean, vdd, say
 
-T_DROP, T_STEP = 40e-6, 300e-6
+T_DROP, T_STEP = 40e-6, 100e-6
 T_FILTER = 5e-6                 # the fast filter's own settling after the drop
 w = load("recover.txt")
 t = col(w, "time")

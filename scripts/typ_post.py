@@ -11,6 +11,7 @@ amp = col(w, "v(amp)")
 dout = col(w, "v(outp)") - col(w, "v(outn)")
 print("  input (uV rms)   limiter swing (mV pp diff)   rssi (mV)   step (mV)")
 prev = None
+figures = []
 for k, te in enumerate(30e-6 + 10e-6 * np.arange(6)):
     a = np.interp(te - 2.5e-6, t, amp) / np.sqrt(2)
     m = (t >= te - 5e-6) & (t <= te)
@@ -20,5 +21,6 @@ for k, te in enumerate(30e-6 + 10e-6 * np.arange(6)):
     print(f"  {a*1e6:12.1f}   {swing*1e3:24.1f}   {r*1e3:9.1f}   {step}")
     prev = r
     lvl = f"{round(a*1e6):d}uv"
-    say(f"swing_mv_{lvl}", swing * 1e3)
-    say(f"rssi_mv_{lvl}", r * 1e3)
+    figures += [(f"swing_mv_{lvl}", swing * 1e3), (f"rssi_mv_{lvl}", r * 1e3)]
+for name, value in figures:
+    say(name, value)

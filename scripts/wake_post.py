@@ -3,7 +3,10 @@
 Final RSSI: mean over 45-50 us; the +1 dB step at 50 us gives the band (mean over
 65-70 us less the final). The RSSI is read through a 0.5 us moving mean (two periods of
 the 4 MHz rectified ripple). t_valid is the later of rssi_valid's last rise and the last
-time the RSSI was outside the band before 50 us."""
+time the RSSI was outside the band before 50 us. The final value counts only if the chain
+is not held on one side then (the limiter's polarity lim moves through 45-50 us) and the
+RSSI has settled (40-45 us and 45-50 us agree within a tenth of the band): else the bench
+fails, as a chain still recovering from offset gives no final value."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
@@ -18,6 +21,13 @@ final = mean_over(t, rssi, 45e-6, 50e-6)
 band = abs(mean_over(t, rssi, 65e-6, 70e-6) - final)
 if band < 1e-4:
     raise SystemExit(f"the +1 dB step moved the RSSI by {band*1e3:.3f} mV: no band")
+lim = col(w, "v(xdut.lim)") > 0.5 * vdd()
+m = (t >= 45e-6) & (t < 50e-6)
+if np.count_nonzero(lim[m][1:] != lim[m][:-1]) < 10:
+    raise SystemExit("the limiter is held on one side at 45-50 us: the chain has no final value")
+drift = abs(final - mean_over(t, rssi, 40e-6, 45e-6))
+if drift > 0.1 * band:
+    raise SystemExit(f"the RSSI still moves {drift*1e3:.2f} mV between 40-45 and 45-50 us: no final value")
 avg = moving_mean(t, rssi, 0.5e-6)
 pre = (t >= T_EN) & (t < 50e-6)
 outside = pre & (np.abs(avg - final) > band)

@@ -3,29 +3,18 @@
 * power-down (en low for 8 clock cycles) the real sequencer wakes the block in fast mode.
 * At 50 us the input steps by +1 dB: the RSSI's move sets the 1 dB band around the final
 * value (the architecture's "second run at +1 dB", folded into one transient).
-.include if_source.inc
-.include ibias_ptat.inc
-.include top.inc
-.include loads.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
+.include block.inc
 Vslow slow 0 0
 * differential peak = rms * sqrt 2; +1 dB at 50 us (a zero crossing of the tone)
 Vamp amp 0 PWL(0 {arms*1.41421} 50u {arms*1.41421} 50.001u {arms*1.41421*1.12202})
 Vofs ofs 0 {ofsv}
-Xsrc inp inn vcm amp ofs if_source
-Xib ibias en vdd ibias_ptat
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
-save v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+save v(xdut.lim) v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 tran 5n 70u 0 10n
 linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wake.txt v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+wrdata wake.txt v(xdut.lim) v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 .endc

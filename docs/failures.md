@@ -60,11 +60,29 @@ reset is a level and is unchanged.
 **A vvp from Icarus 12 stopped ngspice.** /usr/bin/iverilog is 12.0, and ngspice's libvvp
 is 13.0, which refuses it at load. Fix: the Makefile checks for Icarus 13.
 
-**rssi_valid high for 15.6 us on an unsettled RSSI.** Wake at ss_cold with 7.4 mV in
-series with inp and 100 uV rms (wake_offset): with OS_COUNT = 80 the RSSI came within
-1 dB only at 30 us. Cause: the sped-up loop had not slewed its capacitor to Vos/beta when
-os_fast fell, and the rest went 12 times slower. Fix: OS_COUNT = 112: valid at 18.4 us,
-never early.
+**rssi_valid high for 15.6 us on an unsettled RSSI; the offset wake still open.** Wake at
+ss_cold with 7.4 mV in series with inp and 100 uV rms (wake_offset), three attempts:
+1. OS_COUNT = 80: the RSSI came within 1 dB only at 30 us, with rssi_valid high from
+   14.4 us (15.6 us early).
+2. OS_COUNT = 112: the bench read 18.4 us, but the waveforms showed the chain still held at
+   +0.56 V when os_fast fell (15.4 us), the RSSI at 200 mV against a true 128 mV: the
+   bench's "final" value (45-50 us) was itself unsettled. The wake post script now fails a
+   run whose limiter does not move, or whose RSSI still drifts, in the final window.
+3. OS_COUNT = 112 with the stuck-limiter rerun (below): os_fast runs again from 17.4 us, the
+   chain moves from 29.4 us, rssi_valid rises at 34.4 us and is never early.
+Cause: beta = 0.019 (set by the 82 dB chain at ss_cold and f_hp <= 200 kHz) needs
+Vos/beta = 390 mV on the loop capacitor against a saturated output of 0.56 V; at x12 the
+time constant is 2RC/12 = 17 us at the wcs corner, so the speed-up alone needs about
+20 us. Open: the loop needs a larger beta with a larger RC, or a higher speed-up with its
+phase margin; pending with the offset cases.
+
+**A clear channel read busy for 69 us after a strong signal.** recover at tt (5 mV offset,
+32 mV rms, then 100 uV): the RSSI stayed outside 1 dB for 73.7 us after the drop with
+rssi_valid high. Cause: under limiting the loop leaves about 4 mV uncancelled, which then
+holds the chain on one side, and the normal loop needs tens of microseconds to slew it out.
+Fix: lim_det gives the limiter's polarity to the sequencer, which drops rssi_valid and
+reruns the speed-ups when it has not moved for 16 cycles: the RSSI is within 1 dB 9.8 us
+after the drop, and rssi_valid is never high outside it past the fast filter's own 5 us.
 
 ## Simulation
 
