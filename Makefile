@@ -36,7 +36,7 @@ IVERILOG ?= iverilog
 rtl: build/rtl/wake_seq.vvp
 build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@mkdir -p build/rtl
-	@$(IVERILOG) -V 2>&1 | head -1 | grep -q 'version 13\.' || { echo "rtl: Icarus 13 is needed (d_cosim's libvvp)"; exit 1; }
+	@case "$$($(IVERILOG) -V 2>&1)" in *"version 13."*) ;; *) echo "rtl: Icarus 13 is needed (d_cosim's libvvp)"; exit 1;; esac
 	$(IVERILOG) -g2012 -Wall -s wake_seq -o $@ $<
 
 # the whole sign-off, as CI runs it

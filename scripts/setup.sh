@@ -11,6 +11,7 @@ python3 -m pip install --quiet numpy
 for tool in signoff ngspice xschem iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool: $tool"; exit 1; }
 done
-iverilog -V 2>&1 | head -1 | grep -q 'version 13\.' || { echo "setup: Icarus 13 is needed (d_cosim's libvvp)"; exit 1; }
+ivl=$(iverilog -V 2>&1 || true)
+case "$ivl" in *"version 13."*) ;; *) echo "setup: Icarus 13 is needed (d_cosim's libvvp)"; exit 1;; esac
 test -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"; exit 1; }
 echo "setup: done"
