@@ -9,7 +9,7 @@ Vamp amp 0 {32m*1.41421}
 Vofs ofs 0 0
 .control
 set num_threads=1
-save i(Vdd) v(rssi_valid) v(vdd)
+save i(Vdd) v(rssi_valid) v(vdd) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 tran 5n 40u 0 10n
 meas tran idd_avg avg i(Vdd) from=30u to=40u
 meas tran valid_end find v(rssi_valid) at=40u
@@ -20,5 +20,10 @@ if valid_end < 0.5*vsup
 end
 let on_ua = -idd_avg*1e6
 echo "on_ua = $&on_ua"
+* the switch gates for the post script's rail check (design review R7)
+linearize v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+set wr_singlescale
+set wr_vecnames
+wrdata idd_gates.txt v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 .endc
 .end

@@ -19,10 +19,15 @@ Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
 .option method=gear maxord=2
 .control
 set num_threads=1
-save i(Vdd)
+save i(Vdd) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 tran 5n 10u 0 10n
 meas tran ipd_avg avg i(Vdd) from=5u to=10u
 let off_ua = -ipd_avg*1e6
 echo "off_ua = $&off_ua"
+* the switch gates for the post script's rail check (design review R7)
+linearize v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+set wr_singlescale
+set wr_vecnames
+wrdata ipd_gates.txt v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 .endc
 .end

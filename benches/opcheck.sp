@@ -21,7 +21,7 @@ Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
 .option method=gear maxord=2
 .control
 set num_threads=1
-save i(Vib) v(vdd) v(tnode) v(vcm) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(rssi)
+save i(Vib) v(vdd) v(tnode) v(vcm) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(rssi) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 tran 10n 20u 0 20n
 meas tran ib find i(Vib) at=20u
 meas tran vcm find v(vcm) at=20u
@@ -49,5 +49,10 @@ echo "vcm_v = $&vcm"
 echo "out_cm_v = $&vo"
 echo "st1_out_v = $&vo1"
 echo "rssi_idle_v = $&rs"
+* the switch gates for the post script's rail check (design review R7)
+linearize v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+set wr_singlescale
+set wr_vecnames
+wrdata opcheck_gates.txt v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 .endc
 .end

@@ -11,12 +11,12 @@ Vamp amp 0 PWL(0 {32m*1.41421} 40u {32m*1.41421} 40.001u {100u*1.41421} 100u {10
 Vofs ofs 0 5m
 .control
 set num_threads=1
-save v(rssi) v(rssi_valid)
+save v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 tran 5n 120u 0 10n
 linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata recover.txt v(rssi) v(rssi_valid)
+wrdata recover.txt v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 .endc
 .end

@@ -6,7 +6,7 @@ in dB of the fitted slope. The line is a least-squares fit of RSSI against input
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, gate_rail_mv, GATES, say
+from wave import load, col, mean_over, check_gates, say
 
 w = load("conform.txt")
 t = col(w, "time")
@@ -34,4 +34,4 @@ say("err_db", float(np.max(np.abs(err))))
 say("slope_mv_db", slope * 1e3)
 say("drift_db", float(np.max(np.abs(drift))) / slope)
 say("rssi_100uv_v", v[0])
-say("gate_rail_mv", gate_rail_mv(w, GATES))
+check_gates(w)

@@ -8,7 +8,7 @@ are its own settling. invalid_us counts from the drop itself (information)."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, moving_mean, vdd, say
+from wave import load, col, mean_over, moving_mean, check_gates, vdd, say
 
 T_DROP, T_STEP = 40e-6, 100e-6
 T_FILTER = 5e-6                 # the fast filter's own settling after the drop
@@ -30,3 +30,4 @@ say("recover_us", ((t[np.where(outside)[0][-1]] if outside.any() else T_DROP) - 
 say("band_mv", band * 1e3)
 say("final_rssi_mv", final * 1e3)
 say("rssi_at_drop_mv", mean_over(t, rssi, T_DROP - 5e-6, T_DROP) * 1e3)
+check_gates(w)

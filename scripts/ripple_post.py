@@ -5,7 +5,7 @@ settling) is taken out, over the local slope from the -1.25 dB and +1.25 dB leve
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, gate_rail_mv, GATES, vdd, say
+from wave import load, col, mean_over, check_gates, vdd, say
 
 w = load("ripple.txt")
 t = col(w, "time")
@@ -24,4 +24,4 @@ if slope <= 0:
 say("ripple_db", pp / slope)
 say("ripple_pp_mv", pp * 1e3)
 say("slope_mv_db", slope * 1e3)
-say("gate_rail_mv", gate_rail_mv(w, GATES))
+check_gates(w)

@@ -2,7 +2,7 @@
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, say
+from wave import load, col, mean_over, check_gates, say
 
 w = load("typ.txt")
 t = col(w, "time")
@@ -24,3 +24,4 @@ for k, te in enumerate(30e-6 + 10e-6 * np.arange(6)):
     figures += [(f"swing_mv_{lvl}", swing * 1e3), (f"rssi_mv_{lvl}", r * 1e3)]
 for name, value in figures:
     say(name, value)
+check_gates(w)

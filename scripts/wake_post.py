@@ -10,7 +10,7 @@ fails, as a chain still recovering from offset gives no final value."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, moving_mean, gate_rail_mv, GATES, vdd, say
+from wave import load, col, mean_over, moving_mean, check_gates, vdd, say
 
 T_EN = 1e-6                      # the enable edge in benches/wake.sp
 w = load("wake.txt")
@@ -42,4 +42,4 @@ say("valid_early_us", float(np.sum(outside & valid)) * dt * 1e6)
 say("band_mv", band * 1e3)
 say("final_rssi_mv", final * 1e3)
 say("t_rssi_valid_us", (t_rise - T_EN) * 1e6)
-say("gate_rail_mv", gate_rail_mv(w, GATES))
+check_gates(w)

@@ -72,5 +72,14 @@ def gate_rail_mv(w, gates, t_from=1e-6, t_to=None):
     return 1e3 * worst
 
 
+def check_gates(w, limit_mv=10.0):
+    """Design review R7 in every bench: print gate_rail_mv and fail the run when any switch
+    gate sits more than limit_mv from its rail after 1 us."""
+    g = gate_rail_mv(w, GATES)
+    say("gate_rail_mv", g)
+    if g > limit_mv:
+        raise SystemExit(f"a switch gate sits {g:.2f} mV from its rail (at most {limit_mv} mV)")
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")

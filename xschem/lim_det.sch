@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l_Mt_D sig_type=std_logic lab=cs}
 C {lab_pin.sym} 180 260 0 1 {name=l_Mt_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 290 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
-T {tail: 2 uA, two bias units (w=1u l=8u fingers, the bias contract)} 320 200 0 0 0.2 0.2 {}
+T {tail: 2 uA, two bias units (w=1u l=8u fingers, the bias cell's unit)} 320 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=M3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 0 {name=l_M3_D sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1080 260 0 1 {name=l_M3_G sig_type=std_logic lab=xa}

@@ -10,7 +10,7 @@ T {devices, inputs in parallel. Pair A: small on inp, large on inn; pair B: smal
 T {large on inp. The small devices' drains are joined at iout (current flows into iout} -40 -440 0 0 0.3 0.3 {}
 T {from the isum node): 2*I0/(K+1) = 0.8 uA with no input, rising to I0 = 2 uA at full} -40 -400 0 0 0.3 0.3 {}
 T {drive, as one small device takes its whole tail. The large devices' drains go to vdd.} -40 -360 0 0 0.3 0.3 {}
-T {Measured (build/dev/h1/rect_dc.sp, iout at 0 / 0.1 / 0.3 / 0.45 V differential DC, iout} -40 -320 0 0 0.3 0.3 {}
+T {Measured in a scratch DC run with the first tails (iout at 0 / 0.1 / 0.3 / 0.45 V differential, iout} -40 -320 0 0 0.3 0.3 {}
 T {held at VDD - 0.45 V): tt 0.72 / 0.83 / 1.53 / 1.88 uA; ss_cold 0.46 / 0.61 / 1.22 / 1.28.} -40 -280 0 0 0.3 0.3 {}
 T {Ports: vdd vss inp inn iout vbn} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}

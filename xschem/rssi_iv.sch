@@ -74,7 +74,7 @@ C {lab_pin.sym} 2020 290 0 0 {name=l_Mio_D sig_type=std_logic lab=flr}
 C {lab_pin.sym} 1980 260 0 1 {name=l_Mio_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 230 0 0 {name=l_Mio_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 260 0 0 {name=l_Mio_B sig_type=std_logic lab=vdd}
-T {--- Io ~1 uA from vbp (L=2u, the bias contract; 1.2-1.4 uA as drawn, narrow width, not} 2120 200 0 0 0.2 0.2 {}
+T {--- Io ~1 uA from vbp (L=2u, the bias cell's PMOS unit; 1.2-1.4 uA as drawn, narrow width, not} 2120 200 0 0 0.2 0.2 {}
 T {critical) into the floor node: keeps the shunt conducting when dI is near 0 or below.} 2120 222 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 260 0 0 {name=Riv w=0.5u l=106.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 230 0 0 {name=l_Riv_P sig_type=std_logic lab=niv}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1120 550 0 0 {name=l_Mrp_S sig_type=std_logic lab=frs}
 C {lab_pin.sym} 1120 520 0 0 {name=l_Mrp_B sig_type=std_logic lab=vss}
 T {--- regulated floor. Replica of sfbuf's follower (w=20u l=1u at 10 uA): w=2u l=1u at} 1220 460 0 0 0.2 0.2 {}
 T {1 uA, same density, same 2 um fingers. Its drain current is forced to equal the 1 uA} 1220 482 0 0 0.2 0.2 {}
-T {sink XMsk0-9 through the PMOS mirror XMpa/XMpb; the loop sets flr = V(frs) + V_GS.} 1220 504 0 0 0.2 0.2 {}
+T {sink XMsk through the PMOS mirror XMpa/XMpb; the loop sets flr = V(frs) + V_GS.} 1220 504 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 520 0 0 {name=Rs w=0.5u l=145u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 490 0 0 {name=l_Rs_P sig_type=std_logic lab=frs}
 C {lab_pin.sym} 2000 550 0 0 {name=l_Rs_M sig_type=std_logic lab=vss}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1080 780 0 1 {name=l_Msk_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 810 0 0 {name=l_Msk_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 780 0 0 {name=l_Msk_B sig_type=std_logic lab=vss}
 T {1 uA sink from vbn, sets the replica's current: one bias unit (w=1u l=8u, the bias} 1220 720 0 0 0.2 0.2 {}
-T {contract), the same finger as the follower's tail, so the replica sits at the follower's} 1220 742 0 0 0.2 0.2 {}
+T {cell's unit), the same finger as the follower's tail, so the replica sits at the follower's} 1220 742 0 0 0.2 0.2 {}
 T {density at every corner.} 1220 764 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=Msh l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 750 0 0 {name=l_Msh_D sig_type=std_logic lab=flr}

@@ -26,4 +26,4 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l_Mt_D sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 0 0 1 {name=l_Mt_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
-T {tail: 10 uA from vbn: ten bias units (w=1u l=8u each, the bias contract); Vdsat ~0.1 V.} 1220 -60 0 0 0.2 0.2 {}
+T {tail: 10 uA from vbn: ten bias units (w=1u l=8u each, the bias cell's unit); Vdsat ~0.1 V.} 1220 -60 0 0 0.2 0.2 {}

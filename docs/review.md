@@ -15,7 +15,7 @@ the drawn core is the second issue's.
 | R4: sequencer cleared only through its synchroniser | en low an asynchronous reset of every flop; release through two flops; rssi_valid = valid_q & en | `rtl/wake_seq.sv` does so. Runs: a scratch ngspice run of the d_cosim wrapper at tt (clock stopped 50 ns after en falls; en low for 20 ns with the clock stopped; clock restarted 5 us late): rssi_valid fell 40 ps after en, and both speed-ups fired on each wake | implemented; the committed `seq` bench with the whole matrix (0, 50, 150 ns; 20 ns, 100 ns, 1 us pulses) is not built: pending `seq-bench` (third issue) |
 | R5: slow change while enabled | registered slow_q alone moves C_slow; rssi_valid falls a cycle first; os_fast holds its count | `rtl/wake_seq.sv` does so. Runs: the same scratch run toggled slow at 20 us and at 50.06, 51.03, 51.6 us (valid fell one cycle before slow_q each time), and an Icarus run toggled slow at 0.5, 3.4, 8.3 us during a wake (os_fast still fell at its full count). `ripple` uses the mechanism to re-settle C_slow after each level step, four corners, CI | implemented; the `seq` bench and the transistor `mode` bench are not built: pending `seq-bench` (third issue) |
 | R6: power-down current leaves out the sequencer | clock gated by en; ipd with the gate-level sequencer, clock running | the RTL gates its clock (latch-based clock gate); `ipd` at ff_hot with the clock running counts the analog part only (row `powerdown_current`), CI | analog part met (see results); the gate-level sequencer in `ipd` is not built: pending `powerdown_current-gate-level` (third issue) |
-| R7: d_cosim bridges at the wrong levels | bridges at 0/vdd with thresholds at vdd/2 and given delays; switches through the block's own inverters; en low >= 3 cycles first; gates within 10 mV of a rail after 1 us | `spice/wake_seq_cosim.spice` takes the levels from the corner's vdd; every transient starts with en low for 1 us (8 cycles); `wake`, `conform`, `ripple` print `gate_rail_mv` over every switch gate, sampled before each clock edge after 1 us (rows `gate_rail_wake`, `gate_rail_conform`, `gate_rail_ripple`), four corners, CI | met (largest about 0.1 mV, at ff_hot). A bridge check at ss_cold and ff_hot (levels exactly 0 and vdd) was a scratch run |
+| R7: d_cosim bridges at the wrong levels | bridges at 0/vdd with thresholds at vdd/2 and given delays; switches through the block's own inverters; en low >= 3 cycles first; gates within 10 mV of a rail after 1 us | `spice/wake_seq_cosim.spice` takes the levels from the corner's vdd; every transient starts with en low for 1 us (8 cycles); every transient bench (wake, wake_offset, conform, ripple, recover, typ, idd, ipd, opcheck) prints `gate_rail_mv` over every switch gate, sampled 20 ns before each clock edge after 1 us, and its post script fails the run past 10 mV; rows `gate_rail_wake`, `gate_rail_conform`, `gate_rail_ripple` at four corners, CI | met (largest about 0.1 mV, at ff_hot). A bridge check at ss_cold and ff_hot (levels exactly 0 and vdd) was a scratch run |
 | R8: CI time | a level held until the RSSI drifts < 0.05 dB over 5 us, else the figure fails; faults on short benches; run times recorded; CI <= 60 min | `conform` holds each level 10 us and its post script fails a level that drifted >= 0.05 dB over its last 5 us (row `conform_drift`); run times in the README | met: see the README's run times. No fault is planted yet |
 | R9: conformance range stops short | 32 mV as a level | `conform` prints its level list, which ends at 31.6 mV and 32 mV | met |
 | R10: conformance measured without noise | noise in the conform input from a seeded source sized by .noise | not built: the conformance figures are noiseless | pending `conform-noise` (second issue) |
