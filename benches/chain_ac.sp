@@ -15,14 +15,14 @@ xib ibias en vdd ibias_ptat
 xbias vdd 0 ibias en vbn vbp vcm bias
 * --- the offset loop, closed as in the block, with its speed-up off (os_fast low)
 vosf os_fast 0 0
-xos vdd 0 outp outn o1p o1n vbn vbp os_fast os_loop
+xos vdd 0 o4p o4n o1p o1n vbn vbp os_fast os_loop
 * --- source: vsig is the differential EMF (ac 1), 500 ohm a side
 vsig sig 0 dc 0 ac 1
 Bsp sp 0 V = v(vcm) + 0.5*v(sig)
 Bsn sn 0 V = v(vcm) - 0.5*v(sig)
 Rsp sp inp 500
 Rsn sn inn 500
-xdut vdd 0 inp inn outp outn o1p o1n isum vbn lim_core
+xdut vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn lim_core
 Cop outp 0 0.2p
 Con outn 0 0.2p
 visum visum 0 {vdd-0.45}

@@ -15,8 +15,8 @@ Ecm cm 0 vcm 0 1
 Vin sp cm dc 0 ac 1
 Rp sp inp 500
 Rn cm inn 500
-Xcore vdd vss inp inn outp outn o1p o1n isum vbn lim_core
-Xos vdd vss outp outn o1p o1n vbn vbp os_fast os_loop
+Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn lim_core
+Xos vdd vss o4p o4n o1p o1n vbn vbp os_fast os_loop
 * the rectifiers' summing node held where rssi_iv's diode holds it
 Visum isum 0 {vdd-0.45}
 Cloadp outp 0 0.2p

@@ -22,13 +22,11 @@
 // after release loads the counts and the mode.
 //
 // Counts, at 8 MHz (set from the wake benches):
-//   OS_COUNT      = 112 : 14 us. The loop must cancel the driver's 5 mV and 3 sigma of
+//   OS_COUNT      = 80  : 10 us. The loop must cancel the driver's 5 mV and 3 sigma of
 //                         st1's own offset (2.4 mV) at ss_cold, the slowest slew (a case
-//                         of the plan's second review). With 7.4 mV and 100 uV rms in, 80
-//                         cycles left the RSSI outside 1 dB until 30 us with rssi_valid
-//                         high from 14.4 us; 112 is not enough either (about 20 us are
-//                         needed at x12), and the stuck-limiter rerun below completes it:
-//                         valid at 34.4 us (wake_offset bench, ss_cold; still open).
+//                         of the plan's second review): with 7.4 mV and 100 uV rms in, the
+//                         RSSI is valid at 14.4 us (wake_offset bench, ss_cold), the loop
+//                         being closed around st1..st4 (beta ~ 0.12).
 //   RF_FAST_COUNT = 80  : 10 us, the fast filter shorted while the loop settles, so
 //                         the RSSI follows the chain's settling at once.
 //   RF_SLOW_COUNT = 192 : 24 us, slow mode: C_fast + C_slow charged through the
@@ -58,7 +56,7 @@ module wake_seq_icg (
 endmodule
 
 module wake_seq #(
-    parameter int OS_COUNT      = 112,
+    parameter int OS_COUNT      = 80,
     parameter int RF_FAST_COUNT = 80,
     parameter int RF_SLOW_COUNT = 192,
     parameter int SETTLE_COUNT  = 32,

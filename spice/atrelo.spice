@@ -5,11 +5,11 @@
 * bias: gate lines vbn/vbp (PTAT/R from ibias), off while en is low; vcm replica
 xbias vdd vss ibias en vbn vbp vcm bias
 * the gain chain with its six rectifiers summing at isum
-xcore vdd vss inp inn outp outn o1p o1n isum vbn lim_core
+xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn lim_core
 * zero-input replica rectifier: its inputs at the chain's common mode (R1's pedestal)
 xrep vdd vss vcm vcm iped vbn lim_rect
-* offset loop: st5's outputs back into st1's loads
-xos vdd vss outp outn o1p o1n vbn vbp os_fast os_loop
+* offset loop: st4's outputs back into st1's loads
+xos vdd vss o4p o4n o1p o1n vbn vbp os_fast os_loop
 * RSSI current-to-voltage stage with its switched filter, and the output follower
 xiv vdd vss isum iped vbn vbp rf_short slow_q vfil rssi_iv
 xbuf vdd vss vfil rssi vbn sfbuf

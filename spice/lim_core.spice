@@ -1,10 +1,11 @@
 * lim_core: the atrelo limiting chain with its successive-detection rectifiers.
 * st1..st5 in cascade, DC-coupled; r0 on the input, rK on stK's outputs; all six
 * rectifier outputs joined at isum (a PMOS diode in rssi_iv sources their current).
-* o1p/o1n are st1's outputs, where os_loop's aux pair drains; outp/outn are st5's.
+* o1p/o1n are st1's outputs, where os_loop's aux pair drains; o4p/o4n are st4's, which
+* os_loop senses; outp/outn are st5's.
 * Wire loads are estimates until the core is drawn (removed once extracted).
-* Ports: vdd vss inp inn outp outn o1p o1n isum vbn
-.subckt lim_core vdd vss inp inn outp outn o1p o1n isum vbn
+* Ports: vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn
+.subckt lim_core vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn
 xst1 vdd vss inp inn o1p o1n vbn lim_stage
 xst2 vdd vss o1p o1n o2p o2n vbn lim_stage
 xst3 vdd vss o2p o2n o3p o3n vbn lim_stage

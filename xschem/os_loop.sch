@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {os_loop: the chain's offset-cancellation loop.} -40 -440 0 0 0.3 0.3 {}
-T {A differential RC low-pass of st5's outputs (sp, sn) drives a degenerated aux NMOS pair} -40 -400 0 0 0.3 0.3 {}
+T {A differential RC low-pass of st4's outputs (sp, sn) drives a degenerated aux NMOS pair} -40 -400 0 0 0.3 0.3 {}
 T {whose drains pull on st1's loads (dp, dn); PMOS sources give the aux current back so} -40 -360 0 0 0.3 0.3 {}
 T {st1 keeps its common mode. os_fast (logic, 0/vdd) shorts 11/12 of each R (x12 speed).} -40 -320 0 0 0.3 0.3 {}
 T {Sign: sp > sn gives fp > fn, so Ma1 pulls dp down: st1's (dp - dn) falls, the loop is} -40 -280 0 0 0.3 0.3 {}
@@ -34,7 +34,7 @@ C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=Rp1 w=0.5u l=400u model=rppd body=vss sp
 C {lab_pin.sym} 2000 -30 0 0 {name=l_Rp1_P sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2000 30 0 0 {name=l_Rp1_M sig_type=std_logic lab=ap1}
 T {R = 2.5 MOhm a side in 12 rppd segments of 208 kOhm (800 squares at 0.5 um);} 2120 -60 0 0 0.2 0.2 {}
-T {with C = 34 pF floating, 2RC = 170 us, f_hp = A*beta/(2 pi 2RC) ~ 150 kHz} 2120 -38 0 0 0.2 0.2 {}
+T {with C = 34 pF floating, 2RC = 170 us, f_hp = A1..4*beta/(2 pi 2RC) ~ 150 kHz} 2120 -38 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 0 0 0 {name=Rp2 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 -30 0 0 {name=l_Rp2_P sig_type=std_logic lab=ap1}
 C {lab_pin.sym} 2900 30 0 0 {name=l_Rp2_M sig_type=std_logic lab=ap2}
@@ -133,15 +133,16 @@ C {lab_pin.sym} 220 2050 0 0 {name=l_Ma1_D sig_type=std_logic lab=dp}
 C {lab_pin.sym} 180 2080 0 1 {name=l_Ma1_G sig_type=std_logic lab=fp}
 C {lab_pin.sym} 220 2110 0 0 {name=l_Ma1_S sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 220 2080 0 0 {name=l_Ma1_B sig_type=std_logic lab=vss}
-T {aux pair: 3 uA a side, weak inversion (gm ~ 85 uS); 233 kOhm between the sources} 320 2020 0 0 0.2 0.2 {}
-T {sets gm_eff = 1/(1/gm + Rd/2) ~ 7.8 uS = 0.019 x gm_st1 (the chain's 78 dB, not the} 320 2042 0 0 0.2 0.2 {}
-T {plan's 70, sets beta: f_hp ~ 150 kHz at tt, <= 200 kHz at ss_cold), linear to +-0.75 V (+-6 uA)} 320 2064 0 0 0.2 0.2 {}
+T {aux pair: 3 uA a side, weak inversion (gm ~ 85 uS); 16 kOhm between the sources} 320 2020 0 0 0.2 0.2 {}
+T {sets gm_eff = 1/(1/gm + Rd/2) = beta x gm_st1, beta ~ 0.12: the loop spans st1..st4 (~63 dB),} 320 2042 0 0 0.2 0.2 {}
+T {so f_hp ~ 150 kHz at tt needs this beta, and Vos/beta is small: 7.4 mV needs ~60 mV on C,} 320 2064 0 0 0.2 0.2 {}
+T {which the x12 loop slews in a few us (around st5 too, beta 0.019 needed 390 mV: 20 us)} 320 2086 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2080 0 0 {name=Ma2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 2050 0 0 {name=l_Ma2_D sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1080 2080 0 1 {name=l_Ma2_G sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1120 2110 0 0 {name=l_Ma2_S sig_type=std_logic lab=sa2}
 C {lab_pin.sym} 1120 2080 0 0 {name=l_Ma2_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 2080 0 0 {name=Rd w=0.5u l=450u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 2080 0 0 {name=Rd w=0.5u l=30.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2050 0 0 {name=l_Rd_P sig_type=std_logic lab=sa1}
 C {lab_pin.sym} 2000 2110 0 0 {name=l_Rd_M sig_type=std_logic lab=sa2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 2080 0 0 {name=Mt1 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -23,7 +23,7 @@ and flow, and the datasheet are the third's (see `signoff/pending`).
  (1 kOhm)  |       |       |       |       |       +---[lim_det]-----+
          [r0]    [r1]    [r2]    [r3]    [r4]    [r5]    six full-wave rectifiers
            +-------+-------+-- isum -------+-------+     (+ one zero-input replica)
-  [os_loop]: RC low-pass of st5's outputs -> degenerated aux pair into st1's loads
+  [os_loop]: RC low-pass of st4's outputs -> degenerated aux pair into st1's loads
   [rssi_iv]: isum - 6 x pedestal -> R_iv on a regulated floor -> R_f -> C_fast (+ C_slow)
   [sfbuf]:   source follower -> rssi
 ```
@@ -70,16 +70,19 @@ SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
   current per um that depends on finger width, and weak-inversion copies at L = 2 um moved
   18% with drain voltage (docs/failures.md).
 - The chain: R_L = 20.6 kOhm (not the plan's 12.5): the input pair's own output
-  resistance took 2 dB off each stage. Stage gain 15.5 dB at tt; the chain 74 to 82 dB over
-  the corners (the plan's 70 +- 3 assumed gm*R_L alone).
+  resistance took 2 dB off each stage. Stage gain 15.5 dB at tt (a scratch stage run with
+  its real load); the chain 74 to 82 dB over the corners (chain_ac, the CI run below; the
+  plan's 70 +- 3 assumed gm*R_L alone).
 - The offset loop: beta = 0.019 (not 0.05), so f_hp stays at 150 kHz (tt) and under
   200 kHz at every corner with the higher gain; R = 2.5 MOhm a side in 12 segments, 34 pF
   floating, x12 while os_fast.
-- RSSI: slope 3.4 mV/dB at tt (the plan's 5 assumed a unity follower; the follower's body
-  effect and load leave about 0.78), rising with temperature as the plan says; rssi_iv
-  returns R_iv to a regulated floor (a replica of the follower's V_GS plus 75 mV) that moves
-  1.6 to 5.9 mV over the isum range at tt, ss_hot and ss_cold, and 21.5 mV at ff_hot
-  (rssi_dc, the CI run below).
+- RSSI: slope 3.4 mV/dB at tt (conform, the CI run below) against the plan's 5: the
+  rectifiers give 0.077 uA/dB at tt (a scratch successive-detection run of lim_core; the
+  plan assumed 0.1), and the follower's body effect and load leave a gain of about 0.78.
+  The slope rises with temperature as the plan says (2.5 to 4.4 mV/dB over the corners).
+  rssi_iv returns R_iv to a regulated floor (a replica of the follower's V_GS plus 75 mV)
+  that moves 1.6 to 5.9 mV over the isum range at tt, ss_hot and ss_cold, and 21.5 mV at
+  ff_hot (rssi_dc, the CI run below).
 - Sequencer: OS_COUNT = 112, RF_FAST_COUNT = 80, RF_SLOW_COUNT = 192, SETTLE_COUNT = 32 and
   STUCK_COUNT = 16 cycles of 8 MHz. `lim_det` hands it the limiter's polarity: when the chain
   is held on one side for 2 us it drops rssi_valid and runs the speed-ups again (a case of
