@@ -73,9 +73,11 @@ SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
   resistance took 2 dB off each stage. Stage gain 15.5 dB at tt (a scratch stage run with
   its real load); the chain 74 to 82 dB over the corners (chain_ac, the CI run below; the
   plan's 70 +- 3 assumed gm*R_L alone).
-- The offset loop: beta = 0.019 (not 0.05), so f_hp stays at 150 kHz (tt) and under
-  200 kHz at every corner with the higher gain; R = 2.5 MOhm a side in 12 segments, 34 pF
-  floating, x12 while os_fast.
+- The offset loop senses st4's outputs, not st5's: around four stages (about 63 dB) beta is
+  about 0.12 for f_hp near 150 kHz, so 7.4 mV of offset needs only about 60 mV on the loop
+  capacitor and the x12 speed-up cancels it within the wake (around all five stages, f_hp
+  <= 200 kHz forced beta to 0.019 and the offset wake took 30 us; docs/failures.md).
+  R = 2.5 MOhm a side in 12 segments, 34 pF floating, x12 while os_fast.
 - RSSI: slope 3.4 mV/dB at tt (conform, the CI run below) against the plan's 5: the
   rectifiers give 0.077 uA/dB at tt (a scratch successive-detection run of lim_core; the
   plan assumed 0.1), and the follower's body effect and load leave a gain of about 0.78.
@@ -83,7 +85,7 @@ SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
   rssi_iv returns R_iv to a regulated floor (a replica of the follower's V_GS plus 75 mV)
   that moves 1.6 to 5.9 mV over the isum range at tt, ss_hot and ss_cold, and 21.5 mV at
   ff_hot (rssi_dc, the CI run below).
-- Sequencer: OS_COUNT = 112, RF_FAST_COUNT = 80, RF_SLOW_COUNT = 192, SETTLE_COUNT = 32 and
+- Sequencer: OS_COUNT = 80, RF_FAST_COUNT = 80, RF_SLOW_COUNT = 192, SETTLE_COUNT = 32 and
   STUCK_COUNT = 16 cycles of 8 MHz. `lim_det` hands it the limiter's polarity: when the chain
   is held on one side for 2 us it drops rssi_valid and runs the speed-ups again (a case of
   the plan's second review).
@@ -98,7 +100,7 @@ All transistor figures below are on the **schematic** view (xschem netlists of t
 cells, SPICE levels above), with no layout: the rows that name the extracted core
 (chain_gain, input_noise, chain_bandwidth) stand in `signoff/pending` until the core is
 drawn (second issue). The conformance figures are noiseless (design review R10, pending).
-Run: the clean-clone CI run of 2026-12-22 (`bash .ci/run`, which runs `make test`:
+Run: the clean-clone CI run of 2026-12-23, 00:17 UTC (`bash .ci/run`, which runs `make test`:
 `signoff run signoff/atrelo.toml`), verdict SIGNOFF OPEN; corners as the lock gives them
 (tt 1.2 V 27 C; ss_hot 1.08 V 105 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 105 C).
 
@@ -106,17 +108,17 @@ Run: the clean-clone CI run of 2026-12-22 (`bash .ci/run`, which runs `make test
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| chain_gain (chain_ac.gain_db) | >= 55 dB | 78.3 | 74.6 | 82.2 | 73.8 | met on the schematic; extracted view pending |
-| rssi_conformance (conform.err_db) | within +-2 dB | 0.75 | 1.52 | 0.76 | 1.55 | met, noiseless |
-| fitted RSSI slope (conform.slope_mv_db) | information | 3.39 mV/dB | 4.15 | 2.53 | 4.38 | |
-| wake_time (wake.t_valid_us) | <= 20 us | 18.4 | 18.4 | 18.4 | 18.4 | met |
-| slow_ripple (ripple.ripple_db) | <= 0.3 dB | 0.085 | 0.120 | 0.077 | 0.074 | met |
-| input_noise (noise.vn_nv) | <= 15 nV/rtHz | | 11.4 | | | met on the schematic; extracted view pending |
+| chain_gain (chain_ac.gain_db) | >= 55 dB | 78.1 | 74.3 | 82.0 | 73.6 | met on the schematic; extracted view pending |
+| rssi_conformance (conform.err_db) | within +-2 dB | 0.74 | 1.55 | 0.73 | 1.57 | met, noiseless |
+| fitted RSSI slope (conform.slope_mv_db) | information | 3.38 mV/dB | 4.14 | 2.52 | 4.36 | |
+| wake_time (wake.t_valid_us) | <= 20 us | 14.4 | 14.4 | 14.4 | 14.4 | met |
+| slow_ripple (ripple.ripple_db) | <= 0.3 dB | 0.086 | 0.122 | 0.077 | 0.074 | met |
+| input_noise (noise.vn_nv) | <= 15 nV/rtHz | | 11.6 | | | met on the schematic; extracted view pending |
 | supply_current (idd.on_ua) | <= 300 uA | 262.9 | | | | met (at 32 mV rms in) |
 | powerdown_current (ipd.off_ua) | <= 2 uA | | | | 1.72 | met for the analog part; the gate-level sequencer is not counted yet (R6, pending) |
 | model_slope (model.slope_err_pct) | within 5% | | | | | pending: the model is the third issue's |
 | model_range, stretch (model.range_1db_db) | >= 60 dB | | | | | pending: the model is the third issue's |
-| chain_bandwidth, stretch (chain_ac.f3db_mhz) | >= 5 MHz | 7.05 | 7.66 | 5.08 | 8.82 | met on the schematic; extracted view pending |
+| chain_bandwidth, stretch (chain_ac.f3db_mhz) | >= 5 MHz | 7.16 | 7.67 | 5.51 | 8.75 | met on the schematic; extracted view pending |
 
 ### The project's own rows
 
@@ -124,43 +126,44 @@ Run: the clean-clone CI run of 2026-12-22 (`bash .ci/run`, which runs `make test
 |---|---|---|---|---|---|---|
 | rssi_floor (rssi_dc.floor_v), R1 | >= 0.1 V | 0.135 | 0.170 | 0.106 | 0.157 | met |
 | rssi_top_margin (rssi_dc.top_margin_v), R1 | > 0 V | 0.200 | 0.076 | 0.163 | 0.227 | met |
-| rssi_floor_block (conform.rssi_100uv_v), R1 | >= 0.1 V | 0.141 | 0.150 | 0.127 | 0.130 | met |
+| rssi_floor_block (conform.rssi_100uv_v), R1 | >= 0.1 V | 0.141 | 0.150 | 0.127 | 0.129 | met |
 | ibias_ptat (opcheck.ibias_err_pct), R3 | <= 1% | 0.06 (10.01 uA) | 0.07 (11.31) | 0.51 (7.14) | 0.09 (13.79) | met |
-| offset_hp (chain_ac.fhp_khz) | <= 200 kHz | 150 | 84 | 193 | 112 | met |
+| offset_hp (chain_ac.fhp_khz) | <= 200 kHz | 148 | 88 | 176 | 121 | met |
 | valid_early (wake.valid_early_us), second review case 1 | 0 us | 0 | 0 | 0 | 0 | met |
-| gate_rail_wake, _conform, _ripple (gate_rail_mv), R7 | <= 10 mV | 0.03 | 0.05 | 0.02 | 0.10 | met (largest of the three benches; every other transient bench fails its run past 10 mV) |
+| gate_rail_wake, _conform, _ripple (gate_rail_mv), R7 | <= 10 mV | 0.03 | 0.04 | 0.02 | 0.10 | met (largest of the three benches; every other transient bench fails its run past 10 mV) |
 | conform_drift (conform.drift_db), R8 | <= 0.05 dB | 0.014 | 0.032 | 0.032 | 0.004 | met |
-| wake_offset_time (wake_offset.t_valid_us), case 3 | <= 20 us | | | 34.4 | | **not met**, pending (docs/failures.md) |
+| wake_offset_time (wake_offset.t_valid_us), case 3 | <= 20 us | | | 14.4 | | met |
 | wake_offset_early (wake_offset.valid_early_us), case 3 | 0 us | | | 0 | | met |
-| strong_signal_recovery (recover.blocked_us), case 2 | 0 us | 0 | | | | met; RSSI within 1 dB 9.8 us after 32 mV ends |
+| strong_signal_recovery (recover.blocked_us), case 2 | 0 us | 0 | | | | met; the RSSI within 1 dB 13.0 us after 32 mV ends |
 
-### `make typ` (tt, schematic; run by `make typ`, 2026-12-22)
+### `make typ` (tt, schematic; run by `make typ`, 2026-12-23 00:22 UTC)
 
 | input (uV rms) | limiter swing (mV pp, differential) | rssi (mV) | step (mV) |
 |---|---|---|---|
-| 100 | 1181 | 141.4 | |
-| 316 | 1448 | 176.3 | 34.9 |
-| 1000 | 1489 | 207.2 | 30.9 |
-| 3162 | 1537 | 241.5 | 34.3 |
-| 10000 | 1589 | 278.9 | 37.4 |
-| 31623 | 1675 | 309.6 | 30.7 |
+| 100 | 1179 | 140.9 | |
+| 316 | 1466 | 175.8 | 34.9 |
+| 1000 | 1506 | 206.6 | 30.7 |
+| 3162 | 1552 | 241.0 | 34.4 |
+| 10000 | 1594 | 278.1 | 37.1 |
+| 31623 | 1684 | 308.6 | 30.5 |
 
 ### Run times (the same CI run: eight ngspice runs at once on 8 cores)
 
 | bench | seconds a run | corners |
 |---|---|---|
-| conform | 676 to 742 | 4 |
-| ripple | 372 to 424 | 4 |
-| recover | 295 | tt |
-| wake | 194 to 211 | 4 |
-| idd | 135 | tt |
-| wake_offset | 108 | ss_cold |
-| opcheck | 12 | 4 |
+| conform | 601 to 713 | 4 |
+| recover | 395 | tt |
+| ripple | 329 to 388 | 4 |
+| wake | 180 to 203 | 4 |
+| wake_offset | 179 | ss_cold |
+| idd | 146 | tt |
+| opcheck | 11 to 13 | 4 |
 | ipd | 7 | ff_hot |
 | chain_ac, rssi_dc, noise | 1 or less | 4, 4, ss_hot |
 
-CI's wall time: 927 s (15.5 minutes) for `bash .ci/run` in a clean clone, set-up included
-(design review R8: at most 60 minutes on 8 cores). It was not timed on a 2-core machine.
+CI's wall time: 972 s (16 minutes) for `bash .ci/run` in a clean clone with an empty HOME,
+set-up included (design review R8: at most 60 minutes on 8 cores). It was not timed on a
+2-core machine.
 
 ## Open items
 

@@ -34,9 +34,10 @@ the rectifiers' common source so high that the small devices ran in triode into 
 node at VDD - 0.45 V. Fix: a strong-inversion unit, w=0.3u l=4u (V_GS 0.45 to 0.65 V).
 
 **Offset loop corner at 390 kHz.** With the plan's beta = 0.05 and a chain of 78 to 82 dB
-(not 70), the loop's high-pass corner would have been 360 to 390 kHz. Fix: more
+(not 70), the loop's high-pass corner would have been 360 to 390 kHz. First fix: more
 degeneration in the aux pair (233 kOhm between its sources), beta = 0.019: f_hp 150 kHz at
-tt, 193 kHz at ss_cold (chain_ac).
+tt, 193 kHz at ss_cold (chain_ac); this made the offset wake too slow (below), and the loop
+now senses st4 with beta about 0.12 (16 kOhm between the sources).
 
 ## RSSI stage
 
@@ -60,21 +61,21 @@ reset is a level and is unchanged.
 **A vvp from Icarus 12 stopped ngspice.** /usr/bin/iverilog is 12.0, and ngspice's libvvp
 is 13.0, which refuses it at load. Fix: the Makefile checks for Icarus 13.
 
-**rssi_valid high for 15.6 us on an unsettled RSSI; the offset wake still open.** Wake at
-ss_cold with 7.4 mV in series with inp and 100 uV rms (wake_offset), three attempts:
-1. OS_COUNT = 80: the RSSI came within 1 dB only at 30 us, with rssi_valid high from
-   14.4 us (15.6 us early).
+**rssi_valid high for 15.6 us on an unsettled RSSI (offset wake).** Wake at ss_cold with
+7.4 mV in series with inp and 100 uV rms (wake_offset), four attempts:
+1. OS_COUNT = 80, loop around st1..st5 (beta = 0.019): the RSSI came within 1 dB only at
+   30 us, with rssi_valid high from 14.4 us (15.6 us early).
 2. OS_COUNT = 112: the bench read 18.4 us, but the waveforms showed the chain still held at
    +0.56 V when os_fast fell (15.4 us), the RSSI at 200 mV against a true 128 mV: the
    bench's "final" value (45-50 us) was itself unsettled. The wake post script now fails a
    run whose limiter does not move, or whose RSSI still drifts, in the final window.
-3. OS_COUNT = 112 with the stuck-limiter rerun (below): os_fast runs again from 17.4 us, the
-   chain moves from 29.4 us, rssi_valid rises at 34.4 us and is never early.
-Cause: beta = 0.019 (set by the 82 dB chain at ss_cold and f_hp <= 200 kHz) needs
-Vos/beta = 390 mV on the loop capacitor against a saturated output of 0.56 V; at x12 the
-time constant is 2RC/12 = 17 us at the wcs corner, so the speed-up alone needs about
-20 us. Open: the loop needs a larger beta with a larger RC, or a higher speed-up with its
-phase margin; pending with the offset cases.
+3. OS_COUNT = 112 with the stuck-limiter rerun (below): rssi_valid at 34.4 us, never early.
+4. Cause and fix: with the loop around all five stages (82 dB at ss_cold), f_hp <= 200 kHz
+   forced beta down to 0.019, so 7.4 mV needed Vos/beta = 390 mV on the loop capacitor
+   against a saturated output of 0.56 V: about 20 us at x12 (2RC/12 = 17 us at wcs). The
+   loop now senses st4's outputs: one stage less of gain lets beta rise to about 0.12 for
+   the same f_hp (148 kHz tt, 176 kHz ss_cold), and the capacitor needs about 60 mV. With
+   OS_COUNT back at 80, rssi_valid at 14.4 us, the RSSI settled and the limiter moving.
 
 **A clear channel read busy for 69 us after a strong signal.** recover at tt (5 mV offset,
 32 mV rms, then 100 uV): the RSSI stayed outside 1 dB for 73.7 us after the drop with
@@ -82,7 +83,7 @@ rssi_valid high. Cause: under limiting the loop leaves about 4 mV uncancelled, w
 holds the chain on one side, and the normal loop needs tens of microseconds to slew it out.
 Fix: lim_det gives the limiter's polarity to the sequencer, which drops rssi_valid and
 reruns the speed-ups when it has not moved for 16 cycles: the RSSI is within 1 dB 9.8 us
-after the drop, and rssi_valid is never high outside it past the fast filter's own 5 us.
+(13.0 us with the loop around four stages) after the drop, and rssi_valid is never high outside it past the fast filter's own 5 us.
 
 ## Simulation
 
