@@ -68,7 +68,7 @@ SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
 - Bias: every tail and source is made of equal unit fingers of the bias diode (NMOS w=1u
   l=8u at 1 uA; PMOS w=1u l=2u at 1 uA), from `ibias` (PTAT/R). The kit's lv MOS gives a
   current per um that depends on finger width, and weak-inversion copies at L = 2 um moved
-  18% with drain voltage (docs/failures.md).
+  18% with drain voltage (see Design failures).
 - The chain: R_L = 20.6 kOhm (not the plan's 12.5): the input pair's own output
   resistance took 2 dB off each stage. Stage gain 15.5 dB at tt (a scratch stage run with
   its real load); the chain 74 to 82 dB over the corners (chain_ac, the CI run below; the
@@ -76,7 +76,7 @@ SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
 - The offset loop senses st4's outputs, not st5's: around four stages (about 63 dB) beta is
   about 0.12 for f_hp near 150 kHz, so 7.4 mV of offset needs only about 60 mV on the loop
   capacitor and the x12 speed-up cancels it within the wake (around all five stages, f_hp
-  <= 200 kHz forced beta to 0.019 and the offset wake took 30 us; docs/failures.md).
+  <= 200 kHz forced beta to 0.019 and the offset wake took 30 us; see Design failures).
   R = 2.5 MOhm a side in 12 segments, 34 pF floating, x12 while os_fast.
 - RSSI: slope 3.4 mV/dB at tt (conform, the CI run below) against the plan's 5: the
   rectifiers give 0.077 uA/dB at tt (a scratch successive-detection run of lim_core; the
@@ -92,7 +92,7 @@ SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
 - Simulation: transients use gear integration of order 2 and a 1 TOhm shunt on every node
   (`rshunt`), which the offset loop's 2.5 MOhm strings needed at ss_hot. The sequencer's
   simulation view gives its model one falling edge of en at 1 ns, as Icarus starts its flops
-  at X (docs/failures.md).
+  at X (see Design failures).
 
 ## Results
 

@@ -21,4 +21,4 @@ the drawn core is the second issue's.
 | R10: conformance measured without noise | noise in the conform input from a seeded source sized by .noise | not built: the conformance figures are noiseless | pending `conform-noise` (second issue) |
 | second review, case 1: rssi_valid before the RSSI is valid | valid held for a settling count after the speed-ups; the wake bench fails on any time valid is high with the RSSI outside 1 dB | SETTLE_COUNT = 32 cycles in `rtl/wake_seq.sv`; `wake` prints `valid_early_us` (row `valid_early`, max 0), four corners, CI | fixed: 0 us at every corner |
 | second review, case 2: offset blocks the chain after a strong signal, valid high | detect a stuck limiter, drop valid and rerun the speed-ups; a bench stepping 32 mV to 100 uV with offset | `recover` (5 mV offset, 32 mV rms until 40 us, then 100 uV) at tt: before the fix, the RSSI was outside 1 dB for 73.7 us after the drop with rssi_valid high throughout. Fix: `lim_det` (the limiter's polarity as a logic level) and a stuck count in the sequencer (STUCK_COUNT = 16 cycles) that drops valid and reruns the speed-ups | fixed: 0 us blocked past the filter's own 5 us (68.7 us before the fix); the RSSI is within 1 dB 13.0 us after the drop (CI) |
-| second review, case 3: wake budget omits the block's own offset | budget driver and 3 sigma internal offset together; a wake case at ss_cold with 7.4 mV and 100 uV | `wake_offset` at ss_cold (rows `wake_offset_time`, `wake_offset_early`), CI | fixed, not by the suggested count: FAST_COUNT 112 was tried and was not enough (docs/failures.md). The offset loop now senses st4 (beta about 0.12, so the capacitor needs about 60 mV for 7.4 mV): valid at 14.4 us with OS_COUNT = 80, never early |
+| second review, case 3: wake budget omits the block's own offset | budget driver and 3 sigma internal offset together; a wake case at ss_cold with 7.4 mV and 100 uV | `wake_offset` at ss_cold (rows `wake_offset_time`, `wake_offset_early`), CI | fixed, not by the suggested count: FAST_COUNT 112 was tried and was not enough (see Design failures). The offset loop now senses st4 (beta about 0.12, so the capacitor needs about 60 mV for 7.4 mV): valid at 14.4 us with OS_COUNT = 80, never early |
