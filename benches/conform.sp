@@ -7,6 +7,8 @@
 * fits a straight line in dB and prints err_db and slope_mv_db.
 * The input is noiseless: noise in the conformance input is the second issue's (R10).
 .include common/block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0
 * level k from 30 us + (k-1)*10 us; peak = rms * sqrt 2; the last level is 32 mV rms
 Bamp amp 0 V = 1.41421*min(100e-6*pow(10, max(0, floor((time-30e-6)/10e-6)+1)/8), 32e-3)

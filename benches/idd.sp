@@ -4,6 +4,8 @@
 * over 30-40 us, after the wake (the bias current ibias comes from the bench's source
 * and is not counted, as the architecture's port table says).
 .include common/block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0
 Vamp amp 0 {32m*1.41421}
 Vofs ofs 0 0

@@ -2,21 +2,12 @@
 * en low throughout, the bench's clock running and the largest input applied; the current
 * is the mean over 5-10 us, once the state has settled. The sequencer runs in d_cosim and
 * draws nothing here: its gate-level current is not counted yet (design review R6).
-.include common/if_source.inc
-.include common/ibias_ptat.inc
-.include common/top.inc
-.include common/loads.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+.include common/block.inc
+* en low throughout: power-down
 Ven en 0 0
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
 Vslow slow 0 0
 Vamp amp 0 {32m*1.41421}
 Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xib ibias en vdd ibias_ptat
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
 save i(Vdd) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)

@@ -1,26 +1,13 @@
 * noise: input-referred noise at 2 MHz (specification row input_noise, slow corner at
 * 105 C), excluding the 1 kOhm source's own 4kTR. .noise on the gain chain with its offset
-* loop closed and the bias cell, enabled (DC, no sequencer: os_fast low, as after a wake).
+* loop closed and the bias cell, as in common/chain.inc.
 * The source: 1 kOhm (500 Ohm a side) on the common mode from vcm. KLU breaks .noise: the
 * default sparse solver is used (kit notes).
-.include ../spice/lim_core.spice
-.include common/ibias_ptat.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ven en 0 {vdd}
-Vosf os_fast 0 0
-Xib ibias en vdd ibias_ptat
-Xbias vdd vss ibias en vbn vbp vcm bias
+.include common/chain.inc
 Ecm cm 0 vcm 0 1
 Vin sp cm dc 0 ac 1
 Rp sp inp 500
 Rn cm inn 500
-Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn lim_core
-Xos vdd vss o4p o4n o1p o1n vbn vbp os_fast os_loop
-* the rectifiers' summing node held where rssi_iv's diode holds it
-Visum isum 0 {vdd-0.45}
-Cloadp outp 0 0.2p
-Cloadn outn 0 0.2p
 * the corner's temperature as a node, for the control block
 Btemp tnode 0 V = temper
 .control

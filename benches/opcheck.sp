@@ -2,23 +2,14 @@
 * 10.0 (tt), 11.3 (ss_hot), 7.1 (ss_cold), 13.8 uA (ff_hot), within 1%. From a settled
 * power-down the block wakes with no input; at 20 us the bench reads the current into
 * the ibias pin and the chain's common mode and vcm.
-.include common/if_source.inc
-.include common/ibias_ptat.inc
-.include common/top.inc
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+.include common/block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n 61.5n 125n)
 Vslow slow 0 0
 Vamp amp 0 0
 Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xib ibin en vdd ibias_ptat
-Vib ibin ibias 0
 * the corner's temperature as a node, for the control block
 Btemp tnode 0 V = temper
-Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
 .control
 set num_threads=1
 save i(Vib) v(vdd) v(tnode) v(vcm) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(rssi) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)

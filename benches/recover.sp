@@ -6,6 +6,8 @@
 * rssi_valid is high while the RSSI is outside that band; invalid_us: the same from the
 * drop itself; recover_us: the drop to the last time the RSSI was outside the band.
 .include common/block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0
 Vamp amp 0 PWL(0 {32m*1.41421} 40u {32m*1.41421} 40.001u {100u*1.41421} 100u {100u*1.41421} 100.001u {100u*1.41421*1.12202})
 Vofs ofs 0 5m

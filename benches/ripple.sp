@@ -5,6 +5,8 @@
 * (design review R5); the level is read over 85-90 us; at 90 us the same to +1.25 dB,
 * read over 125-130 us.
 .include common/block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 .param arms=3m
 Vslow slow 0 PWL(0 {vdd} 50u {vdd} 50.01u 0 51u 0 51.01u {vdd} 90u {vdd} 90.01u 0 91u 0 91.01u {vdd})
 * -1.25 dB = x0.8660, +1.25 dB = x1.1548

@@ -3,6 +3,8 @@
 * Level k (k = 0..5) ends at 30 us + k*10 us. The post script prints, level by level, the
 * limiter outputs' differential swing (peak to peak) and the RSSI (mean of the last 5 us).
 .include common/block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0
 Bamp amp 0 V = 1.41421*100e-6*pow(10, min(5, max(0, floor((time-30e-6)/10e-6)+1))/2)
 Vofs ofs 0 0

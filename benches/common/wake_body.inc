@@ -4,6 +4,8 @@
 * At 50 us the input steps by +1 dB: the RSSI's move sets the 1 dB band around the final
 * value (the architecture's "second run at +1 dB", folded into one transient).
 .include block.inc
+* en: low for 8 clock cycles (a settled power-down), then high
+Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0
 * differential peak = rms * sqrt 2; +1 dB at 50 us (a zero crossing of the tone)
 Vamp amp 0 PWL(0 {arms*1.41421} 50u {arms*1.41421} 50.001u {arms*1.41421*1.12202})

@@ -12,7 +12,7 @@ current by tens of percent between the diode's 0.33 V and a tail's 0.5 to 1 V. F
 bias unit is w=1u l=8u at 1 uA (moderate inversion): +1% at 0.5 V, +7% at 1.0 V.
 
 **Tails of one finger carried the wrong current.** A 36 um single-finger tail gave 64 uA
-for 36 (the helper's scratch runs), and narrow 2 to 3 um rectifier tails missed by -35% to
+for 36 (scratch runs), and narrow 2 to 3 um rectifier tails missed by -35% to
 +24% over the corners. Cause: the kit's lv MOS gives a current per um of width that depends
 on the finger's width (at equal V_GS, per um: 0.59 at 1 um, 1.0 at 10 um, 1.58 at 36 um,
 L = 2 um). Fix: every device mirrored from vbn is a number of the bias diode's own 1 um
