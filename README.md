@@ -100,7 +100,7 @@ All transistor figures below are on the **schematic** view (xschem netlists of t
 cells, SPICE levels above), with no layout: the rows that name the extracted core
 (chain_gain, input_noise, chain_bandwidth) stand in `signoff/pending` until the core is
 drawn (second issue). The conformance figures are noiseless (design review R10, pending).
-Run: the clean-clone CI run of 2026-12-23, 00:17 UTC (`bash .ci/run`, which runs `make test`:
+Run: the clean-clone CI run of 2026-12-23, 01:00 UTC (`bash .ci/run`, which runs `make test`:
 `signoff run signoff/atrelo.toml`), verdict SIGNOFF OPEN; corners as the lock gives them
 (tt 1.2 V 27 C; ss_hot 1.08 V 105 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 105 C).
 
@@ -151,17 +151,17 @@ Run: the clean-clone CI run of 2026-12-23, 00:17 UTC (`bash .ci/run`, which runs
 
 | bench | seconds a run | corners |
 |---|---|---|
-| conform | 601 to 713 | 4 |
-| recover | 395 | tt |
-| ripple | 329 to 388 | 4 |
-| wake | 180 to 203 | 4 |
-| wake_offset | 179 | ss_cold |
-| idd | 146 | tt |
-| opcheck | 11 to 13 | 4 |
-| ipd | 7 | ff_hot |
+| conform | 629 to 706 | 4 |
+| ripple | 343 to 399 | 4 |
+| recover | 301 | tt |
+| wake | 188 to 214 | 4 |
+| wake_offset | 153 | ss_cold |
+| idd | 132 | tt |
+| opcheck | 12 to 15 | 4 |
+| ipd | 6 | ff_hot |
 | chain_ac, rssi_dc, noise | 1 or less | 4, 4, ss_hot |
 
-CI's wall time: 972 s (16 minutes) for `bash .ci/run` in a clean clone with an empty HOME,
+CI's wall time: 905 s (15 minutes) for `bash .ci/run` in a clean clone with an empty HOME,
 set-up included (design review R8: at most 60 minutes on 8 cores). It was not timed on a
 2-core machine.
 
