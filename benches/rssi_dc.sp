@@ -17,7 +17,7 @@ ven en 0 {vdd}
 vddb vddb 0 {vdd}
 xib ibin en vddb ibias_ptat
 vib ibin ibias 0
-xbias vdd 0 ibias en vbn vbp vcm bias
+xbias vdd 0 ibias en vbn vbp vcm pd bias
 * logic levels: fast mode, filter resistor not shorted
 vrf rf_short 0 0
 vsq slow_q 0 0
@@ -25,8 +25,8 @@ vsq slow_q 0 0
 vsw sw 0 4.32
 bisum isum 0 I = v(sw)*1e-6*i(vib)/10e-6
 biped iped 0 I = 0.72e-6*i(vib)/10e-6
-xdut vdd 0 isum iped vbn vbp rf_short slow_q vfil rssi_iv
-xbuf vdd 0 vfil out vbn sfbuf
+xdut vdd 0 isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
+xbuf vdd 0 vfil out vbn pd sfbuf
 rload out 0 100k
 cload out 0 2p
 .option method=gear reltol=1e-4

@@ -3,16 +3,16 @@
 * Ports as in the architecture's top-level port table.
 .subckt atrelo vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid
 * bias: gate lines vbn/vbp (PTAT/R from ibias), off while en is low; vcm replica
-xbias vdd vss ibias en vbn vbp vcm bias
+xbias vdd vss ibias en vbn vbp vcm pd bias
 * the gain chain with its six rectifiers summing at isum
-xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn lim_core
+xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn en lim_core
 * zero-input replica rectifier: its inputs at the chain's common mode (R1's pedestal)
-xrep vdd vss vcm vcm iped vbn lim_rect
+xrep vdd vss vcm vcm iped vbn en lim_rect
 * offset loop: st4's outputs back into st1's loads
-xos vdd vss o4p o4n o1p o1n vbn vbp os_fast os_loop
+xos vdd vss o4p o4n o1p o1n vbn vbp os_fast en os_loop
 * RSSI current-to-voltage stage with its switched filter, and the output follower
-xiv vdd vss isum iped vbn vbp rf_short slow_q vfil rssi_iv
-xbuf vdd vss vfil rssi vbn sfbuf
+xiv vdd vss isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
+xbuf vdd vss vfil rssi vbn pd sfbuf
 * the limiter's polarity as a logic level, for the sequencer's stuck-chain check
 xdet vdd vss outp outn lim vbn en lim_det
 * the wake-up sequencer (SystemVerilog; in simulation through d_cosim)

@@ -19,14 +19,15 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=en}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vcm}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mie l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l_Mie_D sig_type=std_logic lab=enb}
+C {lab_pin.sym} 220 -30 0 0 {name=l_Mie_D sig_type=std_logic lab=pd}
 C {lab_pin.sym} 180 0 0 1 {name=l_Mie_G sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 30 0 0 {name=l_Mie_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l_Mie_B sig_type=std_logic lab=vss}
 T {en inverter (long L: little leakage, no speed needed)} 320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mie2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 0 {name=l_Mie2_D sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 30 0 0 {name=l_Mie2_D sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1080 0 0 1 {name=l_Mie2_G sig_type=std_logic lab=en}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_Mie2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 0 0 0 {name=l_Mie2_B sig_type=std_logic lab=vdd}
@@ -45,7 +46,7 @@ T {reference diode: 10 uA in 10 units (L = 8 um: a tail at Vds 0.5 to 1.0 V copi
 T {+1 to +7%, where L = 2 um in weak inversion was 18% off at 0.8 V)} 3020 -38 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mcl l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_Mcl_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 260 0 1 {name=l_Mcl_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 180 260 0 1 {name=l_Mcl_G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 220 290 0 0 {name=l_Mcl_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 0 {name=l_Mcl_B sig_type=std_logic lab=vss}
 T {power-down clamp: vbn to vss while en is low} 320 200 0 0 0.2 0.2 {}
@@ -91,3 +92,9 @@ C {lab_pin.sym} 1100 810 0 0 {name=l_Rcm5_M sig_type=std_logic lab=rc5}
 C {sg13g2_pr/rppd.sym} 2000 780 0 0 {name=Rcm6 w=1u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 750 0 0 {name=l_Rcm6_P sig_type=std_logic lab=rc5}
 C {lab_pin.sym} 2000 810 0 0 {name=l_Rcm6_M sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=Mib0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1970 0 0 {name=l_Mib0_D sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 180 2000 0 1 {name=l_Mib0_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 2030 0 0 {name=l_Mib0_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2000 0 0 {name=l_Mib0_B sig_type=std_logic lab=vss}
+T {power-down: holds the ibias pin at vss while en is low (the source is then off)} 320 1940 0 0 0.2 0.2 {}

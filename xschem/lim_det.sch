@@ -100,3 +100,9 @@ C {lab_pin.sym} 2020 810 0 0 {name=l_Mi2p_D sig_type=std_logic lab=lim}
 C {lab_pin.sym} 1980 780 0 1 {name=l_Mi2p_G sig_type=std_logic lab=yb}
 C {lab_pin.sym} 2020 750 0 0 {name=l_Mi2p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 780 0 0 {name=l_Mi2p_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MPc l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 630 0 0 {name=l_MPc_D sig_type=std_logic lab=cs}
+C {lab_pin.sym} 1980 600 0 1 {name=l_MPc_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 570 0 0 {name=l_MPc_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 600 0 0 {name=l_MPc_B sig_type=std_logic lab=vdd}
+T {power-down: the pair's tail held at vdd while en is low; off while enabled} 2120 540 0 0 0.2 0.2 {}

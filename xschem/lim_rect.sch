@@ -12,13 +12,14 @@ T {from the isum node): 2*I0/(K+1) = 0.8 uA with no input, rising to I0 = 2 uA a
 T {drive, as one small device takes its whole tail. The large devices' drains go to vdd.} -40 -360 0 0 0.3 0.3 {}
 T {Measured in a scratch DC run with the first tails (iout at 0 / 0.1 / 0.3 / 0.45 V differential, iout} -40 -320 0 0 0.3 0.3 {}
 T {held at VDD - 0.45 V): tt 0.72 / 0.83 / 1.53 / 1.88 uA; ss_cold 0.46 / 0.61 / 1.22 / 1.28.} -40 -280 0 0 0.3 0.3 {}
-T {Ports: vdd vss inp inn iout vbn} -40 -240 0 0 0.3 0.3 {}
+T {Ports: vdd vss inp inn iout vbn en   (en = 1 on)} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=iout}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vbn}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=en}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_MAS_D sig_type=std_logic lab=iout}
 C {lab_pin.sym} 180 0 0 1 {name=l_MAS_G sig_type=std_logic lab=inp}
@@ -89,3 +90,15 @@ C {lab_pin.sym} 2920 490 0 0 {name=l_MTB_D sig_type=std_logic lab=sb}
 C {lab_pin.sym} 2880 520 0 1 {name=l_MTB_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2920 550 0 0 {name=l_MTB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 520 0 0 {name=l_MTB_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=MPA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 810 0 0 {name=l_MPA_D sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1980 780 0 1 {name=l_MPA_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 750 0 0 {name=l_MPA_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 780 0 0 {name=l_MPA_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 780 0 0 {name=MPB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 810 0 0 {name=l_MPB_D sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2880 780 0 1 {name=l_MPB_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 2920 750 0 0 {name=l_MPB_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 780 0 0 {name=l_MPB_B sig_type=std_logic lab=vdd}
+T {power-down: both tails held at vdd while en is low (the pairs' gates sit near vdd, so} 2120 720 0 0 0.2 0.2 {}
+T {they are off at V_GS = 0 and no node sits on leakage); short and narrow (w=0.5u l=0.5u: little leakage), off while enabled} 2120 742 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ T {a resistor ratio and takes ~2 dB off gm*R_L, so R_L is 20.6 kOhm, not the pla
 T {Measured with its real load (next stage + rectifier) in a scratch stage run, first tail sizing:} -40 -360 0 0 0.3 0.3 {}
 T {tt 15.5 dB, 30 MHz; ss_cold 16.0 dB, 27 MHz; ss_hot 14.6 dB, 29 MHz; ff_hot 14.8 dB, 33 MHz} -40 -320 0 0 0.3 0.3 {}
 T {output CM = VDD - I_T*R_L/2: 0.83 V tt, 0.81 ss_cold, 0.65 ss_hot, 0.84 ff_hot} -40 -280 0 0 0.3 0.3 {}
-T {Ports: vdd vss inp inn outp outn vbn   (outp rises with inp)} -40 -240 0 0 0.3 0.3 {}
+T {Ports: vdd vss inp inn outp outn vbn en   (outp rises with inp; en = 1 on)} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
@@ -21,6 +21,7 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=outp}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=outn}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=en}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_M1_D sig_type=std_logic lab=outn}
 C {lab_pin.sym} 180 0 0 1 {name=l_M1_G sig_type=std_logic lab=inp}
@@ -49,3 +50,10 @@ C {lab_pin.sym} 220 260 0 0 {name=l_MT_B sig_type=std_logic lab=vss}
 T {tail: 36 uA from vbn as 36 bias units (w=1u l=8u fingers, the bias diode's own finger:} 320 200 0 0 0.2 0.2 {}
 T {the kit's lv MOS current per um depends on finger width); L = 8 um keeps the copy within} 320 222 0 0 0.2 0.2 {}
 T {a few % from its ~0.5 V drain to the diode's ~0.42 V, and gives CM rejection} 320 244 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 260 0 0 {name=MPD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 290 0 0 {name=l_MPD_D sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1080 260 0 1 {name=l_MPD_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 230 0 0 {name=l_MPD_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 260 0 0 {name=l_MPD_B sig_type=std_logic lab=vdd}
+T {power-down: holds the tail at vdd while en is low, so the pair (gates near vdd) is off with} 1220 200 0 0 0.2 0.2 {}
+T {V_GS = 0 and the node does not sit on leakage; short and narrow (w=0.5u l=0.5u: little leakage), off while enabled} 1220 222 0 0 0.2 0.2 {}

@@ -19,6 +19,7 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=dn}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=os_fast}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mip l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_Mip_D sig_type=std_logic lab=osb}
 C {lab_pin.sym} 180 0 0 1 {name=l_Mip_G sig_type=std_logic lab=os_fast}
@@ -166,3 +167,15 @@ C {lab_pin.sym} 2020 2370 0 0 {name=l_Mr2_D sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1980 2340 0 1 {name=l_Mr2_G sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 2310 0 0 {name=l_Mr2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2340 0 0 {name=l_Mr2_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MPD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2630 0 0 {name=l_MPD1_D sig_type=std_logic lab=sa1}
+C {lab_pin.sym} 180 2600 0 1 {name=l_MPD1_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 220 2570 0 0 {name=l_MPD1_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 2600 0 0 {name=l_MPD1_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2600 0 0 {name=MPD2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2630 0 0 {name=l_MPD2_D sig_type=std_logic lab=sa2}
+C {lab_pin.sym} 1080 2600 0 1 {name=l_MPD2_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 2570 0 0 {name=l_MPD2_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 2600 0 0 {name=l_MPD2_B sig_type=std_logic lab=vdd}
+T {power-down: the aux pair's sources held at vdd while en is low (its gates sit at vdd} 320 2540 0 0 0.2 0.2 {}
+T {through the R strings, so the pair is off at V_GS = 0, not on leakage); off while enabled} 320 2562 0 0 0.2 0.2 {}

@@ -32,6 +32,8 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=rf_short}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=slow_q}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=vfil}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=en}
+C {iopin.sym} -200 400 0 0 {name=p11 lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Ms1 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_Ms1_D sig_type=std_logic lab=isum}
 C {lab_pin.sym} 180 0 0 1 {name=l_Ms1_G sig_type=std_logic lab=isum}
@@ -217,3 +219,51 @@ C {lab_pin.sym} 2920 1850 0 0 {name=l_Ir2p_D sig_type=std_logic lab=rfb}
 C {lab_pin.sym} 2880 1820 0 1 {name=l_Ir2p_G sig_type=std_logic lab=rfbn}
 C {lab_pin.sym} 2920 1790 0 0 {name=l_Ir2p_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 1820 0 0 {name=l_Ir2p_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MPs l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2030 0 0 {name=l_MPs_D sig_type=std_logic lab=isum}
+C {lab_pin.sym} 180 2000 0 1 {name=l_MPs_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 220 1970 0 0 {name=l_MPs_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 2000 0 0 {name=l_MPs_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2000 0 0 {name=MPp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2030 0 0 {name=l_MPp_D sig_type=std_logic lab=iped}
+C {lab_pin.sym} 1080 2000 0 1 {name=l_MPp_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 1970 0 0 {name=l_MPp_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 2000 0 0 {name=l_MPp_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2000 0 0 {name=MPu l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2030 0 0 {name=l_MPu_D sig_type=std_logic lab=fa}
+C {lab_pin.sym} 1980 2000 0 1 {name=l_MPu_G sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 1970 0 0 {name=l_MPu_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 2000 0 0 {name=l_MPu_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2200 0 0 {name=MNp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 0 {name=l_MNp_D sig_type=std_logic lab=ped}
+C {lab_pin.sym} 180 2200 0 1 {name=l_MNp_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 220 2230 0 0 {name=l_MNp_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2200 0 0 {name=l_MNp_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2200 0 0 {name=MNf l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2170 0 0 {name=l_MNf_D sig_type=std_logic lab=flr}
+C {lab_pin.sym} 1080 2200 0 1 {name=l_MNf_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1120 2230 0 0 {name=l_MNf_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 2200 0 0 {name=l_MNf_B sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2200 0 0 {name=MNx l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2170 0 0 {name=l_MNx_D sig_type=std_logic lab=fx}
+C {lab_pin.sym} 1980 2200 0 1 {name=l_MNx_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 2230 0 0 {name=l_MNx_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 2200 0 0 {name=l_MNx_B sig_type=std_logic lab=vss}
+T {--- power-down (en = 0, pd = 1): the diode nodes isum, iped and fa held at vdd, ped, the floor} 320 1900 0 0 0.2 0.2 {}
+T {flr and the loop node fx at vss; niv (through R_iv), vfil (through R_f) and C_slow's plate} 320 1922 0 0 0.2 0.2 {}
+T {(through XMsd, on while slow_q = 0, which the sequencer's reset gives) follow flr to vss.} 320 1944 0 0 0.2 0.2 {}
+T {No switch sits on vfil or niv, whose leakage would move the RSSI (R_f is 1 MOhm).} 320 1966 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2500 0 0 {name=MIb l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2530 0 0 {name=l_MIb_D sig_type=std_logic lab=fbs}
+C {lab_pin.sym} 180 2500 0 1 {name=l_MIb_G sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 220 2470 0 0 {name=l_MIb_S sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 2500 0 0 {name=l_MIb_B sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2500 0 0 {name=MSb l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2530 0 0 {name=l_MSb_D sig_type=std_logic lab=flr}
+C {lab_pin.sym} 1080 2500 0 1 {name=l_MSb_G sig_type=std_logic lab=rfbn}
+C {lab_pin.sym} 1120 2470 0 0 {name=l_MSb_S sig_type=std_logic lab=fbs}
+C {lab_pin.sym} 1120 2500 0 0 {name=l_MSb_B sig_type=std_logic lab=vdd}
+T {--- wake boost: 4 uA (four PMOS units from vbp) into the floor node while rf_short = 1,} 320 2420 0 0 0.2 0.2 {}
+T {so the floor, niv, vfil and C_slow's plate (about 24 pF in all) rise from the power-down} 320 2442 0 0 0.2 0.2 {}
+T {state in about 3 us, not the 19 us that Mio's 0.7 uA took at ss_cold (design review R12);} 320 2464 0 0 0.2 0.2 {}
+T {the shunt sinks it while the floor regulates, and it is off once the short ends} 320 2486 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mf l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_Mf_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 0 0 1 {name=l_Mf_G sig_type=std_logic lab=in}
@@ -27,3 +28,10 @@ C {lab_pin.sym} 1080 0 0 1 {name=l_Mt_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1120 30 0 0 {name=l_Mt_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 0 0 0 {name=l_Mt_B sig_type=std_logic lab=vss}
 T {tail: 10 uA from vbn: ten bias units (w=1u l=8u each, the bias cell's unit); Vdsat ~0.1 V.} 1220 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mpd l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l_Mpd_D sig_type=std_logic lab=out}
+C {lab_pin.sym} 1980 0 0 1 {name=l_Mpd_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 30 0 0 {name=l_Mpd_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l_Mpd_B sig_type=std_logic lab=vss}
+T {power-down (pd = 1): holds the rssi pin at vss; off while enabled (a follower} 2120 -60 0 0 0.2 0.2 {}
+T {output, so its leakage is of no account)} 2120 -38 0 0 0.2 0.2 {}
