@@ -16,7 +16,7 @@ comma     := ,
 space     := $(empty) $(empty)
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl test typ wake core-layout model sweep-range clean
+.PHONY: all netlist rtl layout test typ wake core-layout model sweep-range clean
 
 all: netlist rtl
 
@@ -39,8 +39,12 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@case "$$($(IVERILOG) -V 2>&1)" in *"version 13."*) ;; *) echo "rtl: Icarus 13 is needed (d_cosim's libvvp)"; exit 1;; esac
 	$(IVERILOG) -g2012 -Wall -s wake_seq -o $@ $<
 
+# the drawn core's GDS (Magic, about a second), which the configurations simulate extracted
+layout: netlist
+	bash layout/core_layout.sh gds
+
 # the whole sign-off, as CI runs it
-test: netlist rtl
+test: netlist rtl layout
 	signoff run $(CONFIG)
 
 # the whole block at typical: a 2 MHz tone from 1 kOhm stepped in 10 dB levels
@@ -54,8 +58,10 @@ wake: netlist rtl
 	  *) echo "SPEED is fast or slow"; exit 2;; esac
 	signoff sim $(CONFIG) wake --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/wake
 
-core-layout:
-	@echo "core-layout: not built yet (the drawn core is the second issue's)"; exit 1
+# the drawn core: Magic draws it, then DRC, LVS, extraction and the extracted bench, each
+# figure printed with its view (signoff/lim_core.toml)
+core-layout: netlist
+	bash layout/core_layout.sh
 model:
 	@echo "model: not built yet (the real-number model is the third issue's)"; exit 1
 sweep-range:

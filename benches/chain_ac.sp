@@ -1,9 +1,4 @@
-* chain_ac: small-signal gain and bandwidth of the limiting chain (lim_core)
-* Source: 1 kOhm differential, split 500 ohm a side; gain is taken from the source's
-* open-circuit differential voltage to outp - outn, so it includes the source divider.
-* The chain, its bias cell, offset loop and loads as in common/chain.inc. Figures: gain_db
-* (2 MHz), f3db_mhz (upper -3 dB edge from the peak), fhp_khz (lower -3 dB edge, set by
-* the offset loop).
+* chain_ac: small-signal gain and bandwidth of the chain with its offset loop closed
 .include common/chain.inc
 * --- source: vsig is the differential EMF (ac 1), 500 ohm a side
 vsig sig 0 dc 0 ac 1

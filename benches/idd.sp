@@ -1,8 +1,4 @@
-* idd: enabled supply current (specification row supply_current), from a transient.
-* From a settled power-down the sequencer wakes the block with the largest input,
-* 32 mV rms (the rectifiers and the RSSI stage draw most there); the current is the mean
-* over 30-40 us, after the wake (the bias current ibias comes from the bench's source
-* and is not counted, as the architecture's port table says).
+* idd: enabled supply current at 32 mV rms, after the wake
 .include common/block.inc
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})

@@ -1,7 +1,4 @@
-* ipd: power-down supply current (specification row powerdown_current), from a transient.
-* en low throughout, the bench's clock running and the largest input applied; the current
-* is the mean over 5-10 us, once the state has settled. The sequencer runs in d_cosim and
-* draws nothing here: its gate-level current is not counted yet (design review R6).
+* ipd: power-down supply current, clock running, 32 mV rms at the input
 .include common/block.inc
 * en low throughout: power-down
 Ven en 0 0

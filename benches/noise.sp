@@ -1,8 +1,4 @@
-* noise: input-referred noise at 2 MHz (specification row input_noise, slow corner at
-* 105 C), excluding the 1 kOhm source's own 4kTR. .noise on the gain chain with its offset
-* loop closed and the bias cell, as in common/chain.inc.
-* The source: 1 kOhm (500 Ohm a side) on the common mode from vcm. KLU breaks .noise: the
-* default sparse solver is used (kit notes).
+* noise: input-referred noise at 2 MHz, less the 1 kOhm source's own
 .include common/chain.inc
 Ecm cm 0 vcm 0 1
 Vin sp cm dc 0 ac 1

@@ -1,7 +1,4 @@
-* opcheck: the bias at each corner (design review R3): ibias must take its PTAT/R value,
-* 10.0 (tt), 11.3 (ss_hot), 7.1 (ss_cold), 13.8 uA (ff_hot), within 1%. From a settled
-* power-down the block wakes with no input; at 20 us the bench reads the current into
-* the ibias pin and the chain's common mode and vcm.
+* opcheck: ibias against its PTAT/R value at the corner (R3), and the chain's levels
 .include common/block.inc
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})

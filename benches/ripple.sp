@@ -1,9 +1,4 @@
-* ripple: slow-mode RSSI ripple (specification row slow_ripple), 3 mV rms.
-* From a settled power-down the sequencer wakes the block in slow mode. The ripple is
-* read over 40-50 us. Then the local slope: at 50 us the input steps to -1.25 dB and
-* slow is dropped for 1 us, which makes the sequencer re-run the slow filter's short
-* (design review R5); the level is read over 85-90 us; at 90 us the same to +1.25 dB,
-* read over 125-130 us.
+* ripple: slow-mode RSSI ripple at 3 mV rms over the local slope
 .include common/block.inc
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})

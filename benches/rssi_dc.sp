@@ -1,15 +1,4 @@
-* rssi_dc: rssi_iv + sfbuf from ideal rectifier currents over the isum range (design review R1)
-* Ideal currents, scaled with the bench's PTAT/R bias as the rectifiers' are (k = ibias/10 uA,
-* 1 at tt): iped = 0.72 uA*k, one rectifier's no-input current; the pedestal 6 x 0.72 =
-* 4.32 uA*k. The 100 uV point is isum = 5.5 uA*k, lim_core's measured isum at 100 uV rms
-* (tt, a scratch successive-detection run: 4.30 uA pedestal + 1.2 uA). The 32 mV point is
-* isum = 12 uA*k, all six rectifiers at full drive (the measured 31 mV isum is 9.3 uA):
-* the harder case for headroom. The conform bench reads the real pin at 100 uV too.
-* Figures: floor_v (rssi pin at the 100 uV current, >= 0.1 V); top_margin_v (at the 32 mV
-* current, the smallest Vds - Vdsat of the isum mirror's output, the pedestal sink, the
-* follower and its tail, > 0; Vdsat from the device model's vdss); slope_mv_ua and bow_mv
-* (least-squares line of the pin against isum from the 100 uV to the 32 mV current, and the
-* largest deviation from it), information.
+* rssi_dc: rssi_iv and sfbuf from ideal rectifier currents over the isum range (R1)
 .include common/ibias_ptat.inc
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

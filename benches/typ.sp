@@ -1,7 +1,4 @@
-* typ: the whole block at typical (`make typ`): a 2 MHz tone from a 1 kOhm source stepped
-* in 10 dB levels, 100 uV to 31.6 mV rms, after a wake from a settled power-down.
-* Level k (k = 0..5) ends at 30 us + k*10 us. The post script prints, level by level, the
-* limiter outputs' differential swing (peak to peak) and the RSSI (mean of the last 5 us).
+* typ: the whole block at typical, 100 uV to 31.6 mV rms in 10 dB levels
 .include common/block.inc
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})

@@ -6,19 +6,21 @@ in dB of the fitted slope. The line is a least-squares fit of RSSI against input
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, check_gates, say
+from wave import load, col, mean_over, swing_pp, swing_ratio_db, check_gates, say
 
 w = load("conform.txt")
 t = col(w, "time")
 rssi = col(w, "v(rssi)")
 amp = col(w, "v(amp)")
 valid = col(w, "v(rssi_valid)")
+dout = col(w, "v(outp)") - col(w, "v(outn)")
 ends = 30e-6 + 10e-6 * np.arange(22)
-levels_db, v, drift = [], [], []
+levels_db, v, drift, swings = [], [], [], []
 for te in ends:
     a = np.interp(te - 2.5e-6, t, amp) / np.sqrt(2)
     levels_db.append(20 * np.log10(a / 1e-6))          # dB re 1 uV rms
     v.append(mean_over(t, rssi, te - 5e-6, te))
+    swings.append(swing_pp(t, dout, te - 5e-6, te))
     drift.append(mean_over(t, rssi, te - 1e-6, te) - mean_over(t, rssi, te - 5e-6, te - 4e-6))
 levels_db, v, drift = map(np.array, (levels_db, v, drift))
 if np.interp(ends[0] - 5e-6, t, valid) < 0.5 * valid.max():
@@ -34,4 +36,7 @@ say("err_db", float(np.max(np.abs(err))))
 say("slope_mv_db", slope * 1e3)
 say("drift_db", float(np.max(np.abs(drift))) / slope)
 say("rssi_100uv_v", v[0])
+say("swing_ratio_db", swing_ratio_db(10 ** (levels_db / 20) * 1e-6, swings, swings[-1]))
+for k in range(3):
+    say(f"err_db_level{k}", err[k])
 check_gates(w)

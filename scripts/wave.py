@@ -58,6 +58,22 @@ def moving_mean(t, y, width):
     return out
 
 
+def swing_pp(t, y, t0, t1):
+    """Peak-to-peak of y between t0 and t1 (the limiter's differential swing)."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 5:
+        raise SystemExit(f"too few samples between {t0} and {t1}")
+    return float(np.ptp(y[m]))
+
+
+def swing_ratio_db(levels_rms, swings, top_swing):
+    """Smallest limiter swing at 1 mV rms and above, over the top level's, in dB."""
+    sel = [s for a, s in zip(levels_rms, swings) if a >= 1e-3 * 0.999]
+    if not sel or top_swing <= 0:
+        raise SystemExit("no level at 1 mV rms or above, or no swing at the top level")
+    return 20 * np.log10(min(sel) / top_swing)
+
+
 def gate_rail_mv(w, gates, t_from=1e-6, t_to=None):
     """Largest distance of any switch gate from its nearest rail, sampled 20 ns before
     each clock edge after t_from (the logic moves just after the edges)."""

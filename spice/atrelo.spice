@@ -1,6 +1,4 @@
-* atrelo: the top level (SPICE). Includes nothing: decks include the leaf cells (from the
-* sign-off tool), lim_core.spice and wake_seq_cosim.spice beside this file.
-* Ports as in the architecture's top-level port table.
+* atrelo: the top level.
 .subckt atrelo vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid
 * bias: gate lines vbn/vbp (PTAT/R from ibias), off while en is low; vcm replica
 xbias vdd vss ibias en vbn vbp vcm pd bias

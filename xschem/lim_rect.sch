@@ -20,60 +20,60 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=iout}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=en}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MAS l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MAS l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_MAS_D sig_type=std_logic lab=iout}
 C {lab_pin.sym} 180 0 0 1 {name=l_MAS_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 0 {name=l_MAS_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 220 0 0 0 {name=l_MAS_B sig_type=std_logic lab=vss}
-T {unit device w=0.3u l=4u: strong inversion (Vov ~0.2 V at 2 uA), so its V_GS (0.45 V at} 320 -60 0 0 0.2 0.2 {}
-T {0.4 uA, 0.65 V at 2 uA, tt) keeps the common source low enough for the small devices} 320 -38 0 0 0.2 0.2 {}
-T {to stay saturated into a PMOS-diode isum node near VDD - 0.45 V (Vds - Vdsat 0.15 V at} 320 -16 0 0 0.2 0.2 {}
-T {rest, > 0 up to ~0.45 V differential); weak-inversion units (V_GS ~0.3 V) would sit in} 320 6 0 0 0.2 0.2 {}
-T {triode there. Square law as in the reference; 1.2 um2 a unit (sigma(Vth) a few mV, estimated).} 320 28 0 0 0.2 0.2 {}
+T {unit device w=0.9u l=2u (W/L 0.45): moderate-to-strong inversion. Its Vov sets where the} 320 -60 0 0 0.2 0.2 {}
+T {rectifier saturates; at 105 C Vov grows (mobility) while the chain's gain falls, so narrower} 320 -38 0 0 0.2 0.2 {}
+T {units (w=0.3u l=4u) left the last tap in its square law at 100 uV and the bottom of the range} 320 -16 0 0 0.2 0.2 {}
+T {1.2 dB compressed at ss_hot and ff_hot (design review R15). W/L x6 moves every tap ~5 dB down;} 320 6 0 0 0.2 0.2 {}
+T {the top keeps r0/r1 in their transition at 32 mV. 1.8 um2 a unit for matching.} 320 28 0 0 0.2 0.2 {}
 T {Each device is its own instance (own mismatch draw); large = 4 unit instances.} 320 50 0 0 0.2 0.2 {}
 T {pair A} 320 72 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MAL1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MAL1 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_MAL1_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 0 0 1 {name=l_MAL1_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1120 30 0 0 {name=l_MAL1_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1120 0 0 0 {name=l_MAL1_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MAL2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MAL2 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l_MAL2_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 0 0 1 {name=l_MAL2_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2020 30 0 0 {name=l_MAL2_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 2020 0 0 0 {name=l_MAL2_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=MAL3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=MAL3 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 0 {name=l_MAL3_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2880 0 0 1 {name=l_MAL3_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2920 30 0 0 {name=l_MAL3_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 2920 0 0 0 {name=l_MAL3_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MAL4 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MAL4 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_MAL4_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 260 0 1 {name=l_MAL4_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 290 0 0 {name=l_MAL4_S sig_type=std_logic lab=sa}
 C {lab_pin.sym} 220 260 0 0 {name=l_MAL4_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=MBS l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=MBS l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 230 0 0 {name=l_MBS_D sig_type=std_logic lab=iout}
 C {lab_pin.sym} 1080 260 0 1 {name=l_MBS_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1120 290 0 0 {name=l_MBS_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1120 260 0 0 {name=l_MBS_B sig_type=std_logic lab=vss}
 T {pair B} 1220 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MBL1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 260 0 0 {name=MBL1 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 0 {name=l_MBL1_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 260 0 1 {name=l_MBL1_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2020 290 0 0 {name=l_MBL1_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 2020 260 0 0 {name=l_MBL1_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 260 0 0 {name=MBL2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 260 0 0 {name=MBL2 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 230 0 0 {name=l_MBL2_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2880 260 0 1 {name=l_MBL2_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2920 290 0 0 {name=l_MBL2_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 2920 260 0 0 {name=l_MBL2_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MBL3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=MBL3 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 0 {name=l_MBL3_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 520 0 1 {name=l_MBL3_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 550 0 0 {name=l_MBL3_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 220 520 0 0 {name=l_MBL3_B sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MBL4 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 520 0 0 {name=MBL4 l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 0 {name=l_MBL4_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 520 0 1 {name=l_MBL4_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1120 550 0 0 {name=l_MBL4_S sig_type=std_logic lab=sb}

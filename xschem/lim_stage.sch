@@ -9,7 +9,7 @@ T {NMOS source-coupled pair, rppd loads, NMOS tail mirrored from vbn (the bias c
 T {w=1u l=8u carries 1 uA, PTAT/R). Near weak inversion gm = ID/(n*UT), so} -40 -520 0 0 0.3 0.3 {}
 T {gm*R_L = (I_T/2)*R_L/(n*UT): a ratio of rppd resistors times ln 8 over n with PTAT/R} -40 -480 0 0 0.3 0.3 {}
 T {bias. The kit's pair output resistance (DIBL: r_o ~ 50 kOhm at 18 uA, L = 1 um) is not} -40 -440 0 0 0.3 0.3 {}
-T {a resistor ratio and takes ~2 dB off gm*R_L, so R_L is 20.6 kOhm, not the plan's 12.5.} -40 -400 0 0 0.3 0.3 {}
+T {a resistor ratio and takes ~2 dB off gm*R_L, so R_L is 20.6 kOhm, not the budgeted 12.5.} -40 -400 0 0 0.3 0.3 {}
 T {Measured with its real load (next stage + rectifier) in a scratch stage run, first tail sizing:} -40 -360 0 0 0.3 0.3 {}
 T {tt 15.5 dB, 30 MHz; ss_cold 16.0 dB, 27 MHz; ss_hot 14.6 dB, 29 MHz; ff_hot 14.8 dB, 33 MHz} -40 -320 0 0 0.3 0.3 {}
 T {output CM = VDD - I_T*R_L/2: 0.83 V tt, 0.81 ss_cold, 0.65 ss_hot, 0.84 ff_hot} -40 -280 0 0 0.3 0.3 {}

@@ -48,25 +48,26 @@ C {lab_pin.sym} 1120 30 0 0 {name=l_Ms2_D sig_type=std_logic lab=niv}
 C {lab_pin.sym} 1080 0 0 1 {name=l_Ms2_G sig_type=std_logic lab=isum}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_Ms2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 0 0 0 {name=l_Ms2_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=Mp1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=Mp1 l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l_Mp1_D sig_type=std_logic lab=iped}
 C {lab_pin.sym} 1980 0 0 1 {name=l_Mp1_G sig_type=std_logic lab=iped}
 C {lab_pin.sym} 2020 -30 0 0 {name=l_Mp1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l_Mp1_B sig_type=std_logic lab=vdd}
-T {--- pedestal: iped (0.8 uA) diode, unit finger 2u/2u; x6 copy as six such fingers.} 2120 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=Mp2 l=2u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {--- pedestal: iped (0.8 uA) diode, one 6u/6u finger; x6 copy as six such fingers. 36 um2 a finger:} 2120 -60 0 0 0.2 0.2 {}
+T {with 2u/2u fingers the x6 mirror's mismatch moved the pin at 100 uV by ~14 mV (sigma, tt: R13)} 2120 -38 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=Mp2 l=6u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 30 0 0 {name=l_Mp2_D sig_type=std_logic lab=ped}
 C {lab_pin.sym} 2880 0 0 1 {name=l_Mp2_G sig_type=std_logic lab=iped}
 C {lab_pin.sym} 2920 -30 0 0 {name=l_Mp2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 0 0 0 {name=l_Mp2_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mn1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mn1 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_Mn1_D sig_type=std_logic lab=ped}
 C {lab_pin.sym} 180 260 0 1 {name=l_Mn1_G sig_type=std_logic lab=ped}
 C {lab_pin.sym} 220 290 0 0 {name=l_Mn1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 0 {name=l_Mn1_B sig_type=std_logic lab=vss}
-T {NMOS 1:1 mirror sinks the 4.8 uA pedestal from niv; L=4u for low gds (niv swings} 320 200 0 0 0.2 0.2 {}
+T {NMOS 1:1 mirror sinks the 4.8 uA pedestal from niv; 8u/8u (64 um2) for matching, L for low gds (niv swings} 320 200 0 0 0.2 0.2 {}
 T {0.3 V across the range; gds there bends the curve); Vds - Vdsat >= 0.49 V everywhere.} 320 222 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=Mn2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=Mn2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 230 0 0 {name=l_Mn2_D sig_type=std_logic lab=niv}
 C {lab_pin.sym} 1080 260 0 1 {name=l_Mn2_G sig_type=std_logic lab=ped}
 C {lab_pin.sym} 1120 290 0 0 {name=l_Mn2_S sig_type=std_logic lab=vss}

@@ -1,8 +1,4 @@
-* block: the whole block in its bench, for the transient decks. Supplies; the 8 MHz clock;
-* the driver (if_source); the PTAT/R bias source, through Vib (its current is ibias); the
-* output loads. The deck gives the nodes en (the wake decks: low for the first 1 us, 8 clock
-* cycles of settled power-down, then high, so the real sequencer wakes the block), amp (tone
-* peak, V differential), ofs (DC in series with inp, V) and slow, and its own analysis.
+* The whole block in its bench, for the transient decks.
 .include if_source.inc
 .include ibias_ptat.inc
 .include top.inc

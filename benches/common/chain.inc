@@ -1,8 +1,4 @@
-* chain: the gain chain (lim_core) with its bias cell and its offset loop closed, enabled,
-* with the speed-up off (os_fast low, as after a wake), for the .ac and .noise decks; no
-* sequencer. The deck drives inp and inn from a source on vcm (the bias cell's replica of
-* the chain's common mode). isum sits at an ideal VDD - 0.45 V, the level of rssi_iv's
-* PMOS diode (Visum's current is the rectifiers' sum). Loads: 0.2 pF on outp and outn.
+* The chain with its bias cell and offset loop, enabled, speed-up off, for .ac and .noise.
 .include ibias_ptat.inc
 .include ../../spice/lim_core.spice
 Vdd vdd 0 {vdd}

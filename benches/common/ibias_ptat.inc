@@ -1,10 +1,4 @@
-* ibias_ptat: the bench's bias current, as the architecture's bench conventions set it (R3).
-* (kT/q)*ln 8 across a real kit rppd, so the corner's sheet resistance and the temperature
-* both act on it: 10.0 uA at tt, 11.3 at ss_hot, 7.1 at ss_cold, 13.8 at ff_hot.
-* The copy into the block's ibias pin is gated by en (thresholds at vdd/2) and comes from
-* an ideal source, so it is not counted in the block's supply current.
-* Ports: ibias (current delivered into the block's pin), en (logic, 0/vdd), vref (the rail
-* that sets the gating threshold: the bench's vdd).
+* ibias_ptat: the bench's bias current, (kT/q) ln 8 over a kit rppd, gated by en (R3).
 .subckt ibias_ptat ibias en vref
 * the PTAT voltage: kT/q at the simulation temperature, times ln 8
 Bptat nptat 0 V = 8.617333e-5*(temper+273.15)*ln(8)

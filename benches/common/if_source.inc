@@ -1,7 +1,4 @@
-* if_source: the driver of the benches. A 2 MHz differential tone of peak v(amp) (volts,
-* differential) and an optional DC offset v(ofs) in series with inp, from a 1 kOhm source
-* (500 Ohm a side). Its common mode follows vcm through an ideal follower, standing for
-* the driving stage's common-mode feedback (architecture, signal path).
+* if_source: 2 MHz differential tone with a DC offset on inp, from 1 kOhm, common mode on vcm.
 .subckt if_source inp inn vcm amp ofs
 Ecm cm 0 vcm 0 1
 Bp sp cm V = v(ofs) + 0.5*v(amp)*sin(2*pi*2e6*time)

@@ -1,5 +1,4 @@
-* The loads the architecture gives the block's outputs: limiter outputs 0.2 pF each,
-* rssi 2 pF || 100 kOhm.
+* Output loads: limiter outputs 0.2 pF each, rssi 2 pF || 100 kOhm.
 Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p
 Cloadr rssi 0 2p

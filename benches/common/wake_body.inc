@@ -1,8 +1,4 @@
-* wake_body: the wake transient shared by the wake decks. The deck sets .param arms (input,
-* V rms) and ofsv (DC offset in series with inp, V), then includes this file. From a settled
-* power-down (en low for 8 clock cycles) the real sequencer wakes the block in fast mode.
-* At 50 us the input steps by +1 dB: the RSSI's move sets the 1 dB band around the final
-* value (the architecture's "second run at +1 dB", folded into one transient).
+* Wake transient: the deck sets .param arms (V rms) and ofsv (V) first.
 .include block.inc
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})

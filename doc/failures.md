@@ -24,7 +24,7 @@ Cause: the same finger-width effect. Fix: one bias unit (w=1u l=8u).
 
 ## Gain chain and rectifiers
 
-**Stage gain 11.9 dB, not 14.** With the plan's R_L = 12.5 kOhm the stage gave 11.9 dB at tt
+**Stage gain 11.9 dB, not 14.** With the architecture's budget of R_L = 12.5 kOhm the stage gave 11.9 dB at tt
 (scratch stage bench). Cause: the input pair's own output resistance (about 50 kOhm at
 18 uA, L = 1 um, from DIBL) sits in parallel with R_L. Fix: R_L = 20.6 kOhm (15.5 dB at
 tt with its real load); the vcm replica's resistors follow it.
@@ -33,7 +33,7 @@ tt with its real load); the vcm replica's resistors follow it.
 the rectifiers' common source so high that the small devices ran in triode into the isum
 node at VDD - 0.45 V. Fix: a strong-inversion unit, w=0.3u l=4u (V_GS 0.45 to 0.65 V).
 
-**Offset loop corner at 390 kHz.** With the plan's beta = 0.05 and a chain of 78 to 82 dB
+**Offset loop corner at 390 kHz.** With the architecture's budget of beta = 0.05 and a chain of 78 to 82 dB
 (not 70), the loop's high-pass corner would have been 360 to 390 kHz. First fix: more
 degeneration in the aux pair (233 kOhm between its sources), beta = 0.019: f_hp 150 kHz at
 tt, 193 kHz at ss_cold (chain_ac); this made the offset wake too slow (below), and the loop
