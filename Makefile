@@ -1,13 +1,11 @@
-# atrelo: 2 MHz low-IF limiting amplifier with logarithmic RSSI, IHP SG13G2.
-# Leaf cells are xschem schematics (xschem/*.sch), netlisted here; the SPICE levels
-# (spice/) and the benches (benches/) include them. The sign-off is the machine's
-# `signoff` command; only its SIGNOFF PASS is signed off.
+# atrelo: build, sign-off and the specification's commands.
 
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 PDK       ?= ihp-sg13g2
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/atrelo.toml
+CORE      := signoff/lim_core.toml
 CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CORNERS   := tt ss_hot ss_cold ff_hot
@@ -16,7 +14,7 @@ comma     := ,
 space     := $(empty) $(empty)
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl layout test typ wake core-layout model sweep-range clean
+.PHONY: all netlist rtl layout test typ wake core-layout mismatch model sweep-range clean
 
 all: netlist rtl
 
@@ -30,6 +28,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/xschem/$*.log"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem: a symbol is missing in $*"; exit 1; }
 
+# rssi_iv with its floor loop opened at the replica's gate, for the stab bench (generated from
+# the cell's own netlist, so it cannot go stale)
+netlist: build/xschem/rssi_iv_brk.spice
+build/xschem/rssi_iv_brk.spice: build/xschem/rssi_iv.spice
+	sed -e 's/^\.subckt rssi_iv \(.*\)$$/.subckt rssi_iv_brk \1 flr rpg/' -e 's/^XMrp fa flr /XMrp fa rpg /' $< >$@
+	@grep -q '^XMrp fa rpg ' $@ && grep -q '^.subckt rssi_iv_brk .* flr rpg$$' $@ || { echo "rssi_iv_brk: XMrp's gate not found in $<"; rm -f $@; exit 1; }
+
 # the sequencer's simulation model for ngspice's d_cosim: a vvp from Icarus 13, the version
 # of ngspice's libvvp.so (a vvp from another major version is refused at load)
 IVERILOG ?= iverilog
@@ -39,22 +44,22 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@case "$$($(IVERILOG) -V 2>&1)" in *"version 13."*) ;; *) echo "rtl: Icarus 13 is needed (d_cosim's libvvp)"; exit 1;; esac
 	$(IVERILOG) -g2012 -Wall -s wake_seq -o $@ $<
 
-# the drawn core's GDS (Magic, about a second), which the configurations simulate extracted
+# the drawn core's GDS (Magic, about a second); both configurations simulate it extracted
 layout: netlist
 	bash layout/core_layout.sh gds
 
-# the whole sign-off, as CI runs it
+# the whole sign-off, as CI runs it: the drawn core's configuration, then the block's
 test: netlist rtl layout
-	signoff run $(CONFIG)
+	signoff run $(CORE); core=$$?; signoff run $(CONFIG) || exit 1; exit $$core
 
 # the whole block at typical: a 2 MHz tone from 1 kOhm stepped in 10 dB levels
-typ: netlist rtl
+typ: netlist rtl layout
 	signoff sim $(CONFIG) typ --corner tt --out build/typ
 	@cat build/typ/spec/typ/tt/post.log
 
 # enable edge to a valid RSSI, at each corner
-wake: netlist rtl
-	@case "$(SPEED)" in fast) ;; slow) echo "wake SPEED=slow: not built yet (fast is the specification's)"; exit 1;; \
+wake: netlist rtl layout
+	@case "$(SPEED)" in fast) ;; slow) echo "wake SPEED=slow: not built yet (the specification's command is the fast one)"; exit 1;; \
 	  *) echo "SPEED is fast or slow"; exit 2;; esac
 	signoff sim $(CONFIG) wake --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/wake
 
@@ -62,10 +67,16 @@ wake: netlist rtl
 # figure printed with its view (signoff/lim_core.toml)
 core-layout: netlist
 	bash layout/core_layout.sh
+# 30 fixed-seed mismatch samples of the conformance run at tt (outside CI: about 45 minutes
+# on 8 cores); the spread of err_db and of the slope is printed
+mismatch: netlist rtl layout
+	signoff sim $(CONFIG) conform --corner tt --samples 30 -j 8 --out build/mismatch
+	python3 scripts/mismatch_summary.py build/mismatch/spec
+
 model:
-	@echo "model: not built yet (the real-number model is the third issue's)"; exit 1
+	@echo "model: not built yet (the real-number model and its parameter benches)"; exit 1
 sweep-range:
-	@echo "sweep-range: not built yet (it runs on the model, the third issue's)"; exit 1
+	@echo "sweep-range: not built yet (it runs on the real-number model)"; exit 1
 
 clean:
 	rm -rf build

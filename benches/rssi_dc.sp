@@ -10,10 +10,13 @@ xbias vdd 0 ibias en vbn vbp vcm pd bias
 * logic levels: fast mode, filter resistor not shorted
 vrf rf_short 0 0
 vsq slow_q 0 0
-* ideal rectifier currents (drawn out of the isum and iped nodes); vsw = isum/k in uA
-vsw sw 0 4.32
+* ideal rectifier currents (drawn out of the isum and iped nodes), scaled by k = ibias/10 uA as the
+* rectifiers' are; vsw = isum/k in uA. From lim_core's DC transfer at tt (rectifier units 0.9/2):
+* one rectifier's no-input current 0.655 uA (pedestal 3.93), 5.9 at 100 uV rms, 11.5 with every
+* rectifier at full drive; 12 is the headroom case
+vsw sw 0 3.93
 bisum isum 0 I = v(sw)*1e-6*i(vib)/10e-6
-biped iped 0 I = 0.72e-6*i(vib)/10e-6
+biped iped 0 I = 0.655e-6*i(vib)/10e-6
 xdut vdd 0 isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
 xbuf vdd 0 vfil out vbn pd sfbuf
 rload out 0 100k
@@ -53,23 +56,23 @@ let top_flr = v(xdut.flr)
 echo "top_pin_v = $&top_pin"
 echo "top_niv_v = $&top_niv"
 echo "top_flr_v = $&top_flr"
-* operating point at the 100 uV current (5.5 uA*k): the floor
-alter vsw dc = 5.5
+* operating point at the 100 uV current (5.9 uA*k): the floor
+alter vsw dc = 5.9
 op
 let fl = v(out)
 let flr1 = v(xdut.flr)
 echo "floor_v = $&fl"
 echo "floor_flr_v = $&flr1"
 * no-input operating point: block supply current (isum/iped excluded: the rectifiers' own)
-alter vsw dc = 4.32
+alter vsw dc = 3.93
 op
 let k = i(vib)/10e-6
-let idd = (-i(vdd) - 4.32e-6*k - 0.72e-6*k)*1e6
+let idd = (-i(vdd) - 3.93e-6*k - 0.655e-6*k)*1e6
 let p0 = v(out)
 echo "idd_blocks_ua = $&idd"
 echo "pin_noinput_v = $&p0"
 * sweep over the 100 uV to 32 mV currents: line fit and bow
-dc vsw 5.5 12 0.1
+dc vsw 5.9 12 0.1
 let k = i(vib)[0]/10e-6
 let x = v(sw)*k
 let y = v(out)

@@ -161,7 +161,7 @@ C {lab_pin.sym} 220 1330 0 0 {name=l_Msp_D sig_type=std_logic lab=vfil}
 C {lab_pin.sym} 180 1300 0 1 {name=l_Msp_G sig_type=std_logic lab=sqbn}
 C {lab_pin.sym} 220 1270 0 0 {name=l_Msp_S sig_type=std_logic lab=cs}
 C {lab_pin.sym} 220 1300 0 0 {name=l_Msp_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=Msd l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1300 0 0 {name=Msd l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1270 0 0 {name=l_Msd_D sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1080 1300 0 1 {name=l_Msd_G sig_type=std_logic lab=sqbn}
 C {lab_pin.sym} 1120 1330 0 0 {name=l_Msd_S sig_type=std_logic lab=flr}
@@ -268,3 +268,5 @@ T {--- wake boost: 4 uA (four PMOS units from vbp) into the floor node while rf_
 T {so the floor, niv, vfil and C_slow's plate (about 24 pF in all) rise from the power-down} 320 2442 0 0 0.2 0.2 {}
 T {state in about 3 us, not the 19 us that Mio's 0.7 uA took at ss_cold (design review R12);} 320 2464 0 0 0.2 0.2 {}
 T {the shunt sinks it while the floor regulates, and it is off once the short ends} 320 2486 0 0 0.2 0.2 {}
+T {XMsd parks C_slow on the floor while slow_q = 0: w=0.5u l=10u (~90 kOhm) hides its 19 pF} 1220 1360 0 0 0.2 0.2 {}
+T {from the floor loop past ~100 kHz; at w=1u l=1u (5 kOhm) it left 44.5 deg of phase margin (tt)} 1220 1382 0 0 0.2 0.2 {}
