@@ -44,9 +44,12 @@ build/rtl/wake_seq.vvp: rtl/wake_seq.sv
 	@case "$$($(IVERILOG) -V 2>&1)" in *"version 13."*) ;; *) echo "rtl: Icarus 13 is needed (d_cosim's libvvp)"; exit 1;; esac
 	$(IVERILOG) -g2012 -Wall -s wake_seq -o $@ $<
 
-# the drawn core's GDS (Magic, about a second); both configurations simulate it extracted
+# the drawn core's GDS (Magic, about a second) and its extraction with parallel fingers merged,
+# which the block's configuration simulates
 layout: netlist
 	bash layout/core_layout.sh gds
+	signoff extract $(CORE) lim_core
+	python3 layout/merge_parallel.py build/extracted/lim_core.spice build/layout/lim_core_merged.spice
 
 # the whole sign-off, as CI runs it: the drawn core's configuration, then the block's
 test: netlist rtl layout

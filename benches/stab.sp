@@ -1,7 +1,6 @@
 * stab: phase margins of the offset loop (os_fast low, high) and of the RSSI floor loop
-* Tian's double injection at one point of each loop, real loads on both sides:
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(y)/v(x) with V injected, Ti = i(V)/(1 - i(V)) with
-* 1 A into x (x: the side the loop leaves from, y: the side it returns on).
+* Tian's double injection, real loads on both sides: T = (Tv*Ti - 1)/(Tv + Ti + 2),
+* Tv = -v(y)/v(x) with V injected, Ti = i(V)/(1 - i(V)) with 1 A into x (x leaves, y returns).
 * No block here biases itself (ibias and the logic levels are the bench's): no start-up case.
 .include common/ibias_ptat.inc
 .include ../spice/lim_core.spice

@@ -1,6 +1,5 @@
 #!/bin/bash
-# make core-layout: draw lim_core, then DRC, LVS, extraction and the chain gain on it, with each figure's view.
-# Usage: bash layout/core_layout.sh [gds]    (gds: draw only; the leaf netlists must be built: make netlist)
+# make core-layout: draw lim_core, then DRC, LVS, extraction and its chain gain ('gds': draw only).
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PY=${PYTHON_EXE:-python3}

@@ -1,9 +1,6 @@
-"""Add EXTBlock (111/0) over every rppd of a Magic GDS: Magic leaves it out.
-
-Usage: python3 layout/extblock.py IN.gds OUT.gds
-EXTBlock covers the resistor's poly, body and heads, by 0.18 um (Rppd.d), as one shape a device
-group, since strips 0.48 um apart leave no room for two.
-"""
+"""Add EXTBlock (111/0), which Magic leaves out, over every rppd group: extblock.py IN.gds OUT.gds."""
+# one shape a device group, 0.18 um over poly, body and heads (Rppd.d): strips 0.48 um apart
+# leave no room for two
 import sys
 
 import klayout.db as db

@@ -1,6 +1,4 @@
-# lim_core: five gain stages and six rectifiers drawn from the kit's devices, as one GDS.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#        layout/lim_core.tcl   (writes $env(LIM_CORE_GDS), default build/layout/lim_core_magic.gds)
+# lim_core: five gain stages and six rectifiers from the kit's devices (run by layout/core_layout.sh).
 
 # ---- device sizes (as xschem/lim_stage.sch and xschem/lim_rect.sch) ----
 set pair_w   10    ;# input pair finger width (um); w=40u ng=4 a side

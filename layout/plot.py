@@ -1,7 +1,4 @@
-"""The drawn core as a picture for the datasheet: python3 layout/plot.py GDS PNG [LYP].
-
-Only the top cell's port labels are shown; the devices' own pin texts are left out.
-"""
+"""The drawn core as a picture, top-cell port labels only: plot.py GDS PNG [LYP]."""
 import sys
 
 import klayout.db as db

@@ -1,8 +1,4 @@
-"""conform post: err_db, slope_mv_db, drift_db, gate_rail_mv from conform.txt.
-
-Level k (k = 0..21) ends at 30 us + k*10 us; its RSSI is the mean over its last 5 us.
-Drift: the means of the first and last 1 us of those 5 us (each four ripple periods),
-in dB of the fitted slope. The line is a least-squares fit of RSSI against input in dB."""
+"""conform post: conformance error, slope, drift, floor and limiter swing from conform.txt."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
@@ -14,6 +10,8 @@ rssi = col(w, "v(rssi)")
 amp = col(w, "v(amp)")
 valid = col(w, "v(rssi_valid)")
 dout = col(w, "v(outp)") - col(w, "v(outn)")
+# level k ends at 30 us + k*10 us; its RSSI is the mean of its last 5 us, and its drift the
+# difference of that window's first and last 1 us (each four ripple periods)
 ends = 30e-6 + 10e-6 * np.arange(22)
 levels_db, v, drift, swings = [], [], [], []
 for te in ends:

@@ -1,5 +1,4 @@
-"""gates post: the switch-gate rail check (design review R7) for a deck that wrote only its
-gates, to the file named on the command line."""
+"""gates post: the switch-gate rail check (R7) on the file named on the command line."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 from wave import load, check_gates

@@ -1,7 +1,4 @@
-"""ripple post: ripple_db, slope_mv_db, gate_rail_mv from ripple.txt.
-
-Ripple: peak-to-peak of the RSSI over 40-50 us after a straight line (the filter's last
-settling) is taken out, over the local slope from the -1.25 dB and +1.25 dB levels."""
+"""ripple post: slow-mode ripple over 40-50 us in dB of the local slope, from ripple.txt."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np

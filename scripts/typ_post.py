@@ -1,4 +1,4 @@
-"""typ post: level by level, the limiter outputs' swing and the RSSI, from typ.txt."""
+"""typ post: level by level, the limiter swing and the RSSI, from typ.txt."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np

@@ -1,12 +1,4 @@
-"""wake post: t_valid_us, valid_early_us, band_mv, gate_rail_mv from wake.txt.
-
-Final RSSI: mean over 45-50 us; the +1 dB step at 50 us gives the band (mean over
-65-70 us less the final). The RSSI is read through a 0.5 us moving mean (two periods of
-the 4 MHz rectified ripple). t_valid is the later of rssi_valid's last rise and the last
-time the RSSI was outside the band before 50 us. The final value counts only if the chain
-is not held on one side then (the limiter's polarity lim moves through 45-50 us) and the
-RSSI has settled (40-45 us and 45-50 us agree within a tenth of the band): else the bench
-fails, as a chain still recovering from offset gives no final value."""
+"""wake post: time to a valid RSSI, time valid early, and the 1 dB band, from wake.txt."""
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
@@ -17,6 +9,8 @@ w = load("wake.txt")
 t = col(w, "time")
 rssi = col(w, "v(rssi)")
 valid = col(w, "v(rssi_valid)") > 0.5 * vdd()
+# final: mean over 45-50 us; the +1 dB step at 50 us gives the 1 dB band. The final counts only
+# if the limiter still moves then and the RSSI has settled (40-45 us against 45-50 us).
 final = mean_over(t, rssi, 45e-6, 50e-6)
 band = abs(mean_over(t, rssi, 65e-6, 70e-6) - final)
 if band < 1e-4:
@@ -28,6 +22,8 @@ if np.count_nonzero(lim[m][1:] != lim[m][:-1]) < 10:
 drift = abs(final - mean_over(t, rssi, 40e-6, 45e-6))
 if drift > 0.1 * band:
     raise SystemExit(f"the RSSI still moves {drift*1e3:.2f} mV between 40-45 and 45-50 us: no final value")
+# t_valid: the later of rssi_valid's last rise and the RSSI's last time outside the band,
+# read through a 0.5 us moving mean (two periods of the 4 MHz ripple)
 avg = moving_mean(t, rssi, 0.5e-6)
 pre = (t >= T_EN) & (t < 50e-6)
 outside = pre & (np.abs(avg - final) > band)

@@ -1,6 +1,4 @@
-"""Reading the waveforms a deck wrote with wrdata (one time column, named vectors),
-and the measures the post scripts share. A missing file, column or sample raises: a
-check that can't run fails."""
+"""Reading wrdata files and the measures the post scripts share; a missing file or column fails."""
 import os
 import numpy as np
 

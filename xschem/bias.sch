@@ -4,14 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: takes the bench's PTAT/R current ibias and makes the gate lines of every block.} -40 -520 0 0 0.3 0.3 {}
-T {vbn: NMOS gate line: a unit sg13_lv_nmos w=1u l=8u carries 1 uA (ibias/10 uA scales it);} -40 -480 0 0 0.3 0.3 {}
-T {blocks take N uA with N such units (ng=N fingers of 1 um, or m=N).} -40 -440 0 0 0.3 0.3 {}
-T {vbp: PMOS gate line: a unit sg13_lv_pmos w=1u l=2u carries 1 uA, source at vdd.} -40 -400 0 0 0.3 0.3 {}
-T {Units, not wide single fingers: the kit's lv MOS gives 23% more current per um at} -40 -360 0 0 0.3 0.3 {}
-T {w=18u than at w=5u, so ratios are made of equal fingers.} -40 -320 0 0 0.3 0.3 {}
-T {vcm: replica of the chain's output common mode, VDD - I_T*R_L/2 (scaled half stage).} -40 -280 0 0 0.3 0.3 {}
-T {en low: vbn to vss, vbp to vdd, ibias disconnected: every tail and source is off.} -40 -240 0 0 0.3 0.3 {}
+T {bias: gate lines vbn and vbp from ibias, the vcm replica, power-down} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=ibias}
@@ -98,3 +91,6 @@ C {lab_pin.sym} 180 2000 0 1 {name=l_Mib0_G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 220 2030 0 0 {name=l_Mib0_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=l_Mib0_B sig_type=std_logic lab=vss}
 T {power-down: holds the ibias pin at vss while en is low (the source is then off)} 320 1940 0 0 0.2 0.2 {}
+
+T {every copy is a number of equal unit fingers (NMOS w=1u l=8u, PMOS w=1u l=2u, 1 uA each):} 320 -120 0 0 0.2 0.2 {}
+T {the kit's lv MOS gives 23% more current per um at w=18u than at w=5u} 320 -98 0 0 0.2 0.2 {}

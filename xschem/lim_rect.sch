@@ -4,15 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lim_rect: full-wave rectifier of one tap (successive detection), after the reference's} -40 -560 0 0 0.3 0.3 {}
-T {unbalanced source-coupled pairs (section III.B): two pairs of ratio K = 4 from unit} -40 -520 0 0 0.3 0.3 {}
-T {devices, inputs in parallel. Pair A: small on inp, large on inn; pair B: small on inn,} -40 -480 0 0 0.3 0.3 {}
-T {large on inp. The small devices' drains are joined at iout (current flows into iout} -40 -440 0 0 0.3 0.3 {}
-T {from the isum node): 2*I0/(K+1) = 0.8 uA with no input, rising to I0 = 2 uA at full} -40 -400 0 0 0.3 0.3 {}
-T {drive, as one small device takes its whole tail. The large devices' drains go to vdd.} -40 -360 0 0 0.3 0.3 {}
-T {Measured in a scratch DC run with the first tails (iout at 0 / 0.1 / 0.3 / 0.45 V differential, iout} -40 -320 0 0 0.3 0.3 {}
-T {held at VDD - 0.45 V): tt 0.72 / 0.83 / 1.53 / 1.88 uA; ss_cold 0.46 / 0.61 / 1.22 / 1.28.} -40 -280 0 0 0.3 0.3 {}
-T {Ports: vdd vss inp inn iout vbn en   (en = 1 on)} -40 -240 0 0 0.3 0.3 {}
+T {lim_rect: full-wave rectifier of one tap, two unbalanced pairs of ratio K = 4} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
@@ -102,3 +94,6 @@ C {lab_pin.sym} 2920 750 0 0 {name=l_MPB_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 780 0 0 {name=l_MPB_B sig_type=std_logic lab=vdd}
 T {power-down: both tails held at vdd while en is low (the pairs' gates sit near vdd, so} 2120 720 0 0 0.2 0.2 {}
 T {they are off at V_GS = 0 and no node sits on leakage); short and narrow (w=0.5u l=0.5u: little leakage), off while enabled} 2120 742 0 0 0.2 0.2 {}
+
+T {pair A: small on inp, large on inn; pair B: small on inn, large on inp; the small drains join at iout:} 320 -142 0 0 0.2 0.2 {}
+T {2*I0/(K+1) with no input, I0 at full drive; the large drains go to vdd} 320 -120 0 0 0.2 0.2 {}

@@ -4,16 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lim_stage: one gain stage of the atrelo limiting chain (five in cascade, DC-coupled).} -40 -600 0 0 0.3 0.3 {}
-T {NMOS source-coupled pair, rppd loads, NMOS tail mirrored from vbn (the bias cell's unit: a unit} -40 -560 0 0 0.3 0.3 {}
-T {w=1u l=8u carries 1 uA, PTAT/R). Near weak inversion gm = ID/(n*UT), so} -40 -520 0 0 0.3 0.3 {}
-T {gm*R_L = (I_T/2)*R_L/(n*UT): a ratio of rppd resistors times ln 8 over n with PTAT/R} -40 -480 0 0 0.3 0.3 {}
-T {bias. The kit's pair output resistance (DIBL: r_o ~ 50 kOhm at 18 uA, L = 1 um) is not} -40 -440 0 0 0.3 0.3 {}
-T {a resistor ratio and takes ~2 dB off gm*R_L, so R_L is 20.6 kOhm, not the budgeted 12.5.} -40 -400 0 0 0.3 0.3 {}
-T {Measured with its real load (next stage + rectifier) in a scratch stage run, first tail sizing:} -40 -360 0 0 0.3 0.3 {}
-T {tt 15.5 dB, 30 MHz; ss_cold 16.0 dB, 27 MHz; ss_hot 14.6 dB, 29 MHz; ff_hot 14.8 dB, 33 MHz} -40 -320 0 0 0.3 0.3 {}
-T {output CM = VDD - I_T*R_L/2: 0.83 V tt, 0.81 ss_cold, 0.65 ss_hot, 0.84 ff_hot} -40 -280 0 0 0.3 0.3 {}
-T {Ports: vdd vss inp inn outp outn vbn en   (outp rises with inp; en = 1 on)} -40 -240 0 0 0.3 0.3 {}
+T {lim_stage: one gain stage of the limiting chain} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
@@ -57,3 +48,5 @@ C {lab_pin.sym} 1120 230 0 0 {name=l_MPD_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 260 0 0 {name=l_MPD_B sig_type=std_logic lab=vdd}
 T {power-down: holds the tail at vdd while en is low, so the pair (gates near vdd) is off with} 1220 200 0 0 0.2 0.2 {}
 T {V_GS = 0 and the node does not sit on leakage; short and narrow (w=0.5u l=0.5u: little leakage), off while enabled} 1220 222 0 0 0.2 0.2 {}
+
+T {R_L 20.6 kOhm, not 12.5: the pair's own r_o (DIBL, ~50 kOhm at 18 uA, L = 1 um) took ~2 dB off gm*R_L} 2120 -120 0 0 0.2 0.2 {}

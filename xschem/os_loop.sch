@@ -4,12 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {os_loop: the chain's offset-cancellation loop.} -40 -440 0 0 0.3 0.3 {}
-T {A differential RC low-pass of st4's outputs (sp, sn) drives a degenerated aux NMOS pair} -40 -400 0 0 0.3 0.3 {}
-T {whose drains pull on st1's loads (dp, dn); PMOS sources give the aux current back so} -40 -360 0 0 0.3 0.3 {}
-T {st1 keeps its common mode. os_fast (logic, 0/vdd) shorts 11/12 of each R (x12 speed).} -40 -320 0 0 0.3 0.3 {}
-T {Sign: sp > sn gives fp > fn, so Ma1 pulls dp down: st1's (dp - dn) falls, the loop is} -40 -280 0 0 0.3 0.3 {}
-T {negative (each lim_stage is non-inverting from (inp - inn) to (outp - outn)).} -40 -240 0 0 0.3 0.3 {}
+T {os_loop: the chain's offset-cancellation loop} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=sp}
@@ -179,3 +174,5 @@ C {lab_pin.sym} 1120 2570 0 0 {name=l_MPD2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 2600 0 0 {name=l_MPD2_B sig_type=std_logic lab=vdd}
 T {power-down: the aux pair's sources held at vdd while en is low (its gates sit at vdd} 320 2540 0 0 0.2 0.2 {}
 T {through the R strings, so the pair is off at V_GS = 0, not on leakage); off while enabled} 320 2562 0 0 0.2 0.2 {}
+
+T {sign: sp > sn gives fp > fn, so Ma1 pulls dp down and st1's (dp - dn) falls: negative feedback} 320 1960 0 0 0.2 0.2 {}

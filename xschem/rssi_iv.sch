@@ -4,25 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rssi_iv: RSSI current-to-voltage stage with the fast/slow filter (atrelo).} -40 -960 0 0 0.3 0.3 {}
-T {} -40 -920 0 0 0.3 0.3 {}
-T {dI = Isum - 6*Iped flows through R_iv from the I-V node niv into a regulated} -40 -880 0 0 0.3 0.3 {}
-T {floor node flr. The six rectifier currents Isum (4.8 uA at no input, ~12 uA at full} -40 -840 0 0 0.3 0.3 {}
-T {drive) enter a PMOS diode at isum and are mirrored 1:1 into niv; the zero-input replica} -40 -800 0 0 0.3 0.3 {}
-T {rectifier's current (0.8 uA) enters a PMOS diode at iped, is mirrored x6 into an NMOS} -40 -760 0 0 0.3 0.3 {}
-T {diode and sunk from niv, so the whole pedestal comes off (design review R1).} -40 -720 0 0 0.3 0.3 {}
-T {Floor: flr = 0.075 V + V_GS of a replica of the follower at its current density (1/10} -40 -680 0 0 0.3 0.3 {}
-T {size at 1/10 current), held by a loop: the replica's current is pinned to its 1 uA sink,} -40 -640 0 0 0.3 0.3 {}
-T {and the RSSI current goes down a shunt NMOS whose gate is the loop's high-impedance node.} -40 -600 0 0 0.3 0.3 {}
-T {flr moves 0.4-2 mV over the whole dI range (a plain diode at 4 uA would move ~20 mV along} -40 -560 0 0 0.3 0.3 {}
-T {n*UT*ln(1+dI/I)). rssi = flr + dI*R_iv - V_GS(follower): ~0.08 V at no input (tt).} -40 -520 0 0 0.3 0.3 {}
-T {Then R_f to C_fast (tau ~1.1 us), C_slow switched in by slow_q (tau ~20 us), a switch} -40 -480 0 0 0.3 0.3 {}
-T {across R_f while rf_short = 1. vfil drives sfbuf's gate: rssi = vfil - V_GS(follower).} -40 -440 0 0 0.3 0.3 {}
-T {Switches are transmission gates driven by this block's own inverters on vdd (R7).} -40 -400 0 0 0.3 0.3 {}
-T {Power-down: vbn to vss and vbp to vdd turn off every branch; the rectifiers stop} -40 -360 0 0 0.3 0.3 {}
-T {feeding isum/iped; the inverters draw no static current.} -40 -320 0 0 0.3 0.3 {}
-T {Supply at tt, no input: 4.9 (isum copy) + 4.9 (pedestal diode) + 1.3 (Io) + 1.8 (floor} -40 -280 0 0 0.3 0.3 {}
-T {loop) = 13 uA; at full drive the isum copy rises to ~12 uA (20 uA in all).} -40 -240 0 0 0.3 0.3 {}
+T {rssi_iv: RSSI current-to-voltage stage with the fast and slow filters} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=isum}

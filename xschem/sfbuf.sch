@@ -4,11 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sfbuf: RSSI output buffer (atrelo). NMOS source follower with an NMOS sink tail,} -40 -400 0 0 0.3 0.3 {}
-T {driving the rssi pin (load 2 pF || 100 kOhm). rssi = in - V_GS; rssi_iv's floor node} -40 -360 0 0 0.3 0.3 {}
-T {replicates this V_GS (w=2u l=1u at 1 uA, one tenth of the follower), so keep the two} -40 -320 0 0 0.3 0.3 {}
-T {at the same L and finger width if either changes.} -40 -280 0 0 0.3 0.3 {}
-T {Power-down: vbn at vss turns the tail off; the follower then carries only leakage.} -40 -240 0 0 0.3 0.3 {}
+T {sfbuf: the RSSI output's source follower} -40 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=in}
@@ -35,3 +31,5 @@ C {lab_pin.sym} 2020 30 0 0 {name=l_Mpd_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l_Mpd_B sig_type=std_logic lab=vss}
 T {power-down (pd = 1): holds the rssi pin at vss; off while enabled (a follower} 2120 -60 0 0 0.2 0.2 {}
 T {output, so its leakage is of no account)} 2120 -38 0 0 0.2 0.2 {}
+
+T {rssi_iv's floor replicates this V_GS (w=2u l=1u at 1 uA): keep the same L and finger width} 320 -120 0 0 0.2 0.2 {}

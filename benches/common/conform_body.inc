@@ -1,5 +1,4 @@
-* Conformance transient: wake at 100 uV rms, then 2.5 dB steps every 10 us from 30 us.
-* The deck sets .param ofsv (DC in series with inp, V) before including this file.
+* Conformance transient; the deck sets .param ofsv (V in series with inp) first.
 .include block.inc
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0

@@ -1,7 +1,5 @@
-* chain_gain: the drawn core's chain gain at 2 MHz, as chain_ac measures it on the whole block
-* lim_core comes from the configuration (the extracted layout; the schematic with --schematic).
-* The bias cell and the offset loop are not part of the drawn block: their xschem netlists are
-* included here, so the chain sees the same bias, loop and loads as in common/chain.inc.
+* chain_gain: the drawn core's chain gain at 2 MHz, as chain_ac measures it
+* the bias cell and the offset loop are outside the drawn block: their netlists come from build/
 .include ../../build/xschem/bias.spice
 .include ../../build/xschem/os_loop.spice
 .include ../common/chain.inc

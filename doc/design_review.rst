@@ -1,0 +1,170 @@
+Design review table
+===================
+
+Every finding of the design review ("atrelo design review of the plan", R1 to R10, and
+"Review of the first cut", R11 to R15), the three cases of its second round (S1 to S3), and
+the project's own review items, each with the failing case, its severity, the fix, the test
+or run that covers it, and the result. Runs are named by bench (``benches/``) and corner;
+"CI" is ``make test`` (``signoff run`` of ``signoff/lim_core.toml`` and
+``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures are
+on transistors: the drawn core extracted (``lim_core``), the other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 7 22 22 19
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1 RSSI output below its floor
+     - tt at 100 uV to 1 mV and ss_cold everywhere: one pedestal subtracted where six flow,
+       and the follower's V_GS put the pin at or under 0 V
+     - serious
+     - six pedestals subtracted (a zero-input replica rectifier, x6); R_iv returned to a
+       regulated floor (a follower replica plus 75 mV); transmission-gate switches
+     - ``rssi_dc`` (rows ``rssi_floor``, ``rssi_top_margin``) and the whole block's pin at
+       100 uV in ``conform`` (``rssi_floor_block``; ``rssi_floor_mismatch`` over eight
+       mismatch samples), four corners, CI
+     - RESULT_R1
+   * - R2 offset loop cannot cancel 5 mV
+     - ss_cold with 5 mV of driver offset: the aux tail could not cancel it and the slew
+       missed the speed-up
+     - serious
+     - aux tail 6 uA with rppd degeneration; the loop senses st4 (beta about 0.12), so the
+       capacitor needs about 60 mV for 7.4 mV; x12 speed-up for 80 cycles
+     - ``wake_pos`` and ``wake_neg`` (+-5 mV, 1 mV rms, every corner: rows
+       ``wake_offset_pos_time``, ``wake_offset_neg_time`` and their ``_early`` rows);
+       ``wake_offset`` (7.4 mV, 100 uV, ss_cold); ``conform_offset`` (+5 mV, ss_cold,
+       ``rssi_conformance_offset``); ``offset_sweep`` (0 to 12 mV, ss_cold,
+       ``offset_range``); ``stab`` (both states, every corner), CI
+     - RESULT_R2
+   * - R3 benches with a constant ibias
+     - any corner run from a plain 10 uA source: +11 dB of gain at ss_cold
+     - serious
+     - one ``ibias_ptat`` source, (kT/q) ln 8 over a kit rppd, in every deck
+     - ``opcheck`` (row ``ibias_ptat``), four corners, CI
+     - RESULT_R3
+   * - R4 sequencer cleared only through its synchroniser
+     - en falls and the clock stops within two cycles: rssi_valid high at the next wake
+     - serious
+     - en low resets every flop asynchronously; rssi_valid = valid_q & en
+     - the RTL does so; the sequencer's own ``seq`` bench (clock stops 0, 50, 150 ns after
+       en falls; en pulses of 20 ns, 100 ns, 1 us) is not built yet
+     - implemented; bench pending (``atrelo:spec:seq_bench``)
+   * - R5 slow changed while enabled
+     - slow rises while valid: C_slow shares its stale charge and the RSSI drops 26 dB with
+       rssi_valid still high
+     - serious
+     - a registered slow_q alone moves C_slow; rssi_valid falls a cycle first; os_fast keeps
+       its full count
+     - the RTL does so; ``ripple`` uses the mechanism at every corner (CI); the ``seq`` bench
+       and a transistor mode bench are not built yet
+     - implemented; bench pending (``atrelo:spec:seq_bench``)
+   * - R6 power-down current leaves out the sequencer
+     - ff_hot, en low, clock running: the flops' current is not in ``ipd``
+     - minor
+     - en gates the sequencer's clock; ``ipd`` to count the gate-level sequencer
+     - ``ipd`` (row ``powerdown_current``), ff_hot, CI, analog part only
+     - RESULT_R6
+   * - R7 d_cosim bridges at the wrong levels
+     - dac_bridge's 1.0 V high and 0.5 V undefined: switch gates off their rails
+     - serious
+     - bridges at 0/vdd with thresholds at vdd/2; the block's own inverters on vdd
+     - every transient bench fails past 10 mV of any switch gate from its rail; rows
+       ``gate_rail_wake``, ``_conform``, ``_ripple``, four corners, CI
+     - RESULT_R7
+   * - R8 CI time
+     - long transients, mismatch samples and faults past CI's limit
+     - minor
+     - levels held 10 us with a drift check; faults on short benches; the drawn core's
+       parallel fingers merged in its extracted netlist (an exact rewrite, a third of the
+       time)
+     - row ``conform_drift``; run times and CI's wall time in the README
+     - RESULT_R8
+   * - R9 conformance range stops short
+     - 21 levels end at 31.6 mV
+     - minor
+     - 32 mV added as a level
+     - ``conform`` prints its level list
+     - met
+   * - R10 conformance measured without noise
+     - 100 uV at ss_hot: the chain's own noise lifts the lowest levels
+     - serious
+     - the conformance input carries the block's input-referred noise and the source's, a
+       seeded source sized from a ``.noise`` run at the corner
+     - RUN_R10
+     - RESULT_R10
+   * - S1 rssi_valid before the RSSI is valid
+     - the filter still settling when rssi_valid rose
+     - serious
+     - SETTLE_COUNT = 32 cycles after the speed-ups
+     - ``wake`` (row ``valid_early``), four corners, CI
+     - RESULT_S1
+   * - S2 offset blocks the chain after a strong signal
+     - 5 mV offset, 32 mV rms then 100 uV: the RSSI 73.7 us outside 1 dB with rssi_valid high
+     - serious
+     - a stuck-chain detector drops rssi_valid and reruns the speed-ups
+     - ``recover`` (row ``strong_signal_recovery``), four corners, CI
+     - RESULT_S2
+   * - S3 wake budget omits the block's own offset
+     - ss_cold, 7.4 mV and 100 uV rms: valid 15.6 us early
+     - serious
+     - the loop around st1..st4 (beta 0.12); OS_COUNT 80
+     - ``wake_offset`` (rows ``wake_offset_time``, ``wake_offset_early``), ss_cold, CI
+     - RESULT_S3
+   * - R11 false stuck trips on a clear channel
+     - no tone, +5 mV, the chain's own noise, tt: rssi_valid fell four times in 130 us
+     - serious
+     - FIX_R11
+     - ``clear`` (no tone, input-referred noise, +-5 mV, fast mode, 130 us after the wake;
+       rows on the time rssi_valid is low after its first rise), four corners, CI
+     - RESULT_R11
+   * - R12 the RSSI floor rises after rssi_valid
+     - ss_cold, no input, after a long sleep: the floor network charged by 0.7 uA, about
+       19 us
+     - minor
+     - 4 uA into the floor while rf_short is high
+     - ``clear`` at ss_cold: the RSSI within 1 dB of final whenever rssi_valid is high
+     - RESULT_R12
+   * - R13 mismatch moves the RSSI floor
+     - four review samples at tt moved the pin at 100 uV by about 14 mV (sigma), mostly
+       through the pedestal mirror's 2u/2u fingers
+     - minor
+     - pedestal mirror fingers 6u/6u (PMOS x6) and 8u/8u (NMOS sink)
+     - ``conform`` with eight mismatch samples at tt (rows ``conformance_mismatch``,
+       ``rssi_floor_mismatch``), CI; RUN_R13
+     - RESULT_R13
+   * - R14 the wake starts from an unsettled state
+     - five benches reached their operating point only by ngspice's transient fallback
+     - serious
+     - every power-down node held at a rail by a switch while en is low
+     - every bench's run log, checked by signoff for the note; ``ipd`` (row
+       ``powerdown_current``), CI
+     - RESULT_R14
+   * - R15 the bottom of the range compressed at the hot corners
+     - ss_hot and ff_hot: +1.55 and +1.57 dB at 100 uV (noiseless)
+     - serious
+     - rectifier units of W/L 0.45 (w=0.9u l=2u), every tap about 5 dB lower
+     - ``conform`` with noise, four corners (row ``rssi_conformance``), CI; the error at the
+       lowest three levels in the README
+     - RESULT_R15
+   * - Start-up
+     - no block here is self-biased: ibias and the clock come from the bench
+     - none
+     - no start-up circuit, so no start-up row
+     - none needed
+     - n/a
+   * - Floor loop margin
+     - ``stab`` at tt: 44.5 degrees, C_slow parked on the floor through 5 kOhm
+     - serious
+     - the parking switch w=0.5u l=10u (about 90 kOhm)
+     - ``stab`` (row ``floor_loop_margin``), four corners, CI
+     - RESULT_FLOOR
+
+Crossings
+---------
+
+CROSSINGS

@@ -1,7 +1,6 @@
 # Design failures
 
-Each failure met while building atrelo, with its cause and its fix. Figures name the
-bench (a deck in `benches/` or a scratch run) and the corner that showed them.
+Each failure met while building atrelo, with its cause and fix; figures name the bench and corner.
 
 ## Bias and mirrors
 
@@ -33,6 +32,17 @@ tt with its real load); the vcm replica's resistors follow it.
 the rectifiers' common source so high that the small devices ran in triode into the isum
 node at VDD - 0.45 V. Fix: a strong-inversion unit, w=0.3u l=4u (V_GS 0.45 to 0.65 V).
 
+**The bottom of the range compressed at the hot corners (design review R15).** conform read
++1.55 dB (ss_hot) and +1.57 dB (ff_hot) at 100 uV rms. Cause, from each rectifier's DC transfer
+averaged over a sine (a scratch quasi-static run of the chain with the loop open): at 105 C
+the chain has 4 dB less gain and the w=0.3u l=4u units' Vov has grown with falling mobility,
+so at 100 uV the last tap r5 was still in its square law (48% of its full current at ss_hot,
+84% at tt) and r4 gave almost nothing: the first 2.5 dB steps moved the sum by less than the
+fitted slope. Fix: units of W/L 0.45 (w=0.9u l=2u, 1.8 um2), which move every tap about
+5 dB down; the top still has r0 and r1 in their transition at 32 mV. Quasi-static error at
+the lowest level then +0.13, -0.02, +0.52 and +0.24 dB at tt, ss_hot, ss_cold and ff_hot;
+conform (noiseless) 0.61, 0.55, 0.68 and 0.56 dB in all.
+
 **Offset loop corner at 390 kHz.** With the architecture's budget of beta = 0.05 and a chain of 78 to 82 dB
 (not 70), the loop's high-pass corner would have been 360 to 390 kHz. First fix: more
 degeneration in the aux pair (233 kOhm between its sources), beta = 0.019: f_hp 150 kHz at
@@ -48,6 +58,34 @@ mode) left the DC solution undefined. Fix: the plate is held at a defined node w
 the open switch's NMOS leaked 17 to 26 nA out of vfil through R_f (1 MOhm). Fix: hold the
 plate at the regulated floor node, so the open NMOS sits at V_GS = -0.3 V; the modes now
 agree within 0.2 mV.
+
+**The floor loop had 44.5 degrees at tt.** stab, with C_slow (19 pF) parked on the floor node
+through a w=1u l=1u switch (about 5 kOhm) while slow_q = 0: poles at 8.7 and 342 kHz and a
+zero at 1.68 MHz (the switch and C_slow) around a 0.84 MHz crossover. A larger Miller
+capacitor made it worse (39 degrees at twice the area). Fix: the parking switch w=0.5u l=10u
+(about 90 kOhm) hides C_slow from the loop above about 100 kHz: 65 degrees or more at every
+corner.
+
+**The pedestal mirror moved the RSSI floor under mismatch (design review R13).** Its x6 copy
+was built from 2u/2u fingers in weak inversion: four review samples at tt moved the pin at
+100 uV by about 14 mV (sigma). Fix: 6u/6u fingers (36 um2) for the PMOS x6 copy and 8u/8u
+for the NMOS 1:1 sink, at the same current densities, so the node voltages are unchanged.
+
+## Power-down
+
+**Operating points reached only by ngspice's transient fallback (design review R14).** In
+power-down the ibias pin, isum, the floor node, the stage and rectifier tails and C_slow's
+plate sat on leakage alone; at ss_cold the gmin and source stepping failed and the wake began
+from whatever the fallback left. Any one of a pull-down on the ibias pin, a pull-up on isum or
+pull-downs on the floor network made the operating point converge (scratch runs), which showed
+how marginal it was. Fix: every such node is held at a rail by a small switch while en is low
+(tails and diode nodes to vdd, the floor, the ibias pin, the pedestal and the rssi pin to vss);
+niv, vfil and C_slow's plate follow the floor through R_iv, R_f and the parking switch, so no
+switch leaks into the 1 MOhm filter. powerdown_current rose from 1.72 to 1.89 uA at ff_hot.
+
+**The floor came up after rssi_valid (design review R12).** After a long sleep the floor
+network (about 24 pF with C_slow) was charged by the 0.7 uA floor pull-up alone: about 19 us at
+ss_cold. Fix: four PMOS units (4 uA) into the floor while rf_short is high.
 
 ## Sequencer and its simulation
 
@@ -91,3 +129,27 @@ reruns the speed-ups when it has not moved for 16 cycles: the RSSI is within 1 d
 1.376 us, when os_fast closes the loop's speed-up switches, on the nodes of the 2.5 MOhm
 rppd strings. Fix: gear integration of order 2 (`maxord=2`) and a 1 TOhm shunt on every
 node (`rshunt=1e12`, about 1 pA a node at 1 V, in the configuration's [spice] options).
+
+## Layout (lim_core)
+
+**Port labels missing from the GDS.** A label in a top cell with no paint of its own is not
+written out. Fix: a small Metal4 patch under each label in the top cell, made a port.
+
+**The kit PMOS's guard ring too close.** At w=0.5u the device procedure's guard ring breaks the
+pFET-to-tap spacing (pSD.i). Fix: no guard ring; an n-well tie of the script's own 1.1 um away.
+
+**Metal1 notches at the dummies' tie bars.** The bars sat too close to their own gate pads.
+Fix: bars 0.75 um lower; the right dummy ties to the R_L ring along its straight side.
+
+**LVS: 56 NMOS in the layout, 51 in the schematic.** The left dummy's tie bar began at its
+drain and missed its source, so the dummy was not dropped. Fix: the bar spans both.
+
+**Magic placed a cell on itself and went on.** A reused row index placed the second set of tail
+rows over the first; Magic warned, missed the labels and carried on. Fix: placing, label look-ups
+and bounding boxes stop the script on failure, and core_layout.sh fails on any error in
+Magic's log or a missing size line.
+
+**Extracted bandwidth 6.09 MHz at tt against 7.21 on the schematic.** Separate diffusions for
+each input-pair finger gave large drain junctions, and the differential lines ran close. Fix:
+one shared diffusion for the pair (A A B B B B A A with end dummies) and wider spacing of the
+line pairs: 6.46 MHz. The extracted edge at ss_cold is 4.92 MHz against the stretch goal of 5.
