@@ -1,10 +1,4 @@
-* recover: the RSSI after a strong signal ends, with the driver's offset (second review of
-* the plan, case 2). 5 mV DC in series with inp; from a settled power-down the block wakes
-* at 32 mV rms; at 40 us the input drops to 100 uV rms; at 100 us it steps by +1 dB, which
-* sets the 1 dB band around the 100 uV level (read over 90-100 us). The post script prints
-* blocked_us: from 5 us after the drop (the fast filter's own settling), the time
-* rssi_valid is high while the RSSI is outside that band; invalid_us: the same from the
-* drop itself; recover_us: the drop to the last time the RSSI was outside the band.
+* recover: 32 mV rms until 40 us, then 100 uV (+1 dB at 100 us), 5 mV driver offset, fast mode
 .include common/block.inc
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en 0 PWL(0 0 1u 0 1.001u {vdd})

@@ -167,4 +167,51 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
 Crossings
 ---------
 
-CROSSINGS
+Each block's shortest bench was run once, outside CI, at the crossings that the
+specification's ranges allow beyond the four locked corners (``signoff sim`` with a scratch
+configuration adding these corners, 2026-12-23 04:30 to 04:48 UTC; lim_core extracted).
+The whole block's wake stands for the sequencer, ``lim_det`` and the filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - chain_ac gain (dB), f_-3dB (MHz), f_hp (kHz)
+     - rssi_dc floor, top margin (V)
+     - stab margins: offset loop, sped up, floor (deg)
+     - wake t_valid (us)
+     - Outcome
+   * - ff, 1.08 V, 105 C, best-case R and MIM
+     - 73.1, 7.86, 117
+     - 0.202, 0.119
+     - 83.0, 80.4, 76.8
+     - 14.38
+     - every row met
+   * - ff, 1.32 V, -40 C, best-case R and MIM
+     - 81.6, 5.31, **245**
+     - 0.131, 0.181
+     - 74.9, 69.9, 64.8
+     - 14.38
+     - f_hp over the project's 200 kHz: pending ``offset_hp-crossings``
+   * - tt, 1.32 V, -40 C
+     - 82.0, 5.12, **209**
+     - 0.131, 0.182
+     - 75.7, 71.5, 65.5
+     - 14.38
+     - f_hp over the project's 200 kHz: pending ``offset_hp-crossings``
+   * - ss, 1.08 V, 105 C, best-case R and MIM
+     - 73.0, 7.98, 117
+     - 0.213, 0.032
+     - 83.0, 80.4, 72.9
+     - 14.38
+     - every row met; the least top margin of all runs (32 mV)
+   * - ff, 1.32 V, 105 C, worst-case R and MIM
+     - 74.8, 6.93, 89
+     - 0.199, 0.272
+     - 83.5, 81.7, 78.7
+     - 14.38
+     - every row met
+
+``opcheck``'s ibias check compares against the table of the four locked corners, so its error
+figure means nothing at a crossing; the ibias it read (13.8, 8.7, 7.8, 13.8, 11.3 uA) follows
+(kT/q) ln 8 over the corner's rppd as intended.

@@ -1,44 +1,12 @@
-// wake_seq: atrelo's wake-up sequencer, 8 MHz (125 ns a cycle).
-//
-// What it drives (architecture, "Wake-up sequence"; design review R4, R5, R6):
-//   os_fast    - offset loop sped up x12 (its R shorted 11/12) for OS_COUNT cycles
-//                from release, whatever slow does.
-//   rf_short   - RSSI filter resistor R_f shorted for the registered mode's count,
-//                after release and again after every mode change.
-//   slow_q     - the registered mode; alone it switches C_slow in.
-//   rssi_valid - valid_q & en: falls with en whether or not the clock runs (R4).
-//
-// A stuck limiter (a case of the plan's second review): after a strong signal ends, the
-// offset the loop could not cancel under limiting holds the chain on one side, and the
-// RSSI reads high for tens of microseconds. lim (the limiter's polarity, outp > outn,
-// from lim_det) is synchronised through two flops; when it has not changed for
-// STUCK_COUNT cycles while enabled and not already sped up, valid_q falls and the wake
-// speed-ups run again (os_fast for OS_COUNT, rf_short for the mode's count), then the
-// settling count, then valid_q rises.
-//
-// en low is an asynchronous reset of every flop, synchronisers included (R4), and
-// gates the clock through a latch-based clock gate (R6: no flop toggles in
-// power-down). en rising is released into the logic through two flops; the cycle
-// after release loads the counts and the mode.
-//
-// Counts, at 8 MHz (set from the wake benches):
-//   OS_COUNT      = 80  : 10 us. The loop must cancel the driver's 5 mV and 3 sigma of
-//                         st1's own offset (2.4 mV) at ss_cold, the slowest slew (a case
-//                         of the plan's second review): with 7.4 mV and 100 uV rms in, the
-//                         RSSI is valid at 14.4 us (wake_offset bench, ss_cold), the loop
-//                         being closed around st1..st4 (beta ~ 0.12).
-//   RF_FAST_COUNT = 80  : 10 us, the fast filter shorted while the loop settles, so
-//                         the RSSI follows the chain's settling at once.
-//   RF_SLOW_COUNT = 192 : 24 us, slow mode: C_fast + C_slow charged through the
-//                         short before the 20 us filter is left to itself.
-//   SETTLE_COUNT  = 32  : 4 us after the later release: the filter settles to within
-//                         1 dB before rssi_valid rises (tau_fast ~ 1 us).
-//   STUCK_COUNT   = 16  : 2 us. A 2 MHz IF moves lim every 2 cycles; noise alone moves
-//                         it at MHz rates (the chain's own noise is ~0.3 V rms at st5).
-// Mode change while enabled (R5): the synchronised slow differs from slow_q ->
-// valid_q falls that cycle; slow_q takes the new value one cycle later and rf_short
-// is raised for the new mode's count; valid_q rises SETTLE_COUNT cycles after
-// rf_short falls (if os_fast is also done).
+// wake_seq: atrelo's wake-up sequencer, clocked at 8 MHz (125 ns a cycle).
+// On enable it speeds up the offset loop (os_fast) and shorts the RSSI filter resistor
+// (rf_short) for set counts, then raises rssi_valid once the filter has settled; a change
+// of the slow pin drops rssi_valid and reruns the filter short for the new mode, and only
+// the registered mode slow_q moves C_slow. When lim_det reports the chain held beyond its
+// window on one side (far high, lim still) for STUCK_COUNT cycles, as offset left
+// uncancelled by a strong signal does, it drops rssi_valid and reruns the speed-ups.
+// en low resets every flop asynchronously, synchronisers included, and gates the clock;
+// rssi_valid = valid_q & en falls with en whether or not the clock runs.
 
 `timescale 1ns / 1ps
 
@@ -56,16 +24,22 @@ module wake_seq_icg (
 endmodule
 
 module wake_seq #(
-    parameter int OS_COUNT      = 80,
-    parameter int RF_FAST_COUNT = 80,
-    parameter int RF_SLOW_COUNT = 192,
-    parameter int SETTLE_COUNT  = 32,
-    parameter int STUCK_COUNT   = 16
+    parameter int OS_COUNT      = 80,   // 10 us: the x12 loop cancels 7.4 mV (driver 5 mV and
+                                        // 3 sigma of st1) at ss_cold, its slowest slew
+    parameter int RF_FAST_COUNT = 80,   // 10 us: the fast filter follows the chain while the
+                                        // offset loop settles
+    parameter int RF_SLOW_COUNT = 192,  // 24 us: C_fast + C_slow charged through the short
+    parameter int SETTLE_COUNT  = 32,   // 4 us: the fast filter (tau ~ 1 us) within 1 dB
+                                        // before rssi_valid rises
+    parameter int STUCK_COUNT   = 16    // 2 us: an IF tone moves lim every 2 cycles, and noise
+                                        // on a settled offset never holds st4 beyond the
+                                        // window this long
 ) (
     input  logic clk,
     input  logic en,
     input  logic slow,
-    input  logic lim,
+    input  logic lim,        // st4's polarity, from lim_det
+    input  logic far,        // st4 beyond lim_det's window on either side
     output logic os_fast,
     output logic rf_short,
     output logic slow_q,
@@ -81,16 +55,17 @@ module wake_seq #(
     logic gclk;
     wake_seq_icg u_icg (.clk(clk), .en(en), .gclk(gclk));
 
-    logic           en_s1, en_s2;      // release of en (two flops)
-    logic           slow_s1, slow_s2;  // slow synchroniser
-    logic           run;               // counts loaded
-    logic           chg;               // mode change: slow_q moves next cycle
+    logic           en_s1, en_s2;            // release of en (two flops)
+    logic           slow_s1, slow_s2;        // slow synchroniser
+    logic           run;                     // counts loaded
+    logic           chg;                     // mode change: slow_q moves next cycle
     logic           valid_q;
     logic [OSW-1:0] os_cnt;
     logic [RFW-1:0] rf_cnt;
     logic [STW-1:0] st_cnt;
-    logic           lim_s1, lim_s2, lim_s3;  // limiter polarity, synchronised, last
-    logic [SKW-1:0] sk_cnt;                  // cycles left before lim counts as stuck
+    logic           lim_s1, lim_s2, lim_s3;  // polarity, synchronised, and its last value
+    logic           far_s1, far_s2;          // window flag, synchronised
+    logic [SKW-1:0] sk_cnt;                  // cycles left before the chain counts as stuck
 
     wire mode_diff = run && !chg && (slow_s2 != slow_q);
     wire lim_edge  = lim_s2 ^ lim_s3;
@@ -114,6 +89,8 @@ module wake_seq #(
             lim_s1   <= 1'b0;
             lim_s2   <= 1'b0;
             lim_s3   <= 1'b0;
+            far_s1   <= 1'b0;
+            far_s2   <= 1'b0;
             sk_cnt   <= '0;
         end else begin
             en_s1   <= 1'b1;
@@ -123,9 +100,11 @@ module wake_seq #(
             lim_s1  <= lim;
             lim_s2  <= lim_s1;
             lim_s3  <= lim_s2;
-            // the stuck count restarts on every move of lim and while the loop is sped up
-            if (lim_edge || os_fast || !run) sk_cnt <= SKW'(STUCK_COUNT - 1);
-            else if (sk_cnt != '0)           sk_cnt <= sk_cnt - 1'b1;
+            far_s1  <= far;
+            far_s2  <= far_s1;
+            // the stuck count runs only while st4 stays beyond the window on one side
+            if (lim_edge || !far_s2 || os_fast || !run) sk_cnt <= SKW'(STUCK_COUNT - 1);
+            else if (sk_cnt != '0)                      sk_cnt <= sk_cnt - 1'b1;
 
             if (!run) begin
                 // first cycle after release: load the mode and both counts
@@ -139,7 +118,7 @@ module wake_seq #(
                     st_cnt   <= '0;
                 end
             end else if (stuck) begin
-                // stuck limiter: flag invalid, run the wake speed-ups again
+                // stuck chain: flag invalid, run the wake speed-ups again
                 valid_q  <= 1'b0;
                 os_fast  <= 1'b1;
                 os_cnt   <= OSW'(OS_COUNT - 1);
@@ -154,12 +133,12 @@ module wake_seq #(
                 end
 
                 if (mode_diff) begin
-                    // R5, first cycle: the flag falls before C_slow moves
+                    // mode change, first cycle: the flag falls before C_slow moves
                     valid_q <= 1'b0;
                     chg     <= 1'b1;
                     st_cnt  <= '0;
                 end else if (chg) begin
-                    // R5, one cycle later: new mode, filter short for its count
+                    // one cycle later: the new mode, the filter shorted for its count
                     chg      <= 1'b0;
                     slow_q   <= ~slow_q;
                     rf_short <= 1'b1;

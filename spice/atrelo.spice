@@ -11,8 +11,8 @@ xos vdd vss o4p o4n o1p o1n vbn vbp os_fast en os_loop
 * RSSI current-to-voltage stage with its switched filter, and the output follower
 xiv vdd vss isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
 xbuf vdd vss vfil rssi vbn pd sfbuf
-* the limiter's polarity as a logic level, for the sequencer's stuck-chain check
-xdet vdd vss outp outn lim vbn en lim_det
+* st4's polarity and window as logic levels, for the sequencer's stuck-chain check
+xdet vdd vss o4p o4n lim far vbn en lim_det
 * the wake-up sequencer (SystemVerilog; in simulation through d_cosim)
-xseq vdd vss clk en slow lim os_fast rf_short slow_q rssi_valid wake_seq
+xseq vdd vss clk en slow lim far os_fast rf_short slow_q rssi_valid wake_seq
 .ends atrelo
