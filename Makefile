@@ -2,7 +2,7 @@
 
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
-PDK       ?= ihp-sg13g2
+PDK       := ihp-sg13g2
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/atrelo.toml
 CORE      := signoff/lim_core.toml

@@ -1,10 +1,10 @@
 Design review table
 ===================
 
-Every finding of the design review ("atrelo design review of the plan", R1 to R10, and
-"Review of the first cut", R11 to R15), the three cases of its second round (S1 to S3), and
-the project's own review items, each with the failing case, its severity, the fix, the test
-or run that covers it, and the result. Runs are named by bench (``benches/``) and corner;
+Every finding of the atrelo design review (R1 to R10, and R11 to R15 from its review of
+the first cut), the three cases of its second round (S1 to S3), and the project's own
+review items, each with the failing case, its severity, the fix, the test or run that
+covers it, and the result. Runs are named by bench (``benches/``) and corner;
 "CI" is ``make test`` (``signoff run`` of ``signoff/lim_core.toml`` and
 ``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures are
 on transistors: the drawn core extracted (``lim_core``), the other cells as schematics.
@@ -28,7 +28,7 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - ``rssi_dc`` (rows ``rssi_floor``, ``rssi_top_margin``) and the whole block's pin at
        100 uV in ``conform`` (``rssi_floor_block``; ``rssi_floor_mismatch`` over eight
        mismatch samples), four corners, CI
-     - RESULT_R1
+     - met: pin at 100 uV 0.131 V or more in rssi_dc and 0.153 V or more in the whole block at every corner; least top margin 48 mV (ss_hot); 0.166 V or more over the eight samples
    * - R2 offset loop cannot cancel 5 mV
      - ss_cold with 5 mV of driver offset: the aux tail could not cancel it and the slew
        missed the speed-up
@@ -40,13 +40,13 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
        ``wake_offset`` (7.4 mV, 100 uV, ss_cold); ``conform_offset`` (+5 mV, ss_cold,
        ``rssi_conformance_offset``); ``offset_sweep`` (0 to 12 mV, ss_cold,
        ``offset_range``); ``stab`` (both states, every corner), CI
-     - RESULT_R2
+     - met: the +-5 mV wakes 14.38 us at every corner, never early; 7.4 mV at ss_cold 14.38 us; conform with +5 mV 0.67 dB; within 1 dB up to 10.0 mV of offset (-0.15 dB at 5 mV, -0.30 dB at 7.4 mV); margins 73 degrees or more in both states
    * - R3 benches with a constant ibias
      - any corner run from a plain 10 uA source: +11 dB of gain at ss_cold
      - serious
      - one ``ibias_ptat`` source, (kT/q) ln 8 over a kit rppd, in every deck
      - ``opcheck`` (row ``ibias_ptat``), four corners, CI
-     - RESULT_R3
+     - met: 0.06 to 0.51%
    * - R4 sequencer cleared only through its synchroniser
      - en falls and the clock stops within two cycles: rssi_valid high at the next wake
      - serious
@@ -68,14 +68,14 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - minor
      - en gates the sequencer's clock; ``ipd`` to count the gate-level sequencer
      - ``ipd`` (row ``powerdown_current``), ff_hot, CI, analog part only
-     - RESULT_R6
+     - analog part met, 1.91 uA at ff_hot; the gate-level sequencer is not counted yet: pending ``powerdown_current-gate-level``
    * - R7 d_cosim bridges at the wrong levels
      - dac_bridge's 1.0 V high and 0.5 V undefined: switch gates off their rails
      - serious
      - bridges at 0/vdd with thresholds at vdd/2; the block's own inverters on vdd
      - every transient bench fails past 10 mV of any switch gate from its rail; rows
        ``gate_rail_wake``, ``_conform``, ``_ripple``, four corners, CI
-     - RESULT_R7
+     - met: 0.14 mV at most (ss_hot, clear)
    * - R8 CI time
      - long transients, mismatch samples and faults past CI's limit
      - minor
@@ -83,7 +83,7 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
        parallel fingers merged in its extracted netlist (an exact rewrite, a third of the
        time)
      - row ``conform_drift``; run times and CI's wall time in the README
-     - RESULT_R8
+     - CI 54 minutes on 8 cores (README); conform_drift 0.046 dB at most. With the input noise the drift is judged on the levels 35 dB or more above it (11 to 13 of the 22): below that the noise moves the fast RSSI by 0.1 to 0.4 dB between windows, and the same levels drifted 0.034 dB at most without noise (see Design failures)
    * - R9 conformance range stops short
      - 21 levels end at 31.6 mV
      - minor
@@ -95,62 +95,62 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - serious
      - the conformance input carries the block's input-referred noise and the source's, a
        seeded source sized from a ``.noise`` run at the corner
-     - RUN_R10
-     - RESULT_R10
+     - ``conform`` with the noise source at every corner (CI); ``noise_check`` (row ``noise_source``: the source's rms over the band against ``.noise``, every corner, CI); the noiseless conform at ss_hot (a ``signoff sim`` run, 2026-12-23 03:11 UTC, schematic core) for the difference
+     - met: 0.61 to 0.74 dB with noise; the source within -1.4 to -2.0% of ``.noise``; at ss_hot the 100 uV level reads +0.55 dB with noise against +0.28 dB without (max error 0.63 against 0.55 dB)
    * - S1 rssi_valid before the RSSI is valid
      - the filter still settling when rssi_valid rose
      - serious
      - SETTLE_COUNT = 32 cycles after the speed-ups
      - ``wake`` (row ``valid_early``), four corners, CI
-     - RESULT_S1
+     - met: 0 us at every corner
    * - S2 offset blocks the chain after a strong signal
      - 5 mV offset, 32 mV rms then 100 uV: the RSSI 73.7 us outside 1 dB with rssi_valid high
      - serious
      - a stuck-chain detector drops rssi_valid and reruns the speed-ups
      - ``recover`` (row ``strong_signal_recovery``), four corners, CI
-     - RESULT_S2
+     - met: 0 us at every corner; the RSSI within 1 dB 3.9 to 12.9 us after the drop
    * - S3 wake budget omits the block's own offset
      - ss_cold, 7.4 mV and 100 uV rms: valid 15.6 us early
      - serious
      - the loop around st1..st4 (beta 0.12); OS_COUNT 80
      - ``wake_offset`` (rows ``wake_offset_time``, ``wake_offset_early``), ss_cold, CI
-     - RESULT_S3
+     - met: 14.38 us, never early
    * - R11 false stuck trips on a clear channel
      - no tone, +5 mV, the chain's own noise, tt: rssi_valid fell four times in 130 us
      - serious
-     - FIX_R11
+     - ``lim_det`` watches st4 itself: a degenerated pair flags ``far`` beyond about +-0.3 V (a third to a half of a saturated stage), and the sequencer counts only while far stays high and the polarity still; a window on the loop capacitor was rejected because the capacitor lags a stuck chain (20 mV under a 32 mV tone)
      - ``clear`` (no tone, input-referred noise, +-5 mV, fast mode, 130 us after the wake;
        rows on the time rssi_valid is low after its first rise), four corners, CI
-     - RESULT_R11
+     - met: 0 us low at every corner, both offsets (70.6 us and five trips at tt before the fix); ``recover`` still 0 us
    * - R12 the RSSI floor rises after rssi_valid
      - ss_cold, no input, after a long sleep: the floor network charged by 0.7 uA, about
        19 us
      - minor
      - 4 uA into the floor while rf_short is high
      - ``clear`` at ss_cold: the RSSI within 1 dB of final whenever rssi_valid is high
-     - RESULT_R12
+     - met: 0 us at every corner, both offsets
    * - R13 mismatch moves the RSSI floor
      - four review samples at tt moved the pin at 100 uV by about 14 mV (sigma), mostly
        through the pedestal mirror's 2u/2u fingers
      - minor
      - pedestal mirror fingers 6u/6u (PMOS x6) and 8u/8u (NMOS sink)
      - ``conform`` with eight mismatch samples at tt (rows ``conformance_mismatch``,
-       ``rssi_floor_mismatch``), CI; RUN_R13
-     - RESULT_R13
+       ``rssi_floor_mismatch``), CI; ``rssi_dc`` with 30 mismatch samples at tt and ss_cold (a ``signoff sim`` run, 2026-12-23 05:08 UTC)
+     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold
    * - R14 the wake starts from an unsettled state
      - five benches reached their operating point only by ngspice's transient fallback
      - serious
      - every power-down node held at a rail by a switch while en is low
      - every bench's run log, checked by signoff for the note; ``ipd`` (row
        ``powerdown_current``), CI
-     - RESULT_R14
+     - met: no run of the CI carries the note; powerdown_current 1.91 uA at ff_hot (1.72 before)
    * - R15 the bottom of the range compressed at the hot corners
      - ss_hot and ff_hot: +1.55 and +1.57 dB at 100 uV (noiseless)
      - serious
      - rectifier units of W/L 0.45 (w=0.9u l=2u), every tap about 5 dB lower
      - ``conform`` with noise, four corners (row ``rssi_conformance``), CI; the error at the
        lowest three levels in the README
-     - RESULT_R15
+     - met: 0.61 to 0.74 dB with noise; lowest level +0.37, +0.55, +0.52, +0.74 dB (tt, ss_hot, ss_cold, ff_hot; +1.55 and +1.57 at ss_hot and ff_hot noiseless before)
    * - Start-up
      - no block here is self-biased: ibias and the clock come from the bench
      - none
@@ -162,7 +162,7 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - serious
      - the parking switch w=0.5u l=10u (about 90 kOhm)
      - ``stab`` (row ``floor_loop_margin``), four corners, CI
-     - RESULT_FLOOR
+     - met: 65.5 to 76.6 degrees
 
 Crossings
 ---------
@@ -176,7 +176,7 @@ The whole block's wake stands for the sequencer, ``lim_det`` and the filter.
    :header-rows: 1
 
    * - Crossing
-     - chain_ac gain (dB), f_-3dB (MHz), f_hp (kHz)
+     - chain_ac gain (dB), upper -3 dB edge (MHz), f\_hp (kHz)
      - rssi_dc floor, top margin (V)
      - stab margins: offset loop, sped up, floor (deg)
      - wake t_valid (us)

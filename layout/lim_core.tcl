@@ -49,6 +49,12 @@ proc via {n x y {pad 0.3}} {
     rect m[expr {$n+1}] [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
+# an upright Metal3 drop from a Metal2 track at y0 to a Metal4 track at y1
+proc drop {x y0 y1} {
+    vw m3 $x $y0 $y1
+    via 2 $x $y0 0.4
+    via 3 $x $y1 0.4
+}
 # stacked vias from metal a to metal b; inner pads large enough for the minimum area
 proc stack {x y a b} {for {set n $a} {$n < $b} {incr n} {via $n $x $y 0.4}}
 # a kit device as a cell definition, drawn once by its own procedure
@@ -281,18 +287,10 @@ vw m3 $x_t3 [ay pd D] $y_L1
 vw m3 $x_vbn $y_vbn [expr {$row_y0 + ($rows - 1) * $row_dy + 1.4}]
 via 3 $x_vbn $y_vbn 0.4
 # inputs from the chain pair, outputs to it
-vw m3 $x_inp $y_gi $y_P
-via 2 $x_inp $y_gi 0.4
-via 3 $x_inp $y_P 0.4
-vw m3 $x_inn $y_gn $y_N
-via 2 $x_inn $y_gn 0.4
-via 3 $x_inn $y_N 0.4
-vw m3 $x_outn $y_L2 $y_N
-via 2 $x_outn $y_L2 0.4
-via 3 $x_outn $y_N 0.4
-vw m3 $x_outp $y_L3 $y_P
-via 2 $x_outp $y_L3 0.4
-via 3 $x_outp $y_P 0.4
+drop $x_inp $y_gi $y_P
+drop $x_inn $y_gn $y_N
+drop $x_outn $y_L2 $y_N
+drop $x_outp $y_L3 $y_P
 # vss spine on a substrate tie
 vw m1 $x_sp $y_vss [expr {$dt + 0.25}] 0.5
 ptap [expr {$x_sp - 0.15}] [expr {$y_dev + 0.6}] [expr {$x_sp + 0.15}] [expr {$dt + 0.1}]
@@ -385,9 +383,7 @@ hw m2 $y_sb $xs_first $x_sb
 hw m2 $y_gp $x_inp $x_last
 hw m2 $y_gm $x_inn $x_last
 # drops
-vw m3 $x_io $y_u1 $y_isum
-via 2 $x_io $y_u1 0.4
-via 3 $x_io $y_isum 0.4
+drop $x_io $y_u1 $y_isum
 vw m3 $x_vd $y_vdd $y_u2
 via 2 $x_vd $y_u2 0.4
 via 3 $x_vd $y_vdd 0.4
@@ -397,12 +393,8 @@ vw m3 $x_sb [expr {$row_y0 - 0.7}] $y_sb
 via 2 $x_sb $y_sb 0.4
 vw m3 $x_vr $y_vbn [expr {$y_top_row + 1.4}]
 via 3 $x_vr $y_vbn 0.4
-vw m3 $x_inp $y_gp $y_P
-via 2 $x_inp $y_gp 0.4
-via 3 $x_inp $y_P 0.4
-vw m3 $x_inn $y_gm $y_N
-via 2 $x_inn $y_gm 0.4
-via 3 $x_inn $y_N 0.4
+drop $x_inp $y_gp $y_P
+drop $x_inn $y_gm $y_N
 vw m1 $x_sp $y_vss [expr {$yg + 0.15}] 0.5
 ptap [expr {$x_sp - 0.15}] [expr {$y_dev + 0.6}] [expr {$x_sp + 0.15}] [expr {$yg}]
 stack $x_sp $y_vss 1 4

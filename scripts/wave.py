@@ -38,11 +38,16 @@ def col(w, name):
     raise SystemExit(f"no column {name} in {sorted(w)}")
 
 
-def mean_over(t, y, t0, t1):
+def window(t, t0, t1):
+    """The samples between t0 and t1; too few of them fail."""
     m = (t >= t0) & (t <= t1)
     if m.sum() < 5:
         raise SystemExit(f"too few samples between {t0} and {t1}")
-    return float(np.mean(y[m]))
+    return m
+
+
+def mean_over(t, y, t0, t1):
+    return float(np.mean(y[window(t, t0, t1)]))
 
 
 def moving_mean(t, y, width):
@@ -58,10 +63,7 @@ def moving_mean(t, y, width):
 
 def swing_pp(t, y, t0, t1):
     """Peak-to-peak of y between t0 and t1 (the limiter's differential swing)."""
-    m = (t >= t0) & (t <= t1)
-    if m.sum() < 5:
-        raise SystemExit(f"too few samples between {t0} and {t1}")
-    return float(np.ptp(y[m]))
+    return float(np.ptp(y[window(t, t0, t1)]))
 
 
 def swing_ratio_db(levels_rms, swings, top_swing):

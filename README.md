@@ -7,10 +7,12 @@ unbalanced-pair full-wave rectifiers summed for successive detection, an RC offs
 an RSSI current-to-voltage stage with fast and slow filters, a source-follower buffer and
 an 8 MHz SystemVerilog wake-up sequencer (run inside ngspice through d_cosim).
 
-This is the first cut: the whole block as transistors (schematic view) with its logic,
-working at the typical corner and run at all four corners. The drawn core, mismatch and
-the offset cases are the second issue's; the real-number model, the sequencer's own bench
-and flow, and the datasheet are the third's (see `signoff/pending`).
+The whole block is built as transistors and closed at the four corners with the input's
+noise, mismatch and driver offset; the core (the five stages and six rectifiers) is drawn
+and every whole-block figure is simulated on its extracted netlist. Not built yet: the
+real-number model (`make model`, `make sweep-range`), the sequencer's own bench and its
+OpenROAD flow, the gate-level sequencer in the power-down current, and the datasheet; each
+stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -18,9 +20,9 @@ and flow, and the datasheet are the third's (see `signoff/pending`).
         ibias (10 uA at 27 C, PTAT/R)   en   slow   clk (8 MHz)
                |                         |     |      |
             [bias] ---- vcm             [wake_seq: SV in d_cosim]--> rssi_valid
-               | vbn, vbp                | rf_short | os_fast | slow_q   ^ lim
+               | vbn, vbp, pd            | rf_short | os_fast | slow_q   ^ lim, far
   inp/inn -+-[st1]-+-[st2]-+-[st3]-+-[st4]-+-[st5]-+--> outp/outn    |
- (1 kOhm)  |       |       |       |       |       +---[lim_det]-----+
+ (1 kOhm)  |       |       |       |   +---|-------|---[lim_det]-----+
          [r0]    [r1]    [r2]    [r3]    [r4]    [r5]    six full-wave rectifiers
            +-------+-------+-- isum -------+-------+     (+ one zero-input replica)
   [os_loop]: RC low-pass of st4's outputs -> degenerated aux pair into st1's loads
@@ -31,14 +33,16 @@ and flow, and the datasheet are the third's (see `signoff/pending`).
 | cell | kind | file |
 |---|---|---|
 | lim_stage, lim_rect, os_loop, rssi_iv, sfbuf, bias, lim_det | xschem leaf cells | `xschem/*.sch` (netlisted by `make netlist` to `build/xschem/`) |
-| lim_core (st1..st5, r0..r5, wire loads) | SPICE | `spice/lim_core.spice` |
+| lim_core (st1..st5, r0..r5) | SPICE, and drawn | `spice/lim_core.spice`; the layout script `layout/lim_core.tcl` (Magic) |
 | atrelo (top level) | SPICE | `spice/atrelo.spice` |
 | wake_seq | SystemVerilog | `rtl/wake_seq.sv`; its simulation view `spice/wake_seq_cosim.spice` |
 
 Top-level pins: vdd, vss; inp, inn (IF input, common mode from the driver, referred to
 vcm); vcm (replica of the chain's common mode); outp, outn (limiter outputs); rssi; ibias
-(10 uA at 27 C, PTAT/R, while en is high); en (1 = on); slow (0 = fast RSSI filter);
-clk (8 MHz); rssi_valid.
+(10 uA at 27 C, PTAT/R, while en is high); en (1 = on; 0 = power-down, every node held at a
+rail); slow (0 = fast RSSI filter); clk (8 MHz); rssi_valid.
+
+![lim_core, the drawn core](doc/lim_core_layout.png)
 
 ## Set-up and use
 
@@ -47,126 +51,182 @@ Two commands on a fresh machine of this kind (the EDA tools and the kit come wit
 
 ```
 bash scripts/setup.sh && make typ   # set-up, then the whole block at typical
-make test                            # the tests: the whole sign-off run, as CI runs it
+make test                            # the tests: both sign-off configurations, as CI runs them
 ```
 
 | command | what it does |
 |---|---|
 | `make typ` | the whole block at tt: a 2 MHz tone from a 1 kOhm source stepped in 10 dB levels (100 uV to 31.6 mV rms) after a wake; prints the limiter outputs' swing and the RSSI level by level |
 | `make wake SPEED=fast` | enable edge to a valid RSSI (fast mode, 1 mV rms), at each of the four corners |
-| `make test` | netlists, the sequencer's model and `signoff run signoff/atrelo.toml` |
-| `make netlist`, `make rtl` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13) |
-| `make core-layout`, `make model`, `make sweep-range` | not built yet: each says so and exits non-zero |
+| `make core-layout` | Magic draws lim_core (`layout/lim_core.tcl`), then the kit's KLayout DRC, LVS (Magic and netgen), capacitance extraction and the chain gain on the extracted netlist at the four corners, each figure printed with its view (`signoff/lim_core.toml`) |
+| `make mismatch` | 30 fixed-seed mismatch samples of the conformance run at tt (outside CI), and the spread of the error and slope |
+| `make test` | netlists, the sequencer's model, the drawn core and its extraction, then `signoff run` of `signoff/lim_core.toml` and `signoff/atrelo.toml` |
+| `make netlist`, `make rtl`, `make layout` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); the core's GDS and its extracted netlist |
+| `make model`, `make sweep-range`, `make wake SPEED=slow` | not built yet: each says so and exits non-zero |
 
 Tools the project needs: the machine's sign-off command `signoff` (the project's
 sign-off: only its **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item
-stands in `signoff/pending`), ngspice 45 with d_cosim, Icarus Verilog 13, xschem, the IHP
-SG13G2 kit under `PDK_ROOT`, GNU make and python3 with numpy.
+stands in `signoff/pending`), ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic,
+KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, bc, and python3
+with numpy.
 
 ## Design notes
 
 - Bias: every tail and source is made of equal unit fingers of the bias diode (NMOS w=1u
   l=8u at 1 uA; PMOS w=1u l=2u at 1 uA), from `ibias` (PTAT/R). The kit's lv MOS gives a
-  current per um that depends on finger width, and weak-inversion copies at L = 2 um moved
-  18% with drain voltage (see Design failures).
-- The chain: R_L = 20.6 kOhm (not the plan's 12.5): the input pair's own output
-  resistance took 2 dB off each stage. Stage gain 15.5 dB at tt (a scratch stage run with
-  its real load); the chain 74 to 82 dB over the corners (chain_ac, the CI run below; the
-  plan's 70 +- 3 assumed gm*R_L alone).
-- The offset loop senses st4's outputs, not st5's: around four stages (about 63 dB) beta is
-  about 0.12 for f_hp near 150 kHz, so 7.4 mV of offset needs only about 60 mV on the loop
-  capacitor and the x12 speed-up cancels it within the wake (around all five stages, f_hp
-  <= 200 kHz forced beta to 0.019 and the offset wake took 30 us; see Design failures).
-  R = 2.5 MOhm a side in 12 segments, 34 pF floating, x12 while os_fast.
-- RSSI: slope 3.4 mV/dB at tt (conform, the CI run below) against the plan's 5: the
-  rectifiers give 0.077 uA/dB at tt (a scratch successive-detection run of lim_core; the
-  plan assumed 0.1), and the follower's body effect and load leave a gain of about 0.78.
-  The slope rises with temperature as the plan says (2.5 to 4.4 mV/dB over the corners).
-  rssi_iv returns R_iv to a regulated floor (a replica of the follower's V_GS plus 75 mV)
-  that moves 1.6 to 5.9 mV over the isum range at tt, ss_hot and ss_cold, and 21.5 mV at
-  ff_hot (rssi_dc, the CI run below).
+  current per um that depends on finger width (see Design failures).
+- The chain: R_L = 20.6 kOhm (the input pair's own output resistance took 2 dB off each
+  stage at the budgeted 12.5 kOhm); stage gain 15.5 dB at tt; the chain 73.5 to 81.9 dB
+  over the corners on the extracted core.
+- Rectifiers: unit devices w=0.9u l=2u (W/L 0.45). Narrower units (0.3/4) left the last tap
+  in its square law at 100 uV at 105 C, which compressed the bottom of the range by
+  1.2 dB at ss_hot and ff_hot (design review R15).
+- The offset loop senses st4's outputs (beta about 0.12, f_hp 88 to 176 kHz), R = 2.5 MOhm
+  a side in 12 segments, 34 pF floating, x12 while os_fast.
+- RSSI: the slope rises with temperature (2.9 to 5.0 mV/dB over the corners, the runs
+  below); R_iv returns to a regulated floor (a replica of the follower's V_GS plus 75 mV).
+  C_slow is parked on the floor through a long switch (w=0.5u l=10u) while in fast mode,
+  which keeps the floor loop's margin at 65 degrees or more.
+- Power-down: with en low every node is held at a rail by a small switch (the tails and
+  diode nodes at vdd, the floor, the pedestal, the ibias pin and the rssi pin at vss), so
+  the operating point converges on its own and the wake starts from the real sleep state;
+  4 uA into the floor while rf_short is high bring it up within the wake (R12, R14).
 - Sequencer: OS_COUNT = 80, RF_FAST_COUNT = 80, RF_SLOW_COUNT = 192, SETTLE_COUNT = 32 and
-  STUCK_COUNT = 16 cycles of 8 MHz. `lim_det` hands it the limiter's polarity: when the chain
-  is held on one side for 2 us it drops rssi_valid and runs the speed-ups again (a case of
-  the plan's second review).
-- Simulation: transients use gear integration of order 2 and a 1 TOhm shunt on every node
-  (`rshunt`), which the offset loop's 2.5 MOhm strings needed at ss_hot. The sequencer's
-  simulation view gives its model one falling edge of en at 1 ns, as Icarus starts its flops
-  at X (see Design failures).
+  STUCK_COUNT = 16 cycles of 8 MHz. `lim_det` hands it st4's polarity (lim) and whether st4
+  sits beyond a window of about +-0.3 V (far); only a chain held beyond that window on one
+  side for 2 us drops rssi_valid and reruns the speed-ups, so a quiet channel with offset and
+  noise (st4 within about Vos/beta plus its noise) stays valid (R11).
+- Input noise in the conformance and clear-channel runs: a seeded source (10 ns samples,
+  linear between them) in series with inp, sized at the run's corner from a `.noise` run of
+  the same netlist in its own ngspice process (the d_cosim model runs once a process).
+- Extracted view: the block's configuration simulates Magic's capacitance extraction of the
+  drawn core with each set of parallel identical fingers merged into one instance with `m`
+  (`layout/merge_parallel.py`, an exact rewrite: 321 fingers into 73 instances, dummies
+  dropped), which runs the whole-block transients in about a third of the time.
+- Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`).
 
 ## Results
 
-All transistor figures below are on the **schematic** view (xschem netlists of the leaf
-cells, SPICE levels above), with no layout: the rows that name the extracted core
-(chain_gain, input_noise, chain_bandwidth) stand in `signoff/pending` until the core is
-drawn (second issue). The conformance figures are noiseless (design review R10, pending).
-Run: the clean-clone CI run of 2026-12-23, 01:00 UTC (`bash .ci/run`, which runs `make test`:
-`signoff run signoff/atrelo.toml`), verdict SIGNOFF OPEN; corners as the lock gives them
-(tt 1.2 V 27 C; ss_hot 1.08 V 105 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 105 C).
+Run: the clean-clone CI run of 2026-12-23, 05:01 to 05:55 UTC (`bash .ci/run` with an empty
+HOME, which runs `make test`: `signoff run signoff/lim_core.toml`, SIGNOFF PASS, then
+`signoff run signoff/atrelo.toml`, SIGNOFF OPEN with every failing item pending). Corners as
+the lock gives them: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C),
+ff_hot (1.32 V, 105 C). View: every whole-block figure is on transistors with lim_core
+**extracted** (Magic's capacitance extraction of the drawn core, parallel fingers merged)
+and the other cells (bias, os_loop, rssi_iv, sfbuf, lim_det) as **schematics**; signoff's
+tables call such a mixed run "schematic" because some of its cells have no layout. The
+conformance and clear-channel inputs carry the block's own input-referred noise and the
+source's (30, 37, 24 and 37 uV rms over the band at tt, ss_hot, ss_cold and ff_hot).
 
 ### The specification's rows
 
-| row (figure) | limit | tt | ss_hot | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| chain_gain (chain_ac.gain_db) | >= 55 dB | 78.1 | 74.3 | 82.0 | 73.6 | met on the schematic; extracted view pending |
-| rssi_conformance (conform.err_db) | within +-2 dB | 0.74 | 1.55 | 0.73 | 1.57 | met, noiseless |
-| fitted RSSI slope (conform.slope_mv_db) | information | 3.38 mV/dB | 4.14 | 2.52 | 4.36 | |
-| wake_time (wake.t_valid_us) | <= 20 us | 14.4 | 14.4 | 14.4 | 14.4 | met |
-| slow_ripple (ripple.ripple_db) | <= 0.3 dB | 0.086 | 0.122 | 0.077 | 0.074 | met |
-| input_noise (noise.vn_nv) | <= 15 nV/rtHz | | 11.6 | | | met on the schematic; extracted view pending |
-| supply_current (idd.on_ua) | <= 300 uA | 262.9 | | | | met (at 32 mV rms in) |
-| powerdown_current (ipd.off_ua) | <= 2 uA | | | | 1.72 | met for the analog part; the gate-level sequencer is not counted yet (R6, pending) |
-| model_slope (model.slope_err_pct) | within 5% | | | | | pending: the model is the third issue's |
-| model_range, stretch (model.range_1db_db) | >= 60 dB | | | | | pending: the model is the third issue's |
-| chain_bandwidth, stretch (chain_ac.f3db_mhz) | >= 5 MHz | 7.16 | 7.67 | 5.51 | 8.75 | met on the schematic; extracted view pending |
+| row (figure) | limit | tt | ss_hot | ss_cold | ff_hot | view | status |
+|---|---|---|---|---|---|---|---|
+| chain_gain (chain_ac.gain_db) | >= 55 dB | 78.1 | 74.3 | 81.9 | 73.5 | extracted core | met |
+| rssi_conformance (conform.err_db) | within +-2 dB | 0.61 | 0.63 | 0.68 | 0.74 | extracted core, noise in | met |
+| fitted RSSI slope (conform.slope_mv_db) | information | 3.83 mV/dB | 4.62 | 2.90 | 4.99 | | |
+| wake_time (wake.t_valid_us) | <= 20 us | 14.38 | 14.38 | 14.38 | 14.38 | extracted core | met |
+| slow_ripple (ripple.ripple_db) | <= 0.3 dB | 0.091 | 0.189 | 0.124 | 0.101 | extracted core | met |
+| input_noise (noise.vn_nv) | <= 15 nV/rtHz | | 11.63 | | | extracted core | met |
+| supply_current (idd.on_ua) | <= 300 uA | 264.6 | | | | extracted core | met (32 mV rms in) |
+| powerdown_current (ipd.off_ua) | <= 2 uA | | | | 1.907 | extracted core | met for the analog part; the gate-level sequencer is not counted yet (R6, pending) |
+| model_slope (model.slope_err_pct) | within 5% | | | | | model | pending: the real-number model is not built yet |
+| model_range, stretch | >= 60 dB | | | | | model | pending: not built yet |
+| chain_bandwidth, stretch (chain_ac.f3db_mhz) | >= 5 MHz | 6.46 | 6.90 | **4.92** | 7.97 | extracted core | missed at ss_cold (5.57 on the schematic); pending |
+| limiting_typ (typ.swing_ratio_db) | >= -6 dB | -0.74 | | | | extracted core | met |
+| limiting (conform.swing_ratio_db) | >= -6 dB | -0.75 | -0.65 | -0.24 | -1.70 | extracted core, noise in | met |
+| conformance_mismatch (conform.err_db, 8 samples) | within +-2 dB | 0.54 to 0.73 | | | | extracted core, noise in | met |
+| offset_loop_margin (stab.os_pm_deg) | >= 45 deg | 80.0 | 83.6 | 76.8 | 82.8 | extracted core | met |
+| offset_loop_fast_margin (stab.os_fast_pm_deg) | >= 45 deg | 77.1 | 81.4 | 73.0 | 80.5 | extracted core | met |
+| floor_loop_margin (stab.floor_pm_deg) | >= 45 deg | 66.1 | 74.0 | 65.5 | 76.6 | schematic (rssi_iv) | met |
+| seq_bench, seq_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | logic | pending: the sequencer's own bench and flow are not built yet |
+
+The conformance error at the three lowest levels (100, 133 and 178 uV rms; conform, noise
+in, design review R15): tt +0.37, +0.51, +0.25 dB; ss_hot +0.55, -0.02, -0.12; ss_cold +0.52,
++0.08, -0.55; ff_hot +0.74, +0.06, -0.04. The noise lifts the 100 uV level at ss_hot from
++0.28 dB (the same rectifiers without noise, on the schematic core, a `signoff sim` run of
+2026-12-23 03:11 UTC) to
++0.55 dB (R10).
 
 ### The project's own rows
 
 | row (figure) | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| rssi_floor (rssi_dc.floor_v), R1 | >= 0.1 V | 0.135 | 0.170 | 0.106 | 0.157 | met |
-| rssi_top_margin (rssi_dc.top_margin_v), R1 | > 0 V | 0.200 | 0.076 | 0.163 | 0.227 | met |
-| rssi_floor_block (conform.rssi_100uv_v), R1 | >= 0.1 V | 0.141 | 0.150 | 0.127 | 0.129 | met |
-| ibias_ptat (opcheck.ibias_err_pct), R3 | <= 1% | 0.06 (10.01 uA) | 0.07 (11.31) | 0.51 (7.14) | 0.09 (13.79) | met |
-| offset_hp (chain_ac.fhp_khz) | <= 200 kHz | 148 | 88 | 176 | 121 | met |
-| valid_early (wake.valid_early_us), second review case 1 | 0 us | 0 | 0 | 0 | 0 | met |
-| gate_rail_wake, _conform, _ripple (gate_rail_mv), R7 | <= 10 mV | 0.03 | 0.04 | 0.02 | 0.10 | met (largest of the three benches; every other transient bench fails its run past 10 mV) |
-| conform_drift (conform.drift_db), R8 | <= 0.05 dB | 0.014 | 0.032 | 0.032 | 0.004 | met |
-| wake_offset_time (wake_offset.t_valid_us), case 3 | <= 20 us | | | 14.4 | | met |
-| wake_offset_early (wake_offset.valid_early_us), case 3 | 0 us | | | 0 | | met |
-| strong_signal_recovery (recover.blocked_us), case 2 | 0 us | 0 | | | | met; the RSSI within 1 dB 13.0 us after 32 mV ends |
+| rssi_floor (rssi_dc.floor_v), R1 | >= 0.1 V | 0.168 | 0.209 | 0.131 | 0.202 | met |
+| rssi_top_margin (rssi_dc.top_margin_v), R1 | > 0 V | 0.221 | 0.048 | 0.179 | 0.256 | met |
+| rssi_floor_block (conform.rssi_100uv_v), R1 | >= 0.1 V | 0.174 | 0.188 | 0.153 | 0.176 | met |
+| rssi_floor_mismatch (conform.rssi_100uv_v, 8 samples), R13 | >= 0.1 V | 0.166 to 0.188 | | | | met |
+| ibias_ptat (opcheck.ibias_err_pct), R3 | <= 1% | 0.06 | 0.07 | 0.51 | 0.09 | met |
+| offset_hp (chain_ac.fhp_khz) | <= 200 kHz | 148 | 88 | 176 | 120 | met (245 and 209 kHz at two cold crossings: pending) |
+| valid_early (wake.valid_early_us), S1 | 0 us | 0 | 0 | 0 | 0 | met |
+| gate_rail_wake, _conform, _ripple, _clear (gate_rail_mv), R7 | <= 10 mV | 0.10 | 0.14 | 0.10 | 0.10 | met (largest of the four benches) |
+| conform_drift (conform.drift_db), R8 | <= 0.05 dB | 0.041 | 0.046 | 0.031 | 0.033 | met, on the levels 35 dB above the input noise |
+| wake_offset_time, _early (wake_offset), S3 | <= 20 us, 0 us | | | 14.38, 0 | | met |
+| wake_offset_pos_time, _neg_time (wake_pos, wake_neg), R2 | <= 20 us | 14.38 | 14.38 | 14.38 | 14.38 | met, both signs |
+| wake_offset_pos_early, _neg_early, R2 | 0 us | 0 | 0 | 0 | 0 | met |
+| rssi_conformance_offset (conform_offset.err_db), R2 | within +-2 dB | | | 0.67 | | met (+5 mV, noise in) |
+| offset_range (offset_sweep.max_ofs_mv), R2 | >= 7.4 mV | | | 10.04 | | met |
+| strong_signal_recovery (recover.blocked_us), S2 | 0 us | 0 | 0 | 0 | 0 | met; RSSI within 1 dB 12.9, 12.7, 3.9, 12.7 us after 32 mV ends |
+| clear_channel_valid (clear.invalid_us, +5 and -5 mV), R11 | 0 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| clear_channel_early (clear.valid_early_us, +5 and -5 mV), R12 | 0 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| noise_source (noise_check.nz_err_pct), R10 | within +-10% | -1.7 | -1.5 | -1.4 | -2.0 | met (the source's rms over the band against .noise) |
 
-### `make typ` (tt, schematic; run by `make typ`, 2026-12-23 00:22 UTC)
+The drawn core (`signoff run signoff/lim_core.toml` in the same CI run, SIGNOFF PASS): DRC
+clean in the kit's KLayout deck, LVS matched (114 devices, 13 ports), 357.0 x 95.5 um
+(33,819 um2), 1,740 fF of extracted wiring capacitance; its own chain_gain row on the
+extracted netlist 78.07, 74.30, 81.94 and 73.52 dB (tt, ss_hot, ss_cold, ff_hot), against
+78.11, 74.34, 82.00 and 73.55 dB on the schematic (`make core-layout`, 2026-12-23 03:29 UTC);
+the planted layout fault (one load contact left out) is caught by LVS.
+
+### Offset sweep (offset_sweep, ss_cold, 100 uV rms, the same CI run)
+
+| driver offset (mV) | 0 | 2 | 4 | 5 | 6 | 7.4 | 8 | 10 | 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| RSSI error (dB) | 0 | -0.05 | -0.11 | -0.15 | -0.20 | -0.30 | -0.35 | -0.60 | +23.1 (loop out of range, rssi_valid low) |
+
+The largest offset within 1 dB is 10.0 mV (interpolated between 10 and 12 mV).
+
+### Mismatch (`make mismatch`)
+
+MISMATCH
+
+### `make typ` (tt; the typ bench of the same CI run)
 
 | input (uV rms) | limiter swing (mV pp, differential) | rssi (mV) | step (mV) |
 |---|---|---|---|
-| 100 | 1179 | 140.9 | |
-| 316 | 1466 | 175.8 | 34.9 |
-| 1000 | 1506 | 206.6 | 30.7 |
-| 3162 | 1552 | 241.0 | 34.4 |
-| 10000 | 1594 | 278.1 | 37.1 |
-| 31623 | 1684 | 308.6 | 30.5 |
+| 100 | 1178 | 173.0 | |
+| 316 | 1465 | 209.1 | 36.1 |
+| 1000 | 1505 | 250.7 | 41.7 |
+| 3162 | 1550 | 285.9 | 35.2 |
+| 10000 | 1622 | 324.9 | 38.9 |
+| 31623 | 1639 | 366.0 | 41.1 |
 
-### Run times (the same CI run: eight ngspice runs at once on 8 cores)
+### Run times (the same CI run: eight ngspice runs at once on 8 cores, with three more of another run beside them)
 
-| bench | seconds a run | corners |
+| bench | seconds a run | runs |
 |---|---|---|
-| conform | 629 to 706 | 4 |
-| ripple | 343 to 399 | 4 |
-| recover | 301 | tt |
-| wake | 188 to 214 | 4 |
-| wake_offset | 153 | ss_cold |
-| idd | 132 | tt |
-| opcheck | 12 to 15 | 4 |
-| ipd | 6 | ff_hot |
+| conform | 890 to 989 | 4 corners + 8 mismatch samples |
+| conform_offset | 898 | ss_cold |
+| offset_sweep | 547 | ss_cold |
+| clear | 377 to 551 | 4 corners x 2 offsets |
+| ripple | 414 to 510 | 4 |
+| recover | 296 to 404 | 4 |
+| wake, wake_pos, wake_neg | 216 to 279 | 4 each |
+| typ | 260 | tt |
+| idd | 196 | tt |
+| wake_offset | 184 | ss_cold |
+| noise_check | 79 to 86 | 4 |
+| stab | 45 to 62 | 4 (and 4 more under the planted fault) |
+| opcheck, ipd | 14 to 18 | 4, ff_hot |
 | chain_ac, rssi_dc, noise | 1 or less | 4, 4, ss_hot |
+| signoff/lim_core.toml (DRC, LVS, extraction, gain, fault) | about 25 in all | |
 
-CI's wall time: 905 s (15 minutes) for `bash .ci/run` in a clean clone with an empty HOME,
-set-up included (design review R8: at most 60 minutes on 8 cores). It was not timed on a
-2-core machine.
+CI's wall time: 3,269 s (54 minutes) for `bash .ci/run` in a clean clone with an empty
+HOME, set-up included, while three processes of a mismatch run shared the 8 cores (design
+review R8: at most 60 minutes on 8 cores). It was not timed on a 2-core machine.
 
 ## Open items
 
 `signoff/pending` lists everything not met or not built yet, with its reason; CI prints
-it. `docs/review.md` is the design review table (R1 to R10 and the second review's
-cases), `docs/failures.md` the design failures met and their fixes.
+it. `doc/design_review.rst` is the design review table (R1 to R15, S1 to S3, the crossings),
+`doc/failures.md` the design failures met and their fixes.

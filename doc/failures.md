@@ -89,6 +89,26 @@ ss_cold. Fix: four PMOS units (4 uA) into the floor while rf_short is high.
 
 ## Sequencer and its simulation
 
+**A quiet channel with offset tripped the stuck-chain check (design review R11).** With no
+tone, +5 mV of driver offset and the chain's own noise (clear, tt), rssi_valid fell five times
+and was low 70.6 us: the loop settles st4 at about Vos/beta (42 mV) inside the chain's noise
+(about 45 mV rms at st4), st5 limits that, and the polarity repeated for 16 samples far more
+often than a tone allows. A window on the loop capacitor would not serve: in recover the
+capacitor sits near 20 mV under the 32 mV tone, below what a settled loop needs, while st4
+is at +0.72 V after the drop. Fix: lim_det watches st4 itself, a degenerated pair whose
+current mirrors flag `far` beyond about +-0.3 V (a third to a half of a saturated stage's
+swing at every corner), and the sequencer counts only while far stays high and lim still:
+0 us low on the clear channel at every corner, recover still blocked 0 us.
+
+**The first window comparator misread ss_hot and leaked in power-down.** Its pair's high
+side went into triode under a narrow PMOS diode (threshold 0.56 V at ss_hot), and its off
+NMOS with drains at vdd leaked 89 nA at ff_hot. Fix: a narrow short pair with wide short
+diodes, one window node, and every power-down switch a PMOS to vdd (27 nA at ff_hot).
+
+**Two device names differing only in case stopped every whole-block run.** ngspice ignores
+case, so XMPa beside XMpa (and XMPA in rssi_iv beside XMpa) is 'device already exists'.
+Fix: switches renamed; new names are checked against the cell's others.
+
 **The first reset never fired.** rssi_valid sat at vdd/2 from the first enable and os_fast
 did not rise until en had been dropped once. Cause: Icarus starts every flop at X, and
 d_cosim's shim sets the inputs to 0 before any process waits on them, so en held low from
@@ -121,9 +141,38 @@ rssi_valid high. Cause: under limiting the loop leaves about 4 mV uncancelled, w
 holds the chain on one side, and the normal loop needs tens of microseconds to slew it out.
 Fix: lim_det gives the limiter's polarity to the sequencer, which drops rssi_valid and
 reruns the speed-ups when it has not moved for 16 cycles: the RSSI is within 1 dB 9.8 us
-(13.0 us with the loop around four stages) after the drop, and rssi_valid is never high outside it past the fast filter's own 5 us.
+(13.0 us with the loop around four stages) after the drop, and rssi_valid is never high outside it past the fast filter's own 5 us. That polarity check
+then tripped on a quiet channel with offset (below); the detector now watches st4's window.
 
 ## Simulation
+
+**A .noise run before the transient stopped the sequencer.** d_cosim's model runs once a
+ngspice process: a second analysis finds the vvp already run and gets 0 inputs and 0
+outputs. Fix: the noise source's sizing runs .noise in a separate ngspice on the deck's own
+netlist (scripts/noise_src.py).
+
+**The noise source 'did not play' (15% misfit) in the conformance run.** The check compared
+the source node against the samples on a 5 ns grid, but ngspice's steps do not fall on the
+10 ns samples, so the played corners are cut; what is cut lies far above the chain's band.
+Fix: both compared through a 50 ns moving mean (misfit 5.5% at ss_hot).
+
+**The drift check read 0.57 dB once the input carried noise.** Noise moves the fast-filtered
+RSSI of the low levels by 0.1 to 0.4 dB between 1 us windows, far above the 0.05 dB of
+settling being judged. Fix: the drift is the difference of the last and first 2.5 us of each
+level's 5 us window, judged on the levels 35 dB or more above the corner's input noise (11 at
+ss_hot); the lower levels' figure is printed as drift_low_db. The noiseless runs of the same
+rectifiers had drifted at most 0.034 dB on every level.
+
+**A ramped offset is no DC sweep.** offset_sweep first ramped the offset 0 to 12 mV over 240 us
+and read -0.47 dB at 1 mV: the loop is a high-pass around about 66 dB of gain, so a ramp of
+0.05 mV/us leaves k*tau*A, about 90 mV, at st4. Fix: one wake a point, the offset set while en
+is low: -0.14 dB at 5 mV and -0.28 dB at 7.4 mV (ss_cold).
+
+**The extracted core ran the whole-block transients 2.4 times slower.** Magic extracts each
+finger as its own device: 343 MOS against the schematic's 104 (wake at tt: about 9 minutes
+against 3.7). Fix: parallel identical fingers merged into one instance with m, an exact
+rewrite signed off through the configuration's `extracted` key (73 instances; about 3.3
+minutes).
 
 **'Timestep too small' at ss_hot.** The wake, ripple and conformance transients stopped at
 1.376 us, when os_fast closes the loop's speed-up switches, on the nodes of the 2.5 MOhm
