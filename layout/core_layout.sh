@@ -21,7 +21,7 @@ fi
 sed -n 's/^lim_core: \(.*\) x \(.*\) um$/core_width_um = \1 (layout)\ncore_height_um = \2 (layout)/p' build/layout/magic.log
 took draw "$t"
 [ "${1:-}" = gds ] && exit 0
-"$PY" layout/plot.py build/layout/lim_core.gds build/layout/lim_core_layout.png \
+"$PY" layout/plot.py build/layout/lim_core.gds doc/lim_core_layout.png \
     "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" || exit 1
 
 for f in build/xschem/lim_stage.spice build/xschem/lim_rect.spice build/xschem/bias.spice build/xschem/os_loop.spice; do
