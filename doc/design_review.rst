@@ -136,7 +136,7 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - pedestal mirror fingers 6u/6u (PMOS x6) and 8u/8u (NMOS sink)
      - ``conform`` with eight mismatch samples at tt (rows ``conformance_mismatch``,
        ``rssi_floor_mismatch``), CI; ``rssi_dc`` with 30 mismatch samples at tt and ss_cold (a ``signoff sim`` run, 2026-12-23 05:08 UTC)
-     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold
+     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold; the whole block's pin at 100 uV over the 30 samples of ``make mismatch`` (README) 0.161 to 0.189 V, sigma 8.9 mV
    * - R14 the wake starts from an unsettled state
      - five benches reached their operating point only by ngspice's transient fallback
      - serious

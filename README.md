@@ -188,7 +188,7 @@ The largest offset within 1 dB is 10.0 mV (interpolated between 10 and 12 mV).
 
 ### Mismatch (`make mismatch`)
 
-`make mismatch` on 2026-12-23, 06:29 to 07:19 UTC (the committed design, conformance run with the input's noise, lim_core extracted, tt): over 30 samples the conformance error is 0.65 dB on average (sigma 0.069 dB, 0.54 to 0.81 dB), the fitted slope 3.829 mV/dB (sigma 0.045, 3.755 to 3.902), and the pin at 100 uV 174.0 mV (sigma 8.9 mV, 161.0 to 189.3). Every sample is within the 2 dB limit.
+`make mismatch` on 2026-12-23, 06:29 to 07:19 UTC (a clean clone of commit 174c6a3, whose circuits are the ones committed now; the conformance run with the input's noise, lim_core extracted, tt): over 30 samples the conformance error is 0.65 dB on average (sigma 0.069 dB, 0.54 to 0.81 dB), the fitted slope 3.829 mV/dB (sigma 0.045, 3.755 to 3.902), and the pin at 100 uV 174.0 mV (sigma 8.9 mV, 161.0 to 189.3). Every sample is within the 2 dB limit.
 
 ### `make typ` (tt; the typ bench of the same CI run)
 
