@@ -60,11 +60,15 @@ typ: netlist rtl layout
 	signoff sim $(CONFIG) typ --corner tt --out build/typ
 	@cat build/typ/spec/typ/tt/post.log
 
-# enable edge to a valid RSSI, at each corner
+# enable edge to a valid RSSI, at each corner: SPEED=fast is the wake bench of the sign-off,
+# SPEED=slow the slow-mode one (signoff/commands.toml: no row judges it; about 10 minutes)
 wake: netlist rtl layout
-	@case "$(SPEED)" in fast) ;; slow) echo "wake SPEED=slow: not built yet (the specification's command is the fast one)"; exit 1;; \
-	  *) echo "SPEED is fast or slow"; exit 2;; esac
-	signoff sim $(CONFIG) wake --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/wake
+	@case "$(SPEED)" in fast|slow) ;; *) echo "SPEED is fast or slow"; exit 2;; esac
+	@if [ "$(SPEED)" = fast ]; then \
+	  signoff sim $(CONFIG) wake --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 --out build/wake; \
+	else \
+	  signoff sim signoff/commands.toml wake_slow --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 --out build/wake_slow; \
+	fi
 
 # the drawn core: Magic draws it, then DRC, LVS, extraction and the extracted bench, each
 # figure printed with its view (signoff/lim_core.toml)

@@ -23,6 +23,10 @@ echo "idd_bench_ua = $&idd_ua"
 echo "isum0_ua = $&isum_ua"
 ac dec 40 1k 1g
 let g = db(v(outp)-v(outn))
+* the response for the datasheet's plot (scripts/datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_ac.txt g
 meas ac g2m find g at=2e6
 meas ac gpk max g
 let gr = g - gpk

@@ -43,6 +43,10 @@ err = (v - (icpt + slope * levels_db)) / slope
 print("levels (uV rms): " + " ".join(f"{10**(d/20):.1f}" for d in levels_db))
 for d, vv, e, dr in zip(levels_db, v, err, drift):
     print(f"  {10**(d/20):9.1f} uV  rssi {vv*1e3:8.2f} mV  err {e:+6.2f} dB  drift {dr/slope:+6.3f} dB")
+# the levels for the datasheet's plots (scripts/datasheet.py)
+np.savetxt(os.path.join(run_dir(), "conform_levels.csv"),
+           np.column_stack([10 ** (levels_db / 20), v, icpt + slope * levels_db, err]),
+           delimiter=",", fmt="%.6g", header="level_uv_rms,rssi_v,fit_v,err_db", comments="")
 say("err_db", float(np.max(np.abs(err))))
 say("slope_mv_db", slope * 1e3)
 # drift is judged on levels 35 dB or more above the input's noise: below that the noise moves

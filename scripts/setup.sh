@@ -4,8 +4,8 @@ set -euo pipefail
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
 apt-get install -y -qq make rsync bc >/dev/null
-# the post scripts' one import
-python3 -m pip install --quiet numpy
+# the post scripts' import, and the plots' (datasheet, sweep-range)
+python3 -m pip install --quiet numpy matplotlib
 # tools the project needs: a missing one fails here, never a silent skip
 for tool in signoff ngspice xschem iverilog vvp magic bc; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool: $tool"; exit 1; }
