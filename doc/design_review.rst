@@ -51,18 +51,31 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - en falls and the clock stops within two cycles: rssi_valid high at the next wake
      - serious
      - en low resets every flop asynchronously; rssi_valid = valid_q & en
-     - the RTL does so; the sequencer's own ``seq`` bench (clock stops 0, 50, 150 ns after
-       en falls; en pulses of 20 ns, 100 ns, 1 us) is not built yet
-     - implemented; bench pending (``atrelo:spec:seq_bench``)
+     - ``seq`` (Icarus, CI, row ``seq_bench``): the clock stopped 0, 50 and 150 ns after en
+       falls, en low for 20 ns, 100 ns and 1 us, the clock starting 5 us after en rises;
+       rssi_valid checked 1 ns after every fall of en and every ns while en is low; the
+       reset test (row ``seq_reset``) takes 32 instances through reset, one for every
+       combination of the clock's level, slow, lim, far and two starts of en, sampled every ns
+       to 40 us
+     - met: failures 0 (237 R4 checks of 511), unknown_outputs 0; both speed-ups fire with
+       their full counts on every wake. An instance whose en is low from time 0 with no
+       event never resets in Icarus (flops start at X); the reset test prints those starts
+       apart, and the d_cosim view gives en one power-on edge for this
    * - R5 slow changed while enabled
      - slow rises while valid: C_slow shares its stale charge and the RSSI drops 26 dB with
        rssi_valid still high
      - serious
      - a registered slow_q alone moves C_slow; rssi_valid falls a cycle first; os_fast keeps
        its full count
-     - the RTL does so; ``ripple`` uses the mechanism at every corner (CI); the ``seq`` bench
-       and a transistor mode bench are not built yet
-     - implemented; bench pending (``atrelo:spec:seq_bench``)
+     - ``seq`` (row ``seq_bench``): slow toggled 0.5, 3, 7.9, 20 and 40 us after enable, at
+       clock phases from a fixed seed, in both modes; the transistor bench ``mode`` at tt,
+       3 mV rms, five toggles (rows ``mode_change_early``, ``gate_rail_mode``), CI; the planted
+       fault ``logic_valid_late`` (rssi_valid falls with slow_q, not a cycle before)
+     - met: failures 0 (144 R5 checks); ``mode``: rssi_valid never high with the RSSI more
+       than 1 dB from final (0.31 dB at worst), it falls 130 ns before slow_q moves, the
+       RSSI's dips to 155 to 167 mV after each rise of slow_q all fall while it is low; the
+       fault is caught (6 failures). A fault with rssi_valid no longer gated by en is not
+       caught by any RTL bench: en's asynchronous reset clears valid_q at once
    * - R6 power-down current leaves out the sequencer
      - ff_hot, en low, clock running: the flops' current is not in ``ipd``
      - minor
