@@ -14,7 +14,7 @@ comma     := ,
 space     := $(empty) $(empty)
 export PDK_ROOT PDK
 
-.PHONY: all netlist rtl layout test typ wake core-layout mismatch model sweep-range clean
+.PHONY: all netlist rtl layout flow test typ wake core-layout mismatch model sweep-range datasheet clean
 
 all: netlist rtl
 
@@ -51,8 +51,14 @@ layout: netlist
 	signoff extract $(CORE) lim_core
 	python3 layout/merge_parallel.py build/extracted/lim_core.spice build/layout/lim_core_merged.spice
 
+# the sequencer through the stock OpenROAD-flow-scripts flow (ihp-sg13g2, 8 MHz, slow and fast
+# corners) into build/flow/, with its transistor netlist for the power-down bench; about two
+# minutes on two cores. The flow bench reads its results, as the benches read the extraction.
+flow:
+	bash flow/run.sh
+
 # the whole sign-off, as CI runs it: the drawn core's configuration, then the block's
-test: netlist rtl layout
+test: netlist rtl layout flow
 	signoff run $(CORE); core=$$?; signoff run $(CONFIG) || exit 1; exit $$core
 
 # the whole block at typical: a 2 MHz tone from 1 kOhm stepped in 10 dB levels
@@ -84,6 +90,13 @@ model:
 	@echo "model: not built yet (the real-number model and its parameter benches)"; exit 1
 sweep-range:
 	@echo "sweep-range: not built yet (it runs on the real-number model)"; exit 1
+
+# the datasheet's plots and row table from a sign-off run's folder (the CI run's, by default
+# this tree's last `make test`) and a `make model` folder; RUN_NAME is how the datasheet cites it
+RUN      ?= build/signoff/atrelo
+RUN_NAME ?= the sign-off run in $(RUN)
+datasheet:
+	python3 scripts/datasheet.py $(RUN) --run "$(RUN_NAME)" --model build/model
 
 clean:
 	rm -rf build
