@@ -9,9 +9,11 @@ an 8 MHz SystemVerilog wake-up sequencer (run inside ngspice through d_cosim).
 
 The whole block is built as transistors and closed at the four corners with the input's
 noise, mismatch and driver offset; the core (the five stages and six rectifiers) is drawn
-and every whole-block figure is simulated on its extracted netlist. Not built yet: the
-real-number model (`make model`, `make sweep-range`), the sequencer's own bench and its
-OpenROAD flow, the gate-level sequencer in the power-down current, and the datasheet; each
+and every whole-block figure is simulated on its extracted netlist. A real-number
+SystemVerilog model of the chain and RSSI takes its parameters from block benches at each
+corner; the sequencer has its own self-checking bench and reset test, and is placed and
+routed by the kit's OpenROAD flow, whose gate-level netlist is in the power-down current.
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md). What is not met
 stands in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -62,7 +64,11 @@ make test                            # the tests: both sign-off configurations, 
 | `make mismatch` | 30 fixed-seed mismatch samples of the conformance run at tt (outside CI), and the spread of the error and slope |
 | `make test` | netlists, the sequencer's model, the drawn core and its extraction, then `signoff run` of `signoff/lim_core.toml` and `signoff/atrelo.toml` |
 | `make netlist`, `make rtl`, `make layout` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); the core's GDS and its extracted netlist |
-| `make model`, `make sweep-range`, `make wake SPEED=slow` | not built yet: each says so and exits non-zero |
+| `make wake SPEED=slow` | the same in slow mode, at each corner (`signoff/commands.toml`; no row judges it) |
+| `make model` | the real-number model against the transistors at the four corners: the `model` bench's block benches give the model's parameters, the model and a short transistor run are swept alike, and a table of slopes and errors is printed |
+| `make sweep-range` | the model's whole transfer curve at tt, 1 uV to 1 V rms in 1 dB steps, with its fitted line and the range within +-1 dB: a CSV under `build/` and `doc/model_range.png` |
+| `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
+| `make datasheet RUN=DIR` | the datasheet's plots and row table from a sign-off run's folder (`scripts/datasheet.py`) |
 
 Tools the project needs: the machine's sign-off command `signoff` (the project's
 sign-off: only its **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item

@@ -114,7 +114,7 @@ The chain's response with its offset loop (extracted core, 1 kOhm source, 0.2 pF
 
 The model's whole transfer curve, 1 uV to 1 V rms (model, tt; `make sweep-range`):
 
-![model transfer](model_transfer.png)
+![model transfer](model_range.png)
 
 The drawn core, lim_core (357 x 95.5 um; `make core-layout`):
 

@@ -202,3 +202,21 @@ Magic's log or a missing size line.
 each input-pair finger gave large drain junctions, and the differential lines ran close. Fix:
 one shared diffusion for the pair (A A B B B B A A with end dummies) and wider spacing of the
 line pairs: 6.46 MHz. The extracted edge at ss_cold is 4.92 MHz against the stretch goal of 5.
+
+## The sequencer's flow and its power-down current
+
+**The clock tree on the ungated clock drew 3.1 uA in power-down.** The stock clock-tree step
+put eight buf_4 buffers on clk ahead of the clock gate (for the latch and the AND's input);
+with en low they still toggled at 8 MHz, and the power-down bench read 9.05 uA at ff_hot
+with the routed sequencer at transistor level. Fix (flow/config.mk): the tree is built on
+the gated clock only, with buf_1 and buf_2; that also took the logic's leakage from 4.08 to
+3.59 uA.
+
+**The routed sequencer's leakage alone is above the power-down limit.** With the clock gated,
+the 268 cells still leak 3.59 uA at ff_hot (the 41 flops 1.53 uA of it), and the clock pin's
+input cells draw 0.26 uA: 5.76 uA in all against 2 uA. A gated clock is not enough; the
+logic's supply has to switch off with en (design review R6). Fix: see the power switch below.
+
+**A deck probed a clock-tree net.** The first gate-level power-down deck read
+`clknet_0_clk`, which the next flow run no longer had, so the run gave no value. Fix: the
+deck probes only ports and nets named in the RTL (clk, gclk).
