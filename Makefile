@@ -86,10 +86,18 @@ mismatch: netlist rtl layout
 	signoff sim $(CONFIG) conform --corner tt --samples 30 -j 8 --out build/mismatch
 	python3 scripts/mismatch_summary.py build/mismatch/spec
 
-model:
-	@echo "model: not built yet (the real-number model and its parameter benches)"; exit 1
-sweep-range:
-	@echo "sweep-range: not built yet (it runs on the real-number model)"; exit 1
+# the real-number model against the transistors at each corner: the model bench fits the model's
+# parameters from block benches at the corner, runs the model and its own transistor run over
+# the same levels (about 3 minutes a corner, two corners at a time), then a table per corner
+model: netlist layout
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/model
+	python3 scripts/model_table.py build/model $(CORNERS)
+
+# the model's full transfer curve at typical, 1 uV to 1 V rms in 1 dB steps, with its fitted
+# line and +-1 dB range: build/model_range_tt.csv and doc/model_range.png
+sweep-range: netlist layout
+	signoff sim $(CONFIG) model --corner tt --out build/sweep_range
+	python3 scripts/sweep_range.py build/sweep_range tt
 
 # the datasheet's plots and row table from a sign-off run's folder (the CI run's, by default
 # this tree's last `make test`) and a `make model` folder; RUN_NAME is how the datasheet cites it

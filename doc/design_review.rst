@@ -176,6 +176,37 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
      - the parking switch w=0.5u l=10u (about 90 kOhm)
      - ``stab`` (row ``floor_loop_margin``), four corners, CI
      - met: 65.5 to 76.6 degrees
+   * - Pedestal replica at another drain level
+     - found by the model's rectifier benches: the replica rectifier's output sits on the
+       pedestal diode (0.747 V at tt), the taps' on the isum diode (0.825 V); a rectifier's
+       output moves about 0.36 uA/V with its drain, so the replica gives 0.654 uA against a
+       tap's 0.685 uA and six pedestals leave about 0.19 uA uncancelled, about 10 mV at R_iv
+     - minor
+     - none: the residue is a constant that lifts the floor (the safe side of R1) and moves
+       neither the slope nor the conformance
+     - ``rssi_dc`` and ``conform`` (rows ``rssi_floor``, ``rssi_floor_block``), four
+       corners, CI, with the residue in them; ``model`` benches each rectifier at its own
+       node's level
+     - accepted: the floor rows are met with it
+   * - vcm replica below the stages' output
+     - found by the model's stage bench: the bias cell's vcm sits 14 to 19 mV below the
+       stages' output common mode (0.808 against 0.822 V at tt)
+     - minor
+     - none: st1's input common mode moves by that much, inside its range at every corner
+     - every whole-block bench drives the input from vcm (CI)
+     - accepted
+   * - A slip that the model follows
+     - a circuit slip drawn into both views (schematic and layout) reaches the model through
+       its block benches, so the model's slope still tracks the transistors' and
+       ``model_slope`` cannot see it
+     - minor
+     - the project's row ``model_conformance``: the model's own conformance over the input
+       range, at every corner
+     - ``model`` (rows ``model_slope``, ``model_range``, ``model_conformance``), four
+       corners, CI; the planted fault ``model_bias_diode`` (the bias diode drawn with twice
+       its fingers, every vbn copy at about half its current)
+     - met; the fault is caught at ss_hot and ff_hot (2.69 and 2.97 dB; ``make model`` on
+       the patched tree, outside CI), and by the sign-off's fault check in CI
 
 Crossings
 ---------

@@ -220,3 +220,22 @@ logic's supply has to switch off with en (design review R6). Fix: see the power 
 **A deck probed a clock-tree net.** The first gate-level power-down deck read
 `clknet_0_clk`, which the next flow run no longer had, so the run gave no value. Fix: the
 deck probes only ports and nets named in the RTL (clk, gclk).
+
+## The real-number model
+
+**Rectifier law fitted freely: slope 6.7% low at tt.** A free least-squares fit of the
+unbalanced-pair law made each tap's step 7% too small. Fix: the law is pinned to the
+zero-input current and to the current at the stage's limited swing, and only the pair's
+scale voltage is fitted between them.
+
+**Rectifier benched at the wrong output level.** The first rectifier bench held the output at
+vdd - 0.45 V, but a rectifier's current moves with its drain (about 0.36 uA/V); the model's
+RSSI sat 8 to 16 mV below the transistors'. Fix: each rectifier is benched at its node's
+measured level (isum for the taps, the pedestal node for the replica), and the replica's
+current is a parameter of its own: the offset is -7.7 to +0.1 mV over the corners.
+
+**tanh for the stage.** A tanh fitted the stage's DC transfer with 34 mV rms error at ff_hot.
+Fix: the law vlim·z/(1+|z|^p)^(1/p) with the knee p fitted: 2.6 to 12 mV rms.
+
+**R_iv as a straight line.** The floor moves 41 mV over the current's range at ff_hot, which a
+line missed. Fix: bend terms at both ends of the RSSI stage's curve.
