@@ -38,6 +38,8 @@ VIEW = {
     "rssi_dc": "schematic (rssi_iv, sfbuf, bias)",
     "stab": "extracted core, schematic cells",
     "model": "model against transistors (extracted core, schematic cells)",
+    "model.range_1db_db": "model",
+    "model.err_db_model": "model",
     "seq": "RTL in Icarus",
     "flow": "routed gates (OpenROAD)",
     "ipd": "extracted core, schematic cells, gate-level sequencer",
@@ -53,6 +55,7 @@ def need(path):
 
 def tag(fig, name, run):
     path = os.path.join(DOC, name)
+    fig.tight_layout()
     fig.savefig(path, dpi=90, metadata={"Software": f"scripts/datasheet.py from {run}"})
     plt.close(fig)
     print(f"wrote {os.path.relpath(path, ROOT)}")
@@ -116,14 +119,17 @@ def table(run_dir, run):
             if not hits:
                 cells.append("")
                 continue
-            worst = []
-            for v in hits:
-                x = float(v["value"])
-                bad = (r.get("min") is not None and x < r["min"]) or (r.get("max") is not None and x > r["max"])
-                worst.append(fmt(x) + (" miss" if bad else ""))
-            cells.append(" / ".join(worst))
+            xs = [float(v["value"]) for v in hits]
+            bad = any((r.get("min") is not None and x < r["min"]) or
+                      (r.get("max") is not None and x > r["max"]) for x in xs)
+            if len(xs) > 2:
+                text = f"{fmt(min(xs))} to {fmt(max(xs))} ({len(xs)} runs)"
+            else:
+                text = " / ".join(fmt(x) for x in xs)
+            cells.append(text + (" miss" if bad else ""))
+        view = VIEW.get(r["figure"], VIEW.get(bench, DEFAULT_VIEW))
         lines.append(f"| {r['name']} | {kind} | {limit_text(r)} | " + " | ".join(cells)
-                     + f" | {VIEW.get(bench, DEFAULT_VIEW)} | {bench} |")
+                     + f" | {view} | {bench} |")
     lines += ["", MARK_B]
     path = os.path.join(DOC, "datasheet.md")
     text = open(need(path)).read()
@@ -184,19 +190,30 @@ def plot_err(run_dir, run):
 
 
 def plot_wake(run_dir, run):
+    """The wake's timing: the RSSI above, the logic below as lanes (os_fast read from its
+    switch's gate, which is its complement; en from the deck, which raises it at 1 us)."""
     w = load_txt(os.path.join(run_dir, "spec", "wake", "tt", "wake.txt"))
     t = w["time"] * 1e6
     vdd = corner_vdd("tt")
-    fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(t, w["v(rssi)"], lw=0.6, label="rssi (V)")
-    ax.plot(t, w["v(rssi_valid)"] / vdd * 0.1 + 0.02, lw=0.8, label="rssi_valid")
-    ax.plot(t, w["v(xdut.xos.osb)"] / vdd * 0.1 + 0.16, lw=0.8, label="os_fast switch gate")
-    ax.plot(t, w["v(xdut.xiv.rfb)"] / vdd * 0.1 + 0.30, lw=0.8, label="rf_short switch gate")
-    ax.set_xlim(0, 50)
-    ax.set_xlabel("time (us); en rises at 1 us")
-    ax.set_title("wake, fast mode, 1 mV rms, tt (logic traces scaled)", fontsize=9)
+    lanes = [("en", (t >= 1.0).astype(float)),
+             ("os_fast", 1 - w["v(xdut.xos.osb)"] / vdd),
+             ("rf_short", w["v(xdut.xiv.rfb)"] / vdd),
+             ("rssi_valid", w["v(rssi_valid)"] / vdd)]
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(6, 4), sharex=True,
+                                 gridspec_kw={"height_ratios": [3, 2]})
+    ax.plot(t, w["v(rssi)"] * 1e3, lw=0.6)
+    ax.set_ylabel("rssi (mV)")
+    ax.set_title("wake, fast mode, 1 mV rms, tt", fontsize=9)
     ax.grid(True, lw=0.3)
-    ax.legend(fontsize=6, loc="lower right")
+    for k, (name, y) in enumerate(lanes):
+        off = 1.5 * (len(lanes) - 1 - k)
+        bx.plot(t, off + y, lw=0.8)
+        bx.text(-0.5, off + 0.3, name, ha="right", fontsize=7)
+    bx.set_yticks([])
+    bx.set_xlim(0, 40)
+    bx.set_xlabel("time (us)")
+    bx.grid(True, axis="x", lw=0.3)
+    fig.tight_layout()
     tag(fig, "ds_wake.png", run)
 
 
