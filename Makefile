@@ -2,6 +2,7 @@
 
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PDK       := ihp-sg13g2
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/atrelo.toml
@@ -12,7 +13,7 @@ CORNERS   := tt ss_hot ss_cold ff_hot
 SPEED     ?= fast
 comma     := ,
 space     := $(empty) $(empty)
-export PDK_ROOT PDK
+export PDK_ROOT PDK FLOW_HOME
 
 .PHONY: all netlist rtl layout flow test typ wake core-layout mismatch model sweep-range datasheet clean
 

@@ -73,8 +73,9 @@ make test                            # the tests: both sign-off configurations, 
 Tools the project needs: the machine's sign-off command `signoff` (the project's
 sign-off: only its **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item
 stands in `signoff/pending`), ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic,
-KLayout's Python module, the IHP SG13G2 kit under `PDK_ROOT`, GNU make, bc, and python3
-with numpy.
+KLayout's Python module, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`
+(platform ihp-sg13g2), the IHP SG13G2 kit under `PDK_ROOT`, GNU make, bc, and python3 with
+numpy and matplotlib.
 
 ## Design notes
 
