@@ -129,6 +129,37 @@ The drawn core, lim_core (357 x 95.5 um; `make core-layout`):
   read it per corner from the table (fitted slope) or calibrate at one temperature.
 - Read the RSSI only while rssi_valid is high. After a strong signal the sequencer may
   drop rssi_valid for a rerun of the speed-ups (about 14 us).
-- The real-number model (model/atrelo_rnm.sv) has the block's pins and takes its
-  parameters from block benches at each corner (`make model`); use it for the chip's
-  top-level simulations.
+
+## The real-number model
+
+`model/atrelo_rnm.sv` is a SystemVerilog model of the chain and the RSSI for the chip's
+top-level simulations, with the block's pins: inp, inn, outp, outn and rssi as `real`
+voltages, en, slow and clk as logic, and rssi_valid from the block's own sequencer RTL,
+instantiated inside. No transistor is inside; it runs in Icarus 13 at a fixed 1 ns step
+(about 20 us of block time a second).
+
+- Equations: five stages, each a small-signal gain, a limiting law
+  vlim·z/(1+|z|^p)^(1/p) and one pole; six unbalanced-pair full-wave rectifiers (the
+  reference's square law, pinned to the transistor rectifier's zero-input and full-drive
+  currents); their sum less the pedestal; R_iv on its floor with small bends at both ends;
+  the fast and slow filters with their switches (rf_short, slow_q) and C_slow's charge
+  sharing; the follower.
+- Parameters: a file of 33 named values (`+atrelo_par=FILE`), written at each corner by the
+  `model` bench from block benches on the transistors (`make model` leaves one a corner under
+  `build/model/spec/model/CORNER/atrelo_rnm.par`).
+- Left out: the offset loop (the model's chain has no offset), noise, mismatch, the
+  rectifiers' own dynamics and the supply.
+- Against the transistors at each corner (the `model` bench: its own transistor run of the
+  extracted core with the schematic cells, swept over the same 22 levels): see model_slope,
+  model_range and model_conformance in the table, and the dashed curves in the RSSI plot.
+
+## The sequencer as logic
+
+`rtl/wake_seq.sv`, synthesisable SystemVerilog: 41 flops, one clock-gate latch. It is checked
+by its own self-checking bench in Icarus (row seq_bench, which covers the counts in each
+mode, the clock stopping after en falls, short en pulses, slow toggled during and after a
+wake, and the stuck-chain rerun) and a reset test over every input combination (row
+seq_reset). The kit's OpenROAD flow places and routes it for ihp-sg13g2 at 8 MHz, repaired
+and judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5%
+derate (rows flow_violations, flow_setup_slack, flow_hold_slack; `make flow`); its routed
+netlist on the kit's standard-cell transistors is the sequencer in the power-down bench.
