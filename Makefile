@@ -7,7 +7,7 @@ PDK       := ihp-sg13g2
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/atrelo.toml
 CORE      := signoff/lim_core.toml
-CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det
+CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CORNERS   := tt ss_hot ss_cold ff_hot
 SPEED     ?= fast

@@ -12,6 +12,7 @@ set num_threads=1
 save i(Vdd) i(v.xdut.xseq.vml) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 save v(clk) v(xdut.xseq.xg.gclk)
 save v(xdut.os_fast) v(xdut.rf_short) v(xdut.slow_q) v(rssi_valid)
+save v(xdut.vdd_seq) v(xdut.en_seq)
 tran 5n 10u 0 10n
 meas tran ipd_avg avg i(Vdd) from=5u to=10u
 meas tran seq_avg avg i(v.xdut.xseq.vml) from=5u to=10u
@@ -44,6 +45,13 @@ echo "seq_ua = $&seq_ua"
 echo "seq_clk_swing_v = $&seq_clk_swing_v"
 echo "seq_gclk_mv = $&seq_gclk_mv"
 echo "seq_out_mv = $&seq_out_mv"
+* the logic's switched rail (seq_pwr's header off) and its enable, both collapsed
+meas tran rail_max max v(xdut.vdd_seq) from=5u to=10u
+meas tran enseq_max max v(xdut.en_seq) from=5u to=10u
+let seq_rail_mv = rail_max*1e3
+let seq_en_mv = enseq_max*1e3
+echo "seq_rail_mv = $&seq_rail_mv"
+echo "seq_en_mv = $&seq_en_mv"
 * the switch gates for the post script's rail check (design review R7)
 linearize v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 set wr_singlescale

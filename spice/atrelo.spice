@@ -13,6 +13,10 @@ xiv vdd vss isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
 xbuf vdd vss vfil rssi vbn pd sfbuf
 * st4's polarity and window as logic levels, for the sequencer's stuck-chain check
 xdet vdd vss o4p o4n lim far vbn en lim_det
-* the wake-up sequencer (SystemVerilog; in simulation through d_cosim)
-xseq vdd vss clk en slow lim far os_fast rf_short slow_q rssi_valid wake_seq
+* the sequencer's switched supply (the design review, R6): vdd_seq off while en is low; en_seq,
+* the logic's enable, falls with en and rises a set delay after the rail is up; the outputs
+* clamped to their reset value (0) while en_seq is low
+xpwr vdd vss en vdd_seq en_seq os_fast rf_short slow_q rssi_valid seq_pwr
+* the wake-up sequencer (SystemVerilog; in simulation through d_cosim) on vdd_seq
+xseq vdd_seq vss clk en_seq slow lim far os_fast rf_short slow_q rssi_valid wake_seq
 .ends atrelo

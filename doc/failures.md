@@ -239,3 +239,14 @@ Fix: the law vlim·z/(1+|z|^p)^(1/p) with the knee p fitted: 2.6 to 12 mV rms.
 
 **R_iv as a straight line.** The floor moves 41 mV over the current's range at ff_hot, which a
 line missed. Fix: bend terms at both ends of the RSSI stage's curve.
+
+**en to en_seq too slow in thick oxide (seq_pwr).** The NAND and buffer from en to en_seq
+were thick-oxide devices, chosen for their leakage; at ss_cold they took 1.8 ns from en's
+fall to en_seq's, against rssi_valid's 1 ns (design review R4). Fix: that path in thin oxide
+(the NMOS stack strong, the buffer's pull-up narrow, since only the fall is timed): 0.35 ns
+at ss_cold, unloaded.
+
+**The gate-level sequencer does not converge while it runs.** With the routed sequencer
+active (en high, clock running), ngspice stops with 'timestep too small' at a clock edge at
+every step limit tried above 0.2 ns; at 0.2 ns it runs about 0.2 us of block time a minute.
+Cause not found; open. The power-down bench, where the logic is off, converges.
