@@ -78,10 +78,16 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
        caught by any RTL bench: en's asynchronous reset clears valid_q at once
    * - R6 power-down current leaves out the sequencer
      - ff_hot, en low, clock running: the flops' current is not in ``ipd``
-     - minor
-     - en gates the sequencer's clock; ``ipd`` to count the gate-level sequencer
-     - ``ipd`` (row ``powerdown_current``), ff_hot, CI, analog part only
-     - analog part met, 1.91 uA at ff_hot; the gate-level sequencer is not counted yet: pending ``powerdown_current-gate-level``
+     - serious
+     - en gates the sequencer's clock and the flow builds the clock tree on the gated clock
+       only; with the routed logic's leakage alone at 3.59 uA, its supply is switched off
+       with en (``seq_pwr``: a thick-oxide header, en_seq released after the rail is up,
+       the outputs clamped low)
+     - ``ipd`` (row ``powerdown_current``), ff_hot, the routed sequencer at transistor level
+       on its switched supply, clock on, CI
+     - met: 1.916 uA (the logic 2.1 nA through the header; its rail 0.9 mV). Before the
+       switch 5.76 uA, and 9.05 uA with the clock tree on the ungated clock. The logic
+       running at gate level is not simulated yet (pending ``seq_pwr-active``)
    * - R7 d_cosim bridges at the wrong levels
      - dac_bridge's 1.0 V high and 0.5 V undefined: switch gates off their rails
      - serious
