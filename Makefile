@@ -101,11 +101,12 @@ sweep-range: netlist layout
 	python3 scripts/sweep_range.py build/sweep_range tt
 
 # the datasheet's plots and row table from a sign-off run's folder (the CI run's, by default
-# this tree's last `make test`) and a `make model` folder; RUN_NAME is how the datasheet cites it
+# this tree's last `make test`), whose model bench gives the model's curves; RUN_NAME is how the
+# datasheet cites it
 RUN      ?= build/signoff/atrelo
 RUN_NAME ?= the sign-off run in $(RUN)
 datasheet:
-	python3 scripts/datasheet.py $(RUN) --run "$(RUN_NAME)" --model build/model
+	python3 scripts/datasheet.py $(RUN) --run "$(RUN_NAME)" --model $(RUN)
 
 clean:
 	rm -rf build

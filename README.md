@@ -114,123 +114,36 @@ numpy and matplotlib.
 
 ## Results
 
-Run: the clean-clone CI run of 2026-12-23, 05:01 to 05:55 UTC (`bash .ci/run` with an empty
-HOME, which runs `make test`: `signoff run signoff/lim_core.toml`, SIGNOFF PASS, then
-`signoff run signoff/atrelo.toml`, SIGNOFF OPEN with every failing item pending). Corners as
-the lock gives them: tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, -40 C),
-ff_hot (1.32 V, 105 C). View: every whole-block figure is on transistors with lim_core
-**extracted** (Magic's capacitance extraction of the drawn core, parallel fingers merged)
-and the other cells (bias, os_loop, rssi_iv, sfbuf, lim_det) as **schematics**; signoff's
-tables call such a mixed run "schematic" because some of its cells have no layout. The
-conformance and clear-channel inputs carry the block's own input-referred noise and the
-source's (30, 37, 24 and 37 uV rms over the band at tt, ss_hot, ss_cold and ff_hot).
+Run: the clean-clone CI run of commit 281b7cf, 2026-12-23 11:48 to 12:32 UTC (2,536 s; signoff/lim_core.toml SIGNOFF PASS, signoff/atrelo.toml SIGNOFF PASS; the clone had no ../shared beside it, so the lock check read N/A there) (`bash .ci/run` with an empty HOME, which runs `make test`: `make flow`, then
+`signoff run signoff/lim_core.toml` and `signoff run signoff/atrelo.toml`). Whole-block
+figures are on transistors with lim_core extracted and the other cells as schematics; the
+model's are the real-number model against its own transistor run; the logic's are the RTL
+in Icarus and the routed gates. Every row, with its view, is in the datasheet
+([doc/datasheet.md](doc/datasheet.md)); the specification's rows:
 
-### The specification's rows
+| row | limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| chain_gain | >= 55 dB | 78.1 | 74.3 | 81.9 | 73.5 |
+| rssi_conformance | <= 2 dB | 0.608 | 0.631 | 0.679 | 0.741 |
+| wake_time | <= 20 us | 14.5 | 14.8 | 14.9 | 14.4 |
+| slow_ripple | <= 0.3 dB | 0.0939 | 0.19 | 0.124 | 0.101 |
+| input_noise | <= 15 nV/rtHz |  | 11.6 |  |  |
+| supply_current | <= 300 uA | 265 |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 1.92 |
+| model_slope | <= 5 % | 0.628 | 0.412 | 0.977 | 0.617 |
+| model_range (stretch) | >= 60 dB | 78 | 73 | 61 | 64 |
+| chain_bandwidth (stretch) | >= 5 MHz | 6.46 | 6.9 | 4.92 | 7.97 |
+| seq_bench | 0 | 0 |  |  |  |
+| seq_reset | 0 | 0 |  |  |  |
+| flow_violations | 0 | 0 |  |  |  |
+| flow_setup_slack | >= 0 ns | 37.2 |  |  |  |
+| flow_hold_slack | >= 0 ns | 0.11 |  |  |  |
 
-| row (figure) | limit | tt | ss_hot | ss_cold | ff_hot | view | status |
-|---|---|---|---|---|---|---|---|
-| chain_gain (chain_ac.gain_db) | >= 55 dB | 78.1 | 74.3 | 81.9 | 73.5 | extracted core | met |
-| rssi_conformance (conform.err_db) | within +-2 dB | 0.61 | 0.63 | 0.68 | 0.74 | extracted core, noise in | met |
-| fitted RSSI slope (conform.slope_mv_db) | information | 3.83 mV/dB | 4.62 | 2.90 | 4.99 | | |
-| wake_time (wake.t_valid_us) | <= 20 us | 14.38 | 14.38 | 14.38 | 14.38 | extracted core | met |
-| slow_ripple (ripple.ripple_db) | <= 0.3 dB | 0.091 | 0.189 | 0.124 | 0.101 | extracted core | met |
-| input_noise (noise.vn_nv) | <= 15 nV/rtHz | | 11.63 | | | extracted core | met |
-| supply_current (idd.on_ua) | <= 300 uA | 264.6 | | | | extracted core | met (32 mV rms in) |
-| powerdown_current (ipd.off_ua) | <= 2 uA | | | | 1.907 | extracted core | met for the analog part; the gate-level sequencer is not counted yet (R6, pending) |
-| model_slope (model.slope_err_pct) | within 5% | | | | | model | pending: the real-number model is not built yet |
-| model_range, stretch | >= 60 dB | | | | | model | pending: not built yet |
-| chain_bandwidth, stretch (chain_ac.f3db_mhz) | >= 5 MHz | 6.46 | 6.90 | **4.92** | 7.97 | extracted core | missed at ss_cold (5.57 on the schematic); pending |
-| limiting_typ (typ.swing_ratio_db) | >= -6 dB | -0.74 | | | | extracted core | met |
-| limiting (conform.swing_ratio_db) | >= -6 dB | -0.75 | -0.65 | -0.24 | -1.70 | extracted core, noise in | met |
-| conformance_mismatch (conform.err_db, 8 samples) | within +-2 dB | 0.54 to 0.73 | | | | extracted core, noise in | met |
-| offset_loop_margin (stab.os_pm_deg) | >= 45 deg | 80.0 | 83.6 | 76.8 | 82.8 | extracted core | met |
-| offset_loop_fast_margin (stab.os_fast_pm_deg) | >= 45 deg | 77.1 | 81.4 | 73.0 | 80.5 | extracted core | met |
-| floor_loop_margin (stab.floor_pm_deg) | >= 45 deg | 66.1 | 74.0 | 65.5 | 76.6 | schematic (rssi_iv) | met |
-| seq_bench, seq_reset, flow_violations, flow_setup_slack, flow_hold_slack | | | | | | logic | pending: the sequencer's own bench and flow are not built yet |
-
-The conformance error at the three lowest levels (100, 133 and 178 uV rms; conform, noise
-in, design review R15): tt +0.37, +0.51, +0.25 dB; ss_hot +0.55, -0.02, -0.12; ss_cold +0.52,
-+0.08, -0.55; ff_hot +0.74, +0.06, -0.04. The noise lifts the 100 uV level at ss_hot from
-+0.28 dB (the same rectifiers without noise, on the schematic core, a `signoff sim` run of
-2026-12-23 03:11 UTC) to
-+0.55 dB (R10).
-
-### The project's own rows
-
-| row (figure) | limit | tt | ss_hot | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| rssi_floor (rssi_dc.floor_v), R1 | >= 0.1 V | 0.168 | 0.209 | 0.131 | 0.202 | met |
-| rssi_top_margin (rssi_dc.top_margin_v), R1 | > 0 V | 0.221 | 0.048 | 0.179 | 0.256 | met |
-| rssi_floor_block (conform.rssi_100uv_v), R1 | >= 0.1 V | 0.174 | 0.188 | 0.153 | 0.176 | met |
-| rssi_floor_mismatch (conform.rssi_100uv_v, 8 samples), R13 | >= 0.1 V | 0.166 to 0.188 | | | | met |
-| ibias_ptat (opcheck.ibias_err_pct), R3 | <= 1% | 0.06 | 0.07 | 0.51 | 0.09 | met |
-| offset_hp (chain_ac.fhp_khz) | <= 200 kHz | 148 | 88 | 176 | 120 | met (245 and 209 kHz at two cold crossings: pending) |
-| valid_early (wake.valid_early_us), S1 | 0 us | 0 | 0 | 0 | 0 | met |
-| gate_rail_wake, _conform, _ripple, _clear (gate_rail_mv), R7 | <= 10 mV | 0.10 | 0.14 | 0.10 | 0.10 | met (largest of the four benches) |
-| conform_drift (conform.drift_db), R8 | <= 0.05 dB | 0.041 | 0.046 | 0.031 | 0.033 | met, on the levels 35 dB above the input noise |
-| wake_offset_time, _early (wake_offset), S3 | <= 20 us, 0 us | | | 14.38, 0 | | met |
-| wake_offset_pos_time, _neg_time (wake_pos, wake_neg), R2 | <= 20 us | 14.38 | 14.38 | 14.38 | 14.38 | met, both signs |
-| wake_offset_pos_early, _neg_early, R2 | 0 us | 0 | 0 | 0 | 0 | met |
-| rssi_conformance_offset (conform_offset.err_db), R2 | within +-2 dB | | | 0.67 | | met (+5 mV, noise in) |
-| offset_range (offset_sweep.max_ofs_mv), R2 | >= 7.4 mV | | | 10.04 | | met |
-| strong_signal_recovery (recover.blocked_us), S2 | 0 us | 0 | 0 | 0 | 0 | met; RSSI within 1 dB 12.9, 12.7, 3.9, 12.7 us after 32 mV ends |
-| clear_channel_valid (clear.invalid_us, +5 and -5 mV), R11 | 0 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| clear_channel_early (clear.valid_early_us, +5 and -5 mV), R12 | 0 us | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| noise_source (noise_check.nz_err_pct), R10 | within +-10% | -1.7 | -1.5 | -1.4 | -2.0 | met (the source's rms over the band against .noise) |
-
-The drawn core (`signoff run signoff/lim_core.toml` in the same CI run, SIGNOFF PASS): DRC
-clean in the kit's KLayout deck, LVS matched (114 devices, 13 ports), 357.0 x 95.5 um
-(33,819 um2), 1,740 fF of extracted wiring capacitance; its own chain_gain row on the
-extracted netlist 78.07, 74.30, 81.94 and 73.52 dB (tt, ss_hot, ss_cold, ff_hot), against
-78.11, 74.34, 82.00 and 73.55 dB on the schematic (`make core-layout`, 2026-12-23 03:29 UTC);
-the planted layout fault (one load contact left out) is caught by LVS.
-
-### Offset sweep (offset_sweep, ss_cold, 100 uV rms, the same CI run)
-
-| driver offset (mV) | 0 | 2 | 4 | 5 | 6 | 7.4 | 8 | 10 | 12 |
-|---|---|---|---|---|---|---|---|---|---|
-| RSSI error (dB) | 0 | -0.05 | -0.11 | -0.15 | -0.20 | -0.30 | -0.35 | -0.60 | +23.1 (loop out of range, rssi_valid low) |
-
-The largest offset within 1 dB is 10.0 mV (interpolated between 10 and 12 mV).
-
-### Mismatch (`make mismatch`)
-
-`make mismatch` on 2026-12-23, 06:29 to 07:19 UTC (a clean clone of commit 174c6a3, whose circuits are the ones committed now; the conformance run with the input's noise, lim_core extracted, tt): over 30 samples the conformance error is 0.65 dB on average (sigma 0.069 dB, 0.54 to 0.81 dB), the fitted slope 3.829 mV/dB (sigma 0.045, 3.755 to 3.902), and the pin at 100 uV 174.0 mV (sigma 8.9 mV, 161.0 to 189.3). Every sample is within the 2 dB limit.
-
-### `make typ` (tt; the typ bench of the same CI run)
-
-| input (uV rms) | limiter swing (mV pp, differential) | rssi (mV) | step (mV) |
-|---|---|---|---|
-| 100 | 1178 | 173.0 | |
-| 316 | 1465 | 209.1 | 36.1 |
-| 1000 | 1505 | 250.7 | 41.7 |
-| 3162 | 1550 | 285.9 | 35.2 |
-| 10000 | 1622 | 324.9 | 38.9 |
-| 31623 | 1639 | 366.0 | 41.1 |
-
-### Run times (the same CI run: eight ngspice runs at once on 8 cores, with three more of another run beside them)
-
-| bench | seconds a run | runs |
-|---|---|---|
-| conform | 890 to 989 | 4 corners + 8 mismatch samples |
-| conform_offset | 898 | ss_cold |
-| offset_sweep | 547 | ss_cold |
-| clear | 377 to 551 | 4 corners x 2 offsets |
-| ripple | 414 to 510 | 4 |
-| recover | 296 to 404 | 4 |
-| wake, wake_pos, wake_neg | 216 to 279 | 4 each |
-| typ | 260 | tt |
-| idd | 196 | tt |
-| wake_offset | 184 | ss_cold |
-| noise_check | 79 to 86 | 4 |
-| stab | 45 to 62 | 4 (and 4 more under the planted fault) |
-| opcheck, ipd | 14 to 18 | 4, ff_hot |
-| chain_ac, rssi_dc, noise | 1 or less | 4, 4, ss_hot |
-| signoff/lim_core.toml (DRC, LVS, extraction, gain, fault) | about 25 in all | |
-
-CI's wall time: 3,269 s (54 minutes) for `bash .ci/run` in a clean clone with an empty
-HOME, set-up included, while three processes of a mismatch run shared the 8 cores (design
-review R8: at most 60 minutes on 8 cores). It was not timed on a 2-core machine.
+`make mismatch` on 2026-12-23, 06:29 to 07:19 UTC (a clean clone of commit 174c6a3: the
+analog circuits then are the ones committed now; the sequencer's switched supply came later;
+the conformance run with the input's noise, lim_core extracted, tt): over 30 samples the
+conformance error is 0.65 dB on average (sigma 0.069 dB, 0.54 to 0.81 dB), the fitted slope
+3.829 mV/dB (sigma 0.045), the pin at 100 uV 174.0 mV (sigma 8.9 mV).
 
 ## Open items
 

@@ -28,8 +28,8 @@ run that made each figure is named beside it.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | differential IF input, 100 uV to 32 mV rms; common mode from the driver, referred to vcm; tolerates ±5 mV of driver offset |
-| vcm | analog out | replica of the chain's common mode (about 0.81 V at tt), for the driver's common-mode feedback; high impedance, no load current |
-| outp, outn | analog out | limiter outputs (st5), about 1.5 V pp differential when limiting; load at most 0.2 pF |
+| vcm | analog out | replica of the chain's common mode (0.81 V at tt: chain_ac's operating point in the run named under Electrical characteristics), for the driver's common-mode feedback; high impedance, no load current |
+| outp, outn | analog out | limiter outputs (st5), about 1.5 V pp differential when limiting (typ at tt, the same run); load at most 0.2 pF |
 | rssi | analog out | RSSI voltage, rising with input; load 2 pF in parallel with 100 kOhm or lighter |
 | ibias | current in | 10 uA at 27 C, proportional to T/R_rppd (a bandgap core's ΔVbe over an rppd resistor), supplied while en is high; not counted in the supply current |
 | en | digital in | 1 = on; 0 = power-down: bias off, sequencer reset and its clock gated |
@@ -82,7 +82,11 @@ and en is released into the logic through two flops. Then:
 
 Wake time, enable edge to rssi_valid high with the RSSI within 1 dB of its final value, at
 1 mV rms: see wake_time in the table (transistors, every corner). In slow mode (`make wake
-SPEED=slow`): WAKE_SLOW_FIGURES.
+SPEED=slow`, 2026-12-23 08:04 to 08:22 UTC, transistors, 1 mV rms): 28.38 us at every corner,
+set by the sequencer's counts (0.25 + 24 + 4 us after the enable edge's release). That run
+came before the sequencer's switched supply (seq_pwr), whose release of the logic after its
+rail is up adds 0.12 to 0.50 us over the corners (seq_pwr alone, unloaded); it has not been
+run again since.
 
 ## Electrical characteristics
 
@@ -91,6 +95,60 @@ figure at each corner. "binding" rows are the specification's, "stretch" rows it
 "project" rows the design review's and the project's own checks.
 
 <!-- row table: written by scripts/datasheet.py; edit the script, not the table -->
+
+Figures from the clean-clone CI run of commit 281b7cf (2026-12-23, 11:48 to 12:32 UTC). A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
+
+| row | kind | limit | tt | ss_hot | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|---|---|
+| chain_gain | binding | ≥ 55 dB | 78.1 | 74.3 | 81.9 | 73.5 | extracted core, os_loop and bias schematic | chain_ac |
+| rssi_conformance | binding | ≤ 2 dB | 0.608 | 0.631 | 0.679 | 0.741 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| wake_time | binding | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted core, schematic cells, RTL sequencer in d_cosim | wake |
+| slow_ripple | binding | ≤ 0.3 dB | 0.0939 | 0.19 | 0.124 | 0.101 | extracted core, schematic cells, RTL sequencer in d_cosim | ripple |
+| input_noise | binding | ≤ 15 nV/rtHz |  | 11.6 |  |  | extracted core, os_loop and bias schematic | noise |
+| supply_current | binding | ≤ 300 uA | 264.6 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | idd |
+| powerdown_current | binding | ≤ 2 uA |  |  |  | 1.92 | extracted core, schematic cells, gate-level sequencer | ipd |
+| model_slope | binding | ≤ 5 % | 0.628 | 0.412 | 0.977 | 0.617 | model against transistors (extracted core, schematic cells) | model |
+| model_range | stretch | ≥ 60 dB | 78 | 73 | 61 | 64 | model | model |
+| chain_bandwidth | stretch | ≥ 5 MHz | 6.46 | 6.9 | 4.92 miss | 7.97 | extracted core, os_loop and bias schematic | chain_ac |
+| limiting_typ | binding | ≥ -6 dB | -0.74 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | typ |
+| limiting | binding | ≥ -6 dB | -0.755 | -0.653 | -0.242 | -1.7 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| conformance_mismatch | binding | ≤ 2 dB | 0.541 to 0.732 (8 runs) |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| offset_loop_margin | binding | ≥ 45 deg | 80 | 83.6 | 76.8 | 82.8 | extracted core, schematic cells | stab |
+| offset_loop_fast_margin | binding | ≥ 45 deg | 77.1 | 81.4 | 73 | 80.5 | extracted core, schematic cells | stab |
+| floor_loop_margin | binding | ≥ 45 deg | 66.1 | 74 | 65.5 | 76.6 | extracted core, schematic cells | stab |
+| seq_bench | binding | ≤ 0 count | 0 |  |  |  | RTL in Icarus | seq |
+| seq_reset | binding | ≤ 0 count | 0 |  |  |  | RTL in Icarus | seq |
+| flow_violations | binding | ≤ 0 count | 0 |  |  |  | routed gates (OpenROAD) | flow |
+| flow_setup_slack | binding | ≥ 0 ns | 37.2 |  |  |  | routed gates (OpenROAD) | flow |
+| flow_hold_slack | binding | ≥ 0 ns | 0.11 |  |  |  | routed gates (OpenROAD) | flow |
+| rssi_floor | project | ≥ 0.1 V | 0.167 | 0.209 | 0.131 | 0.202 | schematic (rssi_iv, sfbuf, bias) | rssi_dc |
+| rssi_top_margin | project | ≥ 0 V | 0.221 | 0.0482 | 0.179 | 0.256 | schematic (rssi_iv, sfbuf, bias) | rssi_dc |
+| rssi_floor_block | project | ≥ 0.1 V | 0.174 | 0.188 | 0.153 | 0.176 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| ibias_ptat | project | ≤ 1 % | 0.0581 | 0.0723 | 0.512 | 0.0872 | extracted core, schematic cells, RTL sequencer in d_cosim | opcheck |
+| offset_hp | project | ≤ 200 kHz | 148.0 | 87.6 | 175.7 | 120.4 | extracted core, os_loop and bias schematic | chain_ac |
+| valid_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | wake |
+| gate_rail_wake | project | ≤ 10 mV | 0.108 | 0.102 | 0.0899 | 0.103 | extracted core, schematic cells, RTL sequencer in d_cosim | wake |
+| gate_rail_conform | project | ≤ 10 mV | 0.088 | 0.0757 | 0.0742 | 0.102 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| gate_rail_ripple | project | ≤ 10 mV | 0.0622 | 0.11 | 0.061 | 0.102 | extracted core, schematic cells, RTL sequencer in d_cosim | ripple |
+| wake_offset_time | project | ≤ 20 us |  |  | 14.9 |  | extracted core, schematic cells, RTL sequencer in d_cosim | wake_offset |
+| wake_offset_early | project | ≤ 0 us |  |  | 0 |  | extracted core, schematic cells, RTL sequencer in d_cosim | wake_offset |
+| strong_signal_recovery | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | recover |
+| conform_drift | project | ≤ 0.05 dB | 0.0408 | 0.0456 | 0.031 | 0.0327 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| wake_offset_pos_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_pos |
+| wake_offset_neg_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_neg |
+| wake_offset_pos_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_pos |
+| wake_offset_neg_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_neg |
+| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.672 |  | extracted core, schematic cells, RTL sequencer in d_cosim | conform_offset |
+| offset_range | project | ≥ 7.4 mV |  |  | 10 |  | extracted core, schematic cells, RTL sequencer in d_cosim | offset_sweep |
+| rssi_floor_mismatch | project | ≥ 0.1 V | 0.166 to 0.188 (8 runs) |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
+| clear_channel_valid | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core, schematic cells, RTL sequencer in d_cosim | clear |
+| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core, schematic cells, RTL sequencer in d_cosim | clear |
+| gate_rail_clear | project | ≤ 10 mV | 0.0657 / 0.0658 | 0.0991 / 0.0992 | 0.115 / 0.115 | 0.102 / 0.102 | extracted core, schematic cells, RTL sequencer in d_cosim | clear |
+| noise_source | project | -10 to 10 % | -1.72 | -1.5 | -1.44 | -2.01 | extracted core, schematic cells, RTL sequencer in d_cosim | noise_check |
+| mode_change_early | project | ≤ 0 us | 0 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | mode |
+| gate_rail_mode | project | ≤ 10 mV | 0.0938 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | mode |
+| model_conformance | project | ≤ 2 dB | 0.898 | 0.765 | 0.972 | 0.734 | model | model |
+
 <!-- end of row table -->
 
 ## Curves
@@ -155,7 +213,7 @@ instantiated inside. No transistor is inside; it runs in Icarus 13 at a fixed 1 
 
 ## The sequencer as logic
 
-`rtl/wake_seq.sv`, synthesisable SystemVerilog: 41 flops, one clock-gate latch. It is checked
+`rtl/wake_seq.sv`, synthesisable SystemVerilog: 41 flops and one clock-gate latch after synthesis (`make flow`), on a supply of its own that the analog cell seq_pwr switches off while en is low (a thick-oxide header; the logic's enable en_seq released 0.12 to 0.50 us after the rail is up; its outputs clamped low). It is checked
 by its own self-checking bench in Icarus (row seq_bench, which covers the counts in each
 mode, the clock stopping after en falls, short en pulses, slow toggled during and after a
 wake, and the stuck-chain rerun) and a reset test over every input combination (row
