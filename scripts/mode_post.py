@@ -4,8 +4,8 @@ valid_early_us: time rssi_valid is high while the RSSI (a 0.5 us moving mean, tw
 the 4 MHz ripple) is more than 1 dB from its final value, the mean over the last 5 us in slow
 mode. With the input held, 1 dB is taken as in the clear bench: the fitted RSSI slope,
 3.38 mV/dB at 27 C in proportion to absolute temperature, less 10%, so the band errs strict.
-Also printed: the largest distance from final while rssi_valid is high (in dB), the lead of rssi_valid's fall over each move of slow_q (at least one clock
-cycle, R5), the fast-mode RSSI before the after-valid toggle against the final, in dB, and
+Also printed: the largest distance from final while rssi_valid is high (in dB), how long rssi_valid had been low
+before each move of slow_q (at least one clock cycle, R5), the fast-mode RSSI before the after-valid toggle against the final, in dB, and
 the switch-gate rail check (R7). A run with no final value, no move of slow_q or no final
 rssi_valid fails."""
 import sys, os
@@ -52,14 +52,14 @@ moves = np.where(slow_q[1:] != slow_q[:-1])[0] + 1
 moves = moves[t[moves] > T_EN + 0.3e-6]          # not the release's load of the mode
 if len(moves) < 5:
     raise SystemExit(f"slow_q moved {len(moves)} times after the release; 5 toggles of slow")
-lead = []
+low_for = []
 for k in moves:
     hi = np.where(valid[:k])[0]
-    lead.append(t[k] - (t[hi[-1]] if len(hi) else T_EN))
+    low_for.append(t[k] - (t[hi[-1]] if len(hi) else T_EN))
 say("slow_q_moves", len(moves))
-say("valid_lead_ns", min(lead) * 1e9)
-if min(lead) < CLK_PERIOD * 0.9:
-    print(f"rssi_valid fell less than a cycle before slow_q moved ({min(lead)*1e9:.1f} ns)")
+say("valid_low_before_ns", min(low_for) * 1e9)
+if min(low_for) < CLK_PERIOD * 0.9:
+    print(f"rssi_valid fell less than a cycle before slow_q moved ({min(low_for)*1e9:.1f} ns)")
 
 rise = np.where(valid[1:] & ~valid[:-1])[0] + 1
 say("t_valid_last_us", (t[rise[-1]] - T_EN) * 1e6)

@@ -85,7 +85,7 @@ Wake time, enable edge to rssi_valid high with the RSSI within 1 dB of its final
 SPEED=slow`, 2026-12-23 08:04 to 08:22 UTC, transistors, 1 mV rms): 28.38 us at every corner,
 set by the sequencer's counts (0.25 + 24 + 4 us after the enable edge's release). That run
 came before the sequencer's switched supply (seq_pwr), whose release of the logic after its
-rail is up adds 0.12 to 0.50 us over the corners (seq_pwr alone, unloaded); it has not been
+rail is up adds 0.12 to 0.50 us over the corners (seq_pwr alone with ideal inputs, unloaded: `signoff sim` runs outside CI on 2026-12-23, before the CI run named below); it has not been
 run again since.
 
 ## Electrical characteristics
@@ -213,7 +213,7 @@ instantiated inside. No transistor is inside; it runs in Icarus 13 at a fixed 1 
 
 ## The sequencer as logic
 
-`rtl/wake_seq.sv`, synthesisable SystemVerilog: 41 flops and one clock-gate latch after synthesis (`make flow`), on a supply of its own that the analog cell seq_pwr switches off while en is low (a thick-oxide header; the logic's enable en_seq released 0.12 to 0.50 us after the rail is up; its outputs clamped low). It is checked
+`rtl/wake_seq.sv`, synthesisable SystemVerilog: 41 flops and one clock-gate latch after synthesis (`make flow`), on a supply of its own that the analog cell seq_pwr switches off while en is low (a thick-oxide header; the logic's enable en_seq released 0.12 to 0.50 us after the rail is up, in the same runs of seq_pwr alone; its outputs clamped low). It is checked
 by its own self-checking bench in Icarus (row seq_bench, which covers the counts in each
 mode, the clock stopping after en falls, short en pulses, slow toggled during and after a
 wake, and the stuck-chain rerun) and a reset test over every input combination (row
