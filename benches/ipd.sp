@@ -9,7 +9,7 @@ Vamp amp 0 {32m*1.41421}
 Vofs ofs 0 0
 .control
 set num_threads=1
-save i(Vdd) i(v.xdut.xseq.vml) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+save i(Vdd) i(v.xdut.xseq.vml) i(v.xdut.vxbias) i(v.xdut.vxcore) i(v.xdut.vxrep) i(v.xdut.vxos) i(v.xdut.vxiv) i(v.xdut.vxbuf) i(v.xdut.vxdet) i(v.xdut.vxpwr) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
 save v(clk) v(xdut.xseq.xg.gclk)
 save v(xdut.os_fast) v(xdut.rf_short) v(xdut.slow_q) v(rssi_valid)
 save v(xdut.vdd_seq) v(xdut.en_seq)
@@ -19,6 +19,13 @@ meas tran seq_avg avg i(v.xdut.xseq.vml) from=5u to=10u
 let off_ua = -ipd_avg*1e6
 let seq_ua = seq_avg*1e6
 echo "off_ua = $&off_ua"
+* the breakdown by block (design review R20): the current into each block's vdd pin, in nA
+* (the top level's copy with a 0 V source in each block's vdd, build/spice/atrelo_split.spice)
+foreach blk xbias xcore xrep xos xiv xbuf xdet xpwr
+  meas tran blk_avg avg i(v.xdut.v{$blk}) from=5u to=10u
+  let blk_na = blk_avg*1e9
+  echo "pd_{$blk}_na = $&blk_na"
+end
 * the logic's share: the clock runs at its clk pin, the gated clock (the clock gate's output,
 * gclk in the routed netlist) stays low, and every output sits at the reset state's rail (0)
 meas tran clk_hi max v(clk) from=5u to=10u

@@ -21,6 +21,14 @@ xdut vdd 0 isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
 xbuf vdd 0 vfil out vbn pd sfbuf
 rload out 0 100k
 cload out 0 2p
+* the follower's and its tail's Vdsat: kit devices of their sizes held at their node voltages by
+* ideal sources (a drawn cell's extracted devices are renumbered, so their own can't be probed)
+efd rfd 0 xbuf.vd 0 1
+efg rfg 0 vfil 0 1
+efs rfs 0 out 0 1
+etg rtg 0 vbn 0 1
+xmfr rfd rfg rfs 0 sg13_lv_nmos w=20u l=1u ng=10 m=1
+xmtr rfs rtg 0 0 sg13_lv_nmos w=10u l=8u ng=10 m=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -33,8 +41,8 @@ echo "ibias_ua = $&kua"
 let vd = v(vdd)
 let m_mir = vd - v(xdut.niv) - @n.xdut.xms2.nsg13_lv_pmos[vdss]
 let m_ped = v(xdut.niv) - @n.xdut.xmn2.nsg13_lv_nmos[vdss]
-let m_fol = vd - v(out) - @n.xbuf.xmf.nsg13_lv_nmos[vdss]
-let m_tail = v(out) - @n.xbuf.xmt.nsg13_lv_nmos[vdss]
+let m_fol = v(xbuf.vd) - v(out) - @n.xmfr.nsg13_lv_nmos[vdss]
+let m_tail = v(out) - @n.xmtr.nsg13_lv_nmos[vdss]
 echo "top_mirror_margin_v = $&m_mir"
 echo "top_ped_margin_v = $&m_ped"
 echo "top_follower_margin_v = $&m_fol"

@@ -1,8 +1,8 @@
 # lim_core: five gain stages and six rectifiers from the kit's devices (run by layout/core_layout.sh).
 
 # ---- device sizes (as xschem/lim_stage.sch and xschem/lim_rect.sch) ----
-set pair_w   10    ;# input pair finger width (um); w=40u ng=4 a side
-set pair_l   1
+set pair_w   8     ;# input pair finger width (um); w=32u ng=4 a side
+set pair_l   0.8
 set pair_nf  4     ;# fingers a side, even: finger pairs about shared drains, A B B A
 set rl_w     1     ;# R_L rppd, straight (b=0)
 set rl_l     80

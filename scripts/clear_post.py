@@ -1,16 +1,16 @@
 """clear post: rssi_valid low after its first rise, valid early, and the chain's state, from clear.txt."""
 # Noise alone moves a quiet channel's fast RSSI by about +-1 dB over a few us, so the RSSI is
 # read through a 10 us mean centred on each instant, and the final is the mean of the last
-# 30 us. With no tone to step, 1 dB is taken as 3.38 mV/dB at 27 C in proportion to absolute
-# temperature, less 10%: below the fitted slopes at every corner, so the band errs strict.
+# 30 us. 1 dB is the RSSI's slope at the run's corner, measured by a short run of the same
+# netlist with a tone (scripts/slope_run.py, design review R19).
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, moving_mean, check_gates, vdd, say
 from noise_src import check_played
+from slope_run import measured_slope
 
 T_EN = 1e-6                  # the enable edge in benches/clear.sp
-SLOPE_27C = 3.38e-3          # V/dB, the fitted RSSI slope at 27 C
 w = load("clear.txt")
 t = col(w, "time")
 dt = t[1] - t[0]
@@ -29,10 +29,7 @@ if len(rise) == 0:
 t_first = t[rise[0] + 1]
 since = t >= t_first
 t_end = t[-1]
-temp = os.environ.get("SIGNOFF_TEMP")
-if temp is None:
-    raise SystemExit("SIGNOFF_TEMP is not set: the post script runs under signoff")
-band = 0.9 * SLOPE_27C * (float(temp) + 273.15) / 300.15
+band = measured_slope()      # V, 1 dB at this corner
 final = mean_over(t, rssi, t_end - 30e-6, t_end)
 drift = abs(mean_over(t, rssi, t_end - 15e-6, t_end) - mean_over(t, rssi, t_end - 30e-6, t_end - 15e-6))
 if drift > band:

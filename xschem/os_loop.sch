@@ -29,8 +29,8 @@ C {lab_pin.sym} 1120 0 0 0 {name=l_Min_B sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=Rp1 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l_Rp1_P sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2000 30 0 0 {name=l_Rp1_M sig_type=std_logic lab=ap1}
-T {R = 2.5 MOhm a side in 12 rppd segments of 208 kOhm (800 squares at 0.5 um);} 2120 -60 0 0 0.2 0.2 {}
-T {with C = 34 pF floating, 2RC = 170 us, f_hp = A1..4*beta/(2 pi 2RC) ~ 150 kHz} 2120 -38 0 0 0.2 0.2 {}
+T {R = 3.3 MOhm a side in 16 rppd segments of 208 kOhm (800 squares at 0.5 um);} 2120 -60 0 0 0.2 0.2 {}
+T {with C = 34 pF floating, 2RC = 227 us, f_hp = A1..4*beta/(2 pi 2RC) ~ 110 kHz (<= 200 kHz cold at 1.32 V)} 2120 -38 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2900 0 0 0 {name=Rp2 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 -30 0 0 {name=l_Rp2_P sig_type=std_logic lab=ap1}
 C {lab_pin.sym} 2900 30 0 0 {name=l_Rp2_M sig_type=std_logic lab=ap2}
@@ -63,7 +63,19 @@ C {lab_pin.sym} 200 750 0 0 {name=l_Rp11_P sig_type=std_logic lab=ap10}
 C {lab_pin.sym} 200 810 0 0 {name=l_Rp11_M sig_type=std_logic lab=ap11}
 C {sg13g2_pr/rppd.sym} 1100 780 0 0 {name=Rp12 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 750 0 0 {name=l_Rp12_P sig_type=std_logic lab=ap11}
-C {lab_pin.sym} 1100 810 0 0 {name=l_Rp12_M sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1100 810 0 0 {name=l_Rp12_M sig_type=std_logic lab=ap12}
+C {sg13g2_pr/rppd.sym} 3800 0 0 0 {name=Rp13 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 -30 0 0 {name=l_Rp13_P sig_type=std_logic lab=ap12}
+C {lab_pin.sym} 3800 30 0 0 {name=l_Rp13_M sig_type=std_logic lab=ap13}
+C {sg13g2_pr/rppd.sym} 3800 260 0 0 {name=Rp14 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 230 0 0 {name=l_Rp14_P sig_type=std_logic lab=ap13}
+C {lab_pin.sym} 3800 290 0 0 {name=l_Rp14_M sig_type=std_logic lab=ap14}
+C {sg13g2_pr/rppd.sym} 3800 520 0 0 {name=Rp15 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 490 0 0 {name=l_Rp15_P sig_type=std_logic lab=ap14}
+C {lab_pin.sym} 3800 550 0 0 {name=l_Rp15_M sig_type=std_logic lab=ap15}
+C {sg13g2_pr/rppd.sym} 3800 780 0 0 {name=Rp16 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 750 0 0 {name=l_Rp16_P sig_type=std_logic lab=ap15}
+C {lab_pin.sym} 3800 810 0 0 {name=l_Rp16_M sig_type=std_logic lab=fp}
 C {sg13g2_pr/rppd.sym} 2000 780 0 0 {name=Rn1 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 750 0 0 {name=l_Rn1_P sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2000 810 0 0 {name=l_Rn1_M sig_type=std_logic lab=an1}
@@ -99,13 +111,25 @@ C {lab_pin.sym} 200 1530 0 0 {name=l_Rn11_P sig_type=std_logic lab=an10}
 C {lab_pin.sym} 200 1590 0 0 {name=l_Rn11_M sig_type=std_logic lab=an11}
 C {sg13g2_pr/rppd.sym} 1100 1560 0 0 {name=Rn12 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 1530 0 0 {name=l_Rn12_P sig_type=std_logic lab=an11}
-C {lab_pin.sym} 1100 1590 0 0 {name=l_Rn12_M sig_type=std_logic lab=fn}
+C {lab_pin.sym} 1100 1590 0 0 {name=l_Rn12_M sig_type=std_logic lab=an12}
+C {sg13g2_pr/rppd.sym} 3800 1040 0 0 {name=Rn13 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 1010 0 0 {name=l_Rn13_P sig_type=std_logic lab=an12}
+C {lab_pin.sym} 3800 1070 0 0 {name=l_Rn13_M sig_type=std_logic lab=an13}
+C {sg13g2_pr/rppd.sym} 3800 1300 0 0 {name=Rn14 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 1270 0 0 {name=l_Rn14_P sig_type=std_logic lab=an13}
+C {lab_pin.sym} 3800 1330 0 0 {name=l_Rn14_M sig_type=std_logic lab=an14}
+C {sg13g2_pr/rppd.sym} 3800 1560 0 0 {name=Rn15 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 1530 0 0 {name=l_Rn15_P sig_type=std_logic lab=an14}
+C {lab_pin.sym} 3800 1590 0 0 {name=l_Rn15_M sig_type=std_logic lab=an15}
+C {sg13g2_pr/rppd.sym} 3800 1820 0 0 {name=Rn16 w=0.5u l=400u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 1790 0 0 {name=l_Rn16_P sig_type=std_logic lab=an15}
+C {lab_pin.sym} 3800 1850 0 0 {name=l_Rn16_M sig_type=std_logic lab=fn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1560 0 0 {name=Msp l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1590 0 0 {name=l_Msp_D sig_type=std_logic lab=ap1}
 C {lab_pin.sym} 1980 1560 0 1 {name=l_Msp_G sig_type=std_logic lab=osb}
 C {lab_pin.sym} 2020 1530 0 0 {name=l_Msp_S sig_type=std_logic lab=fp}
 C {lab_pin.sym} 2020 1560 0 0 {name=l_Msp_B sig_type=std_logic lab=vdd}
-T {speed-up switches across 11 of the 12 segments: a few kOhm on, against 208 kOhm left} 2120 1500 0 0 0.2 0.2 {}
+T {speed-up switches across 15 of the 16 segments: a few kOhm on, against 208 kOhm left (x16)} 2120 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 1560 0 0 {name=Msn l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 1590 0 0 {name=l_Msn_D sig_type=std_logic lab=an1}
 C {lab_pin.sym} 2880 1560 0 1 {name=l_Msn_G sig_type=std_logic lab=osb}
@@ -132,7 +156,7 @@ C {lab_pin.sym} 220 2080 0 0 {name=l_Ma1_B sig_type=std_logic lab=vss}
 T {aux pair: 3 uA a side, weak inversion (gm ~ 85 uS); 16 kOhm between the sources} 320 2020 0 0 0.2 0.2 {}
 T {sets gm_eff = 1/(1/gm + Rd/2) = beta x gm_st1, beta ~ 0.12: the loop spans st1..st4 (~63 dB),} 320 2042 0 0 0.2 0.2 {}
 T {so f_hp ~ 150 kHz at tt needs this beta, and Vos/beta is small: 7.4 mV needs ~60 mV on C,} 320 2064 0 0 0.2 0.2 {}
-T {which the x12 loop slews in a few us (around st5 too, beta 0.019 needed 390 mV: 20 us)} 320 2086 0 0 0.2 0.2 {}
+T {which the sped-up loop (208 kOhm a side, as before) slews in a few us (around st5 too, beta 0.019 needed 390 mV: 20 us)} 320 2086 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2080 0 0 {name=Ma2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 2050 0 0 {name=l_Ma2_D sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1080 2080 0 1 {name=l_Ma2_G sig_type=std_logic lab=fn}

@@ -4,4 +4,6 @@
 * the zero-input replica rectifier outside the drawn core (lim_rect is no longer a listed cell)
 .include ../../build/xschem/lim_rect.spice
 .include ../../spice/wake_seq_gates.spice
-.include ../../spice/atrelo.spice
+* the top level with each block's vdd on a 0 V source of its own (scripts/split_supply.py,
+* run by make netlist), for the power-down current's breakdown by block
+.include ../../build/spice/atrelo_split.spice
