@@ -8,7 +8,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/atrelo.toml
 CORE      := signoff/lim_core.toml
 # the drawn leaf cells besides the core: layout/<cell>.tcl, each with signoff/<cell>.toml
-DRAWN     := sfbuf lim_det
+DRAWN     := sfbuf lim_det os_loop seq_pwr
 CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CORNERS   := tt ss_hot ss_cold ff_hot

@@ -55,6 +55,19 @@ Xbfb vdd vss vfb outb vbn pd sfbuf
 Rlb outb 0 100k
 Clb outb 0 2p
 
+* the aux pair's, its return's and its tail's Vdsat: kit devices of their sizes held at their
+* node voltages by ideal sources (a drawn cell's extracted devices are renumbered, so their
+* own can't be probed)
+Erd rd 0 o1p 0 1
+Erg rg 0 xos.fp 0 1
+Ers rs 0 xos.sa1 0 1
+Erb rb 0 vbp 0 1
+Ert rt 0 vbn 0 1
+Erv rv 0 vdd 0 1
+Xmar rd rg rs 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
+Xmrr rd rb rv rv sg13_lv_pmos w=3u l=2u ng=3 m=1
+Xmtr rs rt 0 0 sg13_lv_nmos w=3u l=8u ng=3 m=1
+
 .control
 set num_threads=1
 * (each analysis opens a new plot, so what outlives one is kept in variables)
@@ -67,9 +80,9 @@ let ib_ua = i(Vib)*1e6
 let o4_mv = (v(o4p)-v(o4n))*1e3
 let o1_cm = 0.5*(v(o1p)+v(o1n))
 let fp_v = v(xos.fp)
-let ma_m = v(o1p) - v(xos.sa1) - @n.xos.xma1.nsg13_lv_nmos[vdss]
-let mr_m = vd - v(o1p) - @n.xos.xmr1.nsg13_lv_pmos[vdss]
-let mt_m = v(xos.sa1) - @n.xos.xmt1.nsg13_lv_nmos[vdss]
+let ma_m = v(o1p) - v(xos.sa1) - @n.xmar.nsg13_lv_nmos[vdss]
+let mr_m = vd - v(o1p) - @n.xmrr.nsg13_lv_pmos[vdss]
+let mt_m = v(xos.sa1) - @n.xmtr.nsg13_lv_nmos[vdss]
 echo "ibias_ua = $&ib_ua"
 echo "os_o4_offset_mv = $&o4_mv"
 echo "os_o1_cm_v = $&o1_cm"

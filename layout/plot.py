@@ -1,4 +1,4 @@
-"""The drawn core as a picture, top-cell port labels only: plot.py GDS PNG [LYP]."""
+"""A drawn cell as a picture, top-cell port labels only: plot.py GDS PNG [LYP]."""
 import struct
 import sys
 import zlib
@@ -22,7 +22,10 @@ if len(sys.argv) > 3:
     view.load_layer_props(sys.argv[3])
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 400)
+# at most 1400 pixels wide and 900 high, in the cell's own proportions (at least 400 by 300)
+box = top.dbbox()
+scale = min(1400 / box.width(), 900 / box.height())
+view.save_image(png, max(400, int(box.width() * scale)), max(300, int(box.height() * scale)))
 
 # say in the file itself what made it (a tEXt chunk just after the header)
 data = open(png, "rb").read()

@@ -30,21 +30,23 @@ DOC = os.path.join(ROOT, "doc")
 MARK_A = "<!-- row table: written by scripts/datasheet.py; edit the script, not the table -->"
 MARK_B = "<!-- end of row table -->"
 
-# the view each bench simulates (the block's configuration: lim_core is its drawn, extracted
-# layout; the other cells are schematics; the model and the logic are their own views)
+# the view each bench simulates (the block's configuration: lim_core, os_loop, sfbuf, lim_det
+# and seq_pwr are their drawn, extracted layouts; bias, rssi_iv and the replica rectifier are
+# schematics; the model and the logic are their own views)
 VIEW = {
-    "chain_ac": "extracted core, os_loop and bias schematic",
-    "noise": "extracted core, os_loop and bias schematic",
-    "rssi_dc": "schematic (rssi_iv, sfbuf, bias)",
-    "stab": "extracted core, schematic cells",
-    "model": "model against transistors (extracted core, schematic cells)",
+    "chain_ac": "extracted core and os_loop, bias schematic",
+    "noise": "extracted core and os_loop, bias schematic",
+    "rssi_dc": "extracted sfbuf, rssi_iv and bias schematic",
+    "stab": "extracted core, os_loop and sfbuf; rssi_iv and bias schematic",
+    "model": "model against transistors (extracted drawn cells, schematic bias and rssi_iv)",
     "model.range_1db_db": "model",
     "model.err_db_model": "model",
     "seq": "RTL in Icarus",
     "flow": "routed gates (OpenROAD)",
-    "ipd": "extracted core, schematic cells, gate-level sequencer",
+    "logic_power": "routed gates (OpenROAD power, typical Liberty)",
+    "ipd": "extracted drawn cells, schematic bias and rssi_iv, gate-level sequencer",
 }
-DEFAULT_VIEW = "extracted core, schematic cells, RTL sequencer in d_cosim"
+DEFAULT_VIEW = "extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim"
 
 
 def need(path):

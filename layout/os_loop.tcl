@@ -1,0 +1,427 @@
+# os_loop: the offset loop's RC low-pass, aux pair, DC returns and speed-up switches from the
+# kit's devices (run by layout/cell_layout.sh os_loop).
+#
+# Left, the two R strings: 32 straight rppd bars of 0.5 x 400 um interleaved p1 n1 p2 n2 ..
+# p16 n16 between two dummy bars, in one guard ring; links alternate ends, p on Metal2 and n
+# on Metal3 at the top, the other way round at the bottom, so both strings carry the same
+# wiring. Right, the four 75 x 75 um MIM units as one 2x2 array, top plates (fp) joined by a
+# TopMetal1 bar and bottom plates (fn) by Metal5 at the array's centre, both leaving at its
+# left edge 3 um either side of the centre line. Between them, four Metal4 risers (fp fn
+# vss vdd). Above the array the aux pair, common-centroid A BB A between dummies, with its
+# tails (fingers A B B A A B) below and the DC returns (the same pattern) above; the
+# speed-up switches and the os_fast inverter above the R strings' top links.
+
+# ---- device sizes (as xschem/os_loop.sch) ----
+set r_w 0.5 ; set r_l 400 ; set r_n 16     ;# R strings: r_n segments a side
+set rd_l 30.8                               ;# source degeneration Rd
+set c_w 75                                  ;# MIM unit, 2 x 2
+set pair_w 5 ; set pair_l 1                 ;# aux pair: two 5 um fingers a side (w = 10u)
+set tail_l 8                                ;# tails: three 1 x 8 um unit fingers a side
+set ret_l 2                                 ;# DC returns: three 1 x 2 um fingers a side
+
+if {[info exists env(CELL_GDS)]} {set out $env(CELL_GDS)} else {set out build/layout/os_loop_magic.gds}
+drc off
+snap internal
+random seed 1   ;# the kit's device cells get the same names each run
+
+# ---- drawing helpers (um), as in lim_core ----
+proc sn {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [sn [expr {min($x1,$x2)}]]um [sn [expr {min($y1,$y2)}]]um \
+               [sn [expr {max($x1,$x2)}]]um [sn [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.3}} {rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}]}
+proc vw {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]}
+proc via {n x y {pad 0.4}} {
+    set h [expr {$pad / 2.0}]
+    rect m$n [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    rect m[expr {$n+1}] [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+proc stack {x y a b} {for {set n $a} {$n < $b} {incr n} {via $n $x $y}}
+proc device {kind args} {
+    load devlib -silent
+    box values 0 0 0 0
+    set inst d[incr ::ndev]
+    magic::gencell sg13g2::$kind $inst {*}$args
+    return [instance list celldef $inst]
+}
+proc place {def name x y {orient 0}} {
+    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
+    select clear
+    getcell $def $orient
+    if {[llength [lindex [what -list] 2]] != 1} {error "$def was not placed as $name"}
+    identify $name
+    return $name
+}
+proc bbox {inst} {
+    select clear
+    select cell $inst
+    if {[llength [lindex [what -list] 2]] != 1} {error "no instance $inst"}
+    set b [box values]
+    select clear
+    return $b
+}
+# place a device centred at (cx, cy): measured once in a scratch cell
+proc put {def name cx cy {orient 0}} {
+    global ndim
+    if {![info exists ndim($def,$orient)]} {
+        load scratch -silent
+        set pr probe[incr ::nprobe]
+        place $def $pr 0 0 $orient
+        set b [bbox $pr]
+        set ndim($def,$orient) [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+        load os_loop
+    }
+    lassign $ndim($def,$orient) w h
+    return [place $def $name [expr {$cx - $w/2.0}] [expr {$cy - $h/2.0}] $orient]
+}
+proc at {inst label} {
+    box values -1000um -1000um -1000um -1000um
+    findlabel $inst/$label
+    set b [box values]
+    if {[lindex $b 0] == -1000} {error "no label $label in $inst"}
+    return [list [sn [lindex $b 0]] [sn [lindex $b 1]]]
+}
+proc ax {inst label} {return [lindex [at $inst $label] 0]}
+proc ay {inst label} {return [lindex [at $inst $label] 1]}
+# contact column c of a multi-finger device (D0 S1 D2 ..)
+proc col {inst c} {return [expr {[ax $inst D0] + $c * ([ax $inst S1] - [ax $inst D0])}]}
+# the guard ring's contact line on one side (the kit draws it 0.46 um inside the box)
+proc ring {inst side} {
+    set b [bbox $inst]
+    switch $side {
+        b {return [expr {[lindex $b 1] + 0.46}]}
+        t {return [expr {[lindex $b 3] - 0.46}]}
+        l {return [expr {[lindex $b 0] + 0.46}]}
+        r {return [expr {[lindex $b 2] - 0.46}]}
+    }
+}
+# a Metal1 tie from a ring line at y_r out to (x, y), and up to Metal n there
+proc tie {x y_r y n} {
+    set s [expr {$y > $y_r ? 1 : -1}]
+    vw m1 $x [expr {$y_r + $s * 0.07}] $y 0.3
+    if {$n > 1} {stack $x $y 1 $n}
+}
+# Metal1 from (x, y0) onto a ring line at y_r, ending at the strip's far edge
+proc to_ring {x y0 y_r {w 0.2}} {
+    set s [expr {$y_r > $y0 ? 1 : -1}]
+    rect m1 [expr {$x - $w/2}] $y0 [expr {$x + $w/2}] [expr {$y_r + $s * 0.08}]
+}
+# a Metal2 drop from a via strip at (x, y0) to a Metal3 track at y1
+proc drop {x y0 y1} {
+    vw m2 $x $y0 $y1 0.2
+    via 2 $x $y1
+}
+proc port_label {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# ---- the kit's devices ----
+set ndev 0
+set nprobe 0
+# guard rings 0.1 um further out than the kit's default, for pSD.i and pSD.j (0.3 um to a gate)
+set mos {guard 1 viasrc 100 viadrn 100 viagate 100 diff_gate_space 0.17}
+set d_rs   [device rppd w $r_w l $r_l nx [expr {2 * $r_n + 2}] bar 0 guard 1 vias 0]
+set d_rd   [device rppd w $r_w l $rd_l nx 1 bar 0 guard 1 vias 0]
+# the kit's Magic procedure cuts a cap_cmim to 30 um a side unless wmax and lmax say more
+set d_cap  [device cap_cmim w $c_w l $c_w nx 2 ny 2 wmax $c_w lmax $c_w]
+set d_pa   [device sg13_lv_nmos w $pair_w l $pair_l nf 1 topc 0 botc 1 {*}$mos]
+set d_pb   [device sg13_lv_nmos w $pair_w l $pair_l nf 2 topc 0 botc 1 {*}$mos]
+set d_pdum [device sg13_lv_nmos w $pair_w l $pair_l nf 1 topc 0 botc 1 {*}$mos viasrc 0 viadrn 0 viagate 0]
+set d_tail [device sg13_lv_nmos w 1 l $tail_l nf 6 topc 0 botc 1 {*}$mos viasrc 0]
+set d_ret  [device sg13_lv_pmos w 1 l $ret_l nf 6 topc 1 botc 0 {*}$mos viasrc 0]
+set d_pd   [device sg13_lv_pmos w 0.5 l 0.5 nf 1 topc 0 botc 1 {*}$mos viasrc 0]
+set d_sw   [device sg13_lv_pmos w 1 l 0.5 nf 1 topc 0 botc 1 {*}$mos]
+set d_ip   [device sg13_lv_pmos w 1 l 0.5 nf 1 topc 1 botc 0 {*}$mos viasrc 0]
+set d_in   [device sg13_lv_nmos w 0.5 l 0.5 nf 1 topc 1 botc 0 {*}$mos viasrc 0]
+
+load os_loop -silent
+
+# ================= R strings =================
+set y_r0 5.0
+set rs [place $d_rs rs 0 $y_r0]
+set rb [bbox rs]
+set x_r1 [lindex $rb 2]
+set y_rt [lindex $rb 3]
+set yt [ay rs R1_1] ;# top terminals
+set yb [ay rs R2_1] ;# bottom terminals
+proc xs {i} {return [ax rs R1_$i]}
+# bar i: 0 and 2n+1 dummies; p_k = 2k-1, n_k = 2k
+set y_lt [expr {$y_rt + 1.0}]  ;# top links
+set y_lb [expr {$y_r0 - 1.0}]  ;# bottom links
+# a link on Metal m from the terminals of bars i and j at y_term to a track at y_link
+proc rlink {i j y_term y_link m} {
+    foreach k [list $i $j] {
+        stack [xs $k] $y_term 1 $m
+        vw m$m [xs $k] $y_term $y_link
+    }
+    hw m$m $y_link [xs $i] [xs $j]
+}
+for {set k 1} {$k < $r_n} {incr k} {
+    set p [expr {2 * $k - 1}]
+    set n [expr {2 * $k}]
+    if {$k % 2} {
+        rlink $p [expr {$p + 2}] $yt $y_lt 2
+        rlink $n [expr {$n + 2}] $yt $y_lt 3
+    } else {
+        rlink $p [expr {$p + 2}] $yb $y_lb 3
+        rlink $n [expr {$n + 2}] $yb $y_lb 2
+    }
+}
+# dummy bars: both ends on the ring (vss)
+foreach i [list 0 [expr {2 * $r_n + 1}]] {
+    to_ring [xs $i] $yt [ring rs t]
+    to_ring [xs $i] $yb [ring rs b]
+}
+# sp, sn: Metal2 down to the cell's bottom edge
+set y_port 0.5
+foreach {i name} {1 sp 2 sn} {
+    via 1 [xs $i] $yb
+    vw m2 [xs $i] $yb $y_port
+    port_label $name m2 [xs $i] $y_port
+}
+# fp, fn ends: out under the bottom links to the risers
+set i_fp [expr {2 * $r_n - 1}]
+set i_fn [expr {2 * $r_n}]
+set x_fp [expr {$x_r1 + 1.5}]
+set x_fn [expr {$x_r1 + 2.5}]
+set x_vss [expr {$x_r1 + 3.5}]
+set x_vdd [expr {$x_r1 + 4.5}]
+set y_e1 [expr {$y_r0 - 2.0}]
+set y_e2 [expr {$y_r0 - 3.0}]
+stack [xs $i_fp] $yb 1 3
+vw m3 [xs $i_fp] $yb $y_e1
+hw m3 $y_e1 [xs $i_fp] $x_fp
+via 3 $x_fp $y_e1
+via 1 [xs $i_fn] $yb
+vw m2 [xs $i_fn] $yb $y_e2
+via 2 [xs $i_fn] $y_e2
+hw m3 $y_e2 [xs $i_fn] $x_fn
+via 3 $x_fn $y_e2
+# ring to the vss riser
+set y_rtie [expr {$y_r0 + 100}]
+hw m1 $y_rtie [ring rs r] $x_vss
+stack $x_vss $y_rtie 1 4
+
+# ================= MIM array =================
+set x_m0 [expr {$x_r1 + 9.5}]
+# the array's own box is one unit's (FIXED_BBOX): place it, then move it by its first unit's centre
+place $d_cap cap0 $x_m0 $y_r0
+set dx [expr {$x_m0 + $c_w / 2.0 + 0.6 - [ax cap0 C1_0]}]
+set dy [expr {$y_r0 + $c_w / 2.0 + 0.6 - [ay cap0 C1_0]}]
+select clear
+select cell cap0
+delete
+select clear
+place $d_cap cap [expr {$x_m0 + $dx}] [expr {$y_r0 + $dy}]
+set x_mc [expr {([ax cap C1_0] + [ax cap C1_1]) / 2.0}]
+set y_mc [expr {[ay cap C1_0] + ([ax cap C1_1] - [ax cap C1_0]) / 2.0}]
+set half [expr {$c_w / 2.0 + 0.6}]     ;# a bottom plate's half width
+set pitch [expr {[ax cap C1_1] - [ax cap C1_0]}]
+set xl [expr {$x_mc - $pitch / 2.0 - $half}] ;# left edge of the bottom plates
+# bottom plates (fn): Metal5 across the middle gap, full height
+rect m5 [expr {$x_mc - 0.5}] [expr {$y_mc - $pitch / 2.0 - $half + 0.3}] [expr {$x_mc + 0.5}] [expr {$y_mc + $pitch / 2.0 + $half - 0.3}]
+# top plates (fp): a TopMetal1 bar 3 um under the centre line, out past the left edge
+set y_cf [expr {$y_mc - 3.0}]
+set y_cn [expr {$y_mc + 3.0}]
+set x_cx [expr {$xl - 2.5}]
+rect m6 [expr {$x_cx - 0.85}] [expr {$y_cf - 0.82}] [expr {$x_mc + $pitch / 2.0}] [expr {$y_cf + 0.82}]
+rect m5 [expr {$x_cx - 0.5}] [expr {$y_cf - 0.5}] [expr {$x_cx + 0.5}] [expr {$y_cf + 0.5}]
+rect via5 [expr {$x_cx - 0.31}] [expr {$y_cf - 0.31}] [expr {$x_cx + 0.31}] [expr {$y_cf + 0.31}]
+# bottom plate out 3 um over the centre line
+rect m5 [expr {$x_cx - 0.5}] [expr {$y_cn - 0.5}] [expr {$xl + 1.0}] [expr {$y_cn + 0.5}]
+foreach {y x} [list $y_cf $x_fp $y_cn $x_fn] {
+    stack $x_cx $y 3 5
+    hw m3 $y $x_cx $x
+    via 3 $x $y
+}
+
+# ================= aux pair, tails, returns, power-down =================
+set xc $x_mc
+set y_tl [expr {$y_mc + $pitch / 2.0 + $half + 4.5}]  ;# tails row
+set y_t0 [expr {$y_tl - 2.2}]            ;# vss track
+set y_a1 [expr {$y_tl + 2.0}]            ;# sa1, sa2 under Rd
+set y_a2 [expr {$y_tl + 2.8}]
+set y_rd [expr {$y_tl + 5.6}]            ;# Rd, across
+set y_en [expr {$y_rd + 2.3}]
+set y_gn [expr {$y_rd + 3.1}]            ;# fn, fp: the pair's gates
+set y_gp [expr {$y_rd + 3.9}]
+set y_pr [expr {$y_rd + 7.9}]            ;# pair row
+set y_b1 [expr {$y_pr + 4.4}]            ;# sa1, sa2 over the pair
+set y_b2 [expr {$y_pr + 5.2}]
+set y_dp [expr {$y_pr + 6.0}]
+set y_dn [expr {$y_pr + 6.8}]
+set y_mr [expr {$y_pr + 9.3}]            ;# returns row
+set y_vd [expr {$y_mr + 2.2}]            ;# vdd track
+set x_pt [expr {$xc + 30}]               ;# port labels on the right
+
+# tails: fingers A B B A A B (columns 0 4 -> sa1, 2 6 -> sa2; 1 3 5 -> vss)
+put $d_tail tl $xc $y_tl
+set y_g [ay tl G0]
+for {set f 0} {$f < 6} {incr f} {via 2 [ax tl G$f] $y_g}
+hw m3 $y_g [ax tl G0] $x_pt
+port_label vbn m3 $x_pt $y_g
+foreach {c y} [list 0 $y_a1 2 $y_a2 4 $y_a1 6 $y_a2] {drop [col tl $c] [ay tl D0] $y}
+foreach c {1 3 5} {to_ring [col tl $c] [ay tl D0] [ring tl t]}
+foreach dx {-21 21} {tie [expr {$xc + $dx}] [ring tl b] $y_t0 3}
+hw m3 $y_t0 $x_vss [expr {$xc + 21}]
+via 3 $x_vss $y_t0
+
+# Rd across, its ends to sa1 (left) and sa2 (right); its ring on the tails' ring
+put $d_rd rd $xc $y_rd 90
+set x_r1d [ax rd R1] ; set x_r2d [ax rd R2]
+set x_rl [expr {min($x_r1d, $x_r2d)}] ; set x_rr [expr {max($x_r1d, $x_r2d)}]
+set y_rdt [ay rd R1]
+foreach {x y} [list $x_rl $y_a1 $x_rr $y_a2] {
+    via 1 $x $y_rdt
+    vw m2 $x $y_rdt $y 0.3
+    via 2 $x $y
+}
+vw m1 $xc [ring tl t] [ring rd b] 0.3
+
+# pair row: dummy, A, B B, A, dummy
+set units [list pdl $d_pdum pa1 $d_pa pb $d_pb pa2 $d_pa pdr $d_pdum]
+set w_a 3.32 ; set w_b 4.70   ;# the kit's cells, checked below
+set xs_u [list [expr {$xc - $w_b/2 - $w_a*1.5}] [expr {$xc - $w_b/2 - $w_a/2}] $xc \
+              [expr {$xc + $w_b/2 + $w_a/2}] [expr {$xc + $w_b/2 + $w_a*1.5}]]
+foreach {name def} $units x $xs_u {put $def $name $x $y_pr}
+# check the widths assumed above
+foreach {name w} [list pa1 $w_a pb $w_b] {
+    set b [bbox $name]
+    if {abs([lindex $b 2] - [lindex $b 0] - $w) > 0.01} {error "pair unit $name is not $w um wide"}
+}
+# drains up to dp / dn, sources up to sa1 / sa2, gates down to fp / fn
+drop [ax pa1 D] [ay pa1 D] $y_dp
+drop [ax pa2 D] [ay pa2 D] $y_dp
+drop [ax pa1 S] [ay pa1 S] $y_b1
+drop [ax pa2 S] [ay pa2 S] $y_b1
+drop [col pb 1] [ay pb D0] $y_dn
+drop [col pb 0] [ay pb D0] $y_b2
+drop [col pb 2] [ay pb D0] $y_b2
+foreach {u g y} [list pa1 G $y_gp pa2 G $y_gp pb G0 $y_gn pb G1 $y_gn] {drop [ax $u $g] [ay $u $g] $y}
+# dummies: all on their ring
+foreach u {pdl pdr} {
+    foreach t {D S} {to_ring [ax $u $t] [ay $u $t] [ring $u t]}
+    to_ring [ax $u G] [ay $u G] [ring rd t] 0.3
+}
+# the rings joined along their tops, and down onto Rd's ring under the dummies
+set y_prt [ring pa1 t]
+rect m1 [ring pdl l] [expr {$y_prt - 0.08}] [ring pdr r] [expr {$y_prt + 0.08}]
+
+# power-down switches beside the pair: drain up to sa, source on the ring, gate down to en
+foreach {u dx y} [list pd1 -24 $y_b1 pd2 24 $y_b2] {
+    put $d_pd $u [expr {$xc + $dx}] $y_pr
+    drop [ax $u D] [ay $u D] $y
+    to_ring [ax $u S] [ay $u S] [ring $u t]
+    drop [ax $u G] [ay $u G] $y_en
+    set x_t [expr {[ax $u S] + 0.46}]
+    tie $x_t [ring $u t] [expr {[ring $u t] + 0.6}] 2
+    vw m2 $x_t [expr {[ring $u t] + 0.6}] $y_vd 0.3
+    via 2 $x_t $y_vd
+}
+# sa1 and sa2 joined under and over Rd at the sides
+foreach {dx y0 y1} [list -20 $y_a1 $y_b1 20 $y_a2 $y_b2] {
+    set x [expr {$xc + $dx}]
+    via 2 $x $y0
+    vw m2 $x $y0 $y1 0.3
+    via 2 $x $y1
+}
+hw m3 $y_a1 [col tl 0] [expr {$xc - 20}]
+hw m3 $y_a1 [col tl 0] [col tl 4]
+hw m3 $y_a2 [col tl 2] [col tl 6]
+hw m3 $y_b1 [ax pd1 D] [ax pa2 S]
+hw m3 $y_b2 [col pb 0] [ax pd2 D]
+hw m3 $y_en [ax pd1 G] $x_pt
+port_label en m3 $x_pt $y_en
+# fp, fn from the risers to the gates
+hw m3 $y_gp $x_fp [ax pa2 G]
+via 3 $x_fp $y_gp
+hw m3 $y_gn $x_fn [ax pb G1]
+via 3 $x_fn $y_gn
+
+# DC returns: fingers A B B A A B (columns 0 4 -> dp, 2 6 -> dn; 1 3 5 -> vdd)
+put $d_ret mr $xc $y_mr
+set y_g [ay mr G0]
+for {set f 0} {$f < 6} {incr f} {via 2 [ax mr G$f] $y_g}
+hw m3 $y_g [ax mr G0] $x_pt
+port_label vbp m3 $x_pt $y_g
+foreach {c y} [list 0 $y_dp 2 $y_dn 4 $y_dp 6 $y_dn] {drop [col mr $c] [ay mr D0] $y}
+foreach c {1 3 5} {to_ring [col mr $c] [ay mr D0] [ring mr b]}
+tie $xc [ring mr t] $y_vd 3
+hw m3 $y_dp [col mr 0] $x_pt
+hw m3 $y_dn [col mr 0] $x_pt
+port_label dp m3 $x_pt $y_dp
+port_label dn m3 $x_pt $y_dn
+hw m3 $y_vd $x_vdd [expr {[ax pd2 S] + 0.46}]
+via 3 $x_vdd $y_vd
+
+# ================= speed-up switches and the os_fast inverter =================
+set y_sw [expr {$y_rt + 6.0}]
+set y_ob [expr {$y_sw - 2.2}]   ;# osb
+set y_sv [expr {$y_sw - 3.0}]   ;# vdd
+set y_of [expr {$y_sw + 2.0}]   ;# os_fast
+set y_sf [expr {$y_sw + 2.0}]   ;# fp, fn to the switches' sources
+set y_sn [expr {$y_sw + 2.8}]
+set y_ap [expr {$y_sw + 4.0}]   ;# ap1, an1 (Metal4)
+set y_an [expr {$y_sw + 3.0}]
+put $d_in min [expr {$x_r1 - 17}] $y_sw
+put $d_ip mip [expr {$x_r1 - 13}] $y_sw
+put $d_sw msp [expr {$x_r1 - 8}] $y_sw
+put $d_sw msn [expr {$x_r1 - 4}] $y_sw
+# inverter: gates up to os_fast, drains down to osb, sources on the rings
+foreach u {min mip} {
+    drop [ax $u G] [ay $u G] $y_of
+    drop [ax $u D] [ay $u D] $y_ob
+    to_ring [ax $u S] [ay $u S] [ring $u b]
+}
+hw m3 $y_of [expr {[ax min G] - 1.5}] [ax mip G]
+port_label os_fast m3 [expr {[ax min G] - 1.5}] $y_of
+# min's ring down onto the strings' ring (vss); mip's ring to vdd
+vw m1 [ax min G] [ring min b] [ring rs t] 0.3
+tie [ax mip G] [ring mip b] $y_sv 3
+# switches: gates down to osb, sources up to fp / fn, drains up to ap1 / an1
+foreach u {msp msn} {
+    drop [ax $u G] [ay $u G] $y_ob
+    tie [ax $u G] [ring $u b] $y_sv 3
+}
+hw m3 $y_ob [ax min D] [ax msn G]
+hw m3 $y_sv [ax mip G] $x_vdd
+via 3 $x_vdd $y_sv
+drop [ax msp S] [ay msp S] $y_sf
+hw m3 $y_sf [ax msp S] $x_fp
+via 3 $x_fp $y_sf
+drop [ax msn S] [ay msn S] $y_sn
+hw m3 $y_sn [ax msn S] $x_fn
+via 3 $x_fn $y_sn
+# ap1 at bar p1's top link, an1 at bar n2's (Metal4)
+stack [xs 1] $y_lt 2 4
+vw m4 [xs 1] $y_lt $y_ap
+hw m4 $y_ap [xs 1] [ax msp D]
+vw m2 [ax msp D] [ay msp D] $y_ap 0.2
+stack [ax msp D] $y_ap 2 4
+via 3 [xs 4] $y_lt
+vw m4 [xs 4] $y_lt $y_an
+hw m4 $y_an [xs 4] [ax msn D]
+vw m2 [ax msn D] [ay msn D] $y_an 0.2
+stack [ax msn D] $y_an 2 4
+
+# ================= risers (Metal4) =================
+vw m4 $x_fp $y_e1 $y_sf 0.4
+vw m4 $x_fn $y_e2 $y_sn 0.4
+vw m4 $x_vss $y_rtie $y_t0 0.4
+vw m4 $x_vdd $y_vd $y_sv 0.4
+port_label vss m4 $x_vss $y_rtie
+port_label vdd m4 $x_vdd [expr {$y_sv - 1.0}]
+
+select top cell
+set b [box values]
+puts "os_loop: [format %.2f [expr {[lindex $b 2] - [lindex $b 0]}]] x [format %.2f [expr {[lindex $b 3] - [lindex $b 1]}]] um"
+gds write $out
+quit -noprompt

@@ -34,7 +34,8 @@ stands in `signoff/pending`, which CI prints.
 
 | cell | kind | file |
 |---|---|---|
-| lim_stage, lim_rect, os_loop, rssi_iv, sfbuf, bias, lim_det | xschem leaf cells | `xschem/*.sch` (netlisted by `make netlist` to `build/xschem/`) |
+| lim_stage, lim_rect, os_loop, rssi_iv, sfbuf, bias, lim_det, seq_pwr | xschem leaf cells | `xschem/*.sch` (netlisted by `make netlist` to `build/xschem/`) |
+| os_loop, sfbuf, lim_det, seq_pwr | drawn leaf cells | `layout/<cell>.tcl` (Magic, drawn by `layout/cell_layout.sh`), each with `signoff/<cell>.toml` |
 | lim_core (st1..st5, r0..r5) | SPICE, and drawn | `spice/lim_core.spice`; the layout script `layout/lim_core.tcl` (Magic) |
 | atrelo (top level) | SPICE | `spice/atrelo.spice` |
 | wake_seq | SystemVerilog | `rtl/wake_seq.sv`; its simulation view `spice/wake_seq_cosim.spice` |
@@ -45,6 +46,10 @@ vcm); vcm (replica of the chain's common mode); outp, outn (limiter outputs); rs
 rail); slow (0 = fast RSSI filter); clk (8 MHz); rssi_valid.
 
 ![lim_core, the drawn core](doc/lim_core_layout.png)
+
+The other drawn cells: [os_loop](doc/os_loop_layout.png) (197 x 417 um), [sfbuf](doc/sfbuf_layout.png)
+(25 x 25 um), [lim_det](doc/lim_det_layout.png) (76 x 39 um), [seq_pwr](doc/seq_pwr_layout.png) (143 x 90 um).
+bias, rssi_iv and the zero-input replica rectifier are not drawn yet (`signoff/pending`).
 
 ## Set-up and use
 
@@ -62,8 +67,9 @@ make test                            # the tests: both sign-off configurations, 
 | `make wake SPEED=fast` | enable edge to a valid RSSI (fast mode, 1 mV rms), at each of the four corners |
 | `make core-layout` | Magic draws lim_core (`layout/lim_core.tcl`), then the kit's KLayout DRC, LVS (Magic and netgen), capacitance extraction and the chain gain on the extracted netlist at the four corners, each figure printed with its view (`signoff/lim_core.toml`) |
 | `make mismatch` | 30 fixed-seed mismatch samples of the conformance run at tt (outside CI), and the spread of the error and slope |
-| `make test` | netlists, the sequencer's model, the drawn core and its extraction, then `signoff run` of `signoff/lim_core.toml` and `signoff/atrelo.toml` |
-| `make netlist`, `make rtl`, `make layout` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); the core's GDS and its extracted netlist |
+| `make test` | netlists, the sequencer's model, every drawn cell and the core's extraction, the flow, then `signoff run` of `signoff/lim_core.toml`, each drawn cell's configuration and `signoff/atrelo.toml`, with each run's time |
+| `make netlist`, `make rtl`, `make draw` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); every drawn cell's GDS, the core's extracted netlist and the cells' pictures |
+| `make layout` | every drawn cell, then its DRC (the kit's KLayout deck), LVS (Magic and netgen) and capacitance extraction by signoff, one verdict line a cell |
 | `make wake SPEED=slow` | the same in slow mode, at each corner (`signoff/commands.toml`; no row judges it) |
 | `make model` | the real-number model against the transistors at the four corners: the `model` bench's block benches give the model's parameters, the model and a short transistor run are swept alike, and a table of slopes and errors is printed |
 | `make sweep-range` | the model's whole transfer curve at tt, 1 uV to 1 V rms in 1 dB steps, with its fitted line and the range within +-1 dB: a CSV under `build/` and `doc/model_range.png` |
@@ -83,13 +89,15 @@ numpy and matplotlib.
   l=8u at 1 uA; PMOS w=1u l=2u at 1 uA), from `ibias` (PTAT/R). The kit's lv MOS gives a
   current per um that depends on finger width (see Design failures).
 - The chain: R_L = 20.6 kOhm (the input pair's own output resistance took 2 dB off each
-  stage at the budgeted 12.5 kOhm); stage gain 15.5 dB at tt; the chain 73.5 to 81.9 dB
-  over the corners on the extracted core.
+  stage at the budgeted 12.5 kOhm); input pair w=32u l=0.8u a side (W*L 25.6 um2: a third
+  less gate load on the previous stage than 40u/1u, for the chain's bandwidth).
 - Rectifiers: unit devices w=0.9u l=2u (W/L 0.45). Narrower units (0.3/4) left the last tap
   in its square law at 100 uV at 105 C, which compressed the bottom of the range by
   1.2 dB at ss_hot and ff_hot (design review R15).
-- The offset loop senses st4's outputs (beta about 0.12, f_hp 88 to 176 kHz), R = 2.5 MOhm
-  a side in 12 segments, 34 pF floating, x12 while os_fast.
+- The offset loop senses st4's outputs (beta about 0.12), R = 3.3 MOhm a side in 16 segments
+  of 208 kOhm, 34 pF floating; os_fast shorts 15 of the 16 (the sped-up loop as before, 208 kOhm
+  a side). With 12 segments f_hp was 245 kHz at ff, 1.32 V, -40 C; with 16 it stays under the
+  project's 200 kHz there.
 - RSSI: the slope rises with temperature (2.9 to 5.0 mV/dB over the corners, the runs
   below); R_iv returns to a regulated floor (a replica of the follower's V_GS plus 75 mV).
   C_slow is parked on the floor through a long switch (w=0.5u l=10u) while in fast mode,
@@ -106,8 +114,11 @@ numpy and matplotlib.
 - Input noise in the conformance and clear-channel runs: a seeded source (10 ns samples,
   linear between them) in series with inp, sized at the run's corner from a `.noise` run of
   the same netlist in its own ngspice process (the d_cosim model runs once a process).
-- Extracted view: the block's configuration simulates Magic's capacitance extraction of the
-  drawn core with each set of parallel identical fingers merged into one instance with `m`
+- Power-down breakdown: ipd prints each block's share (the top level with a 0 V source in each
+  block's vdd, `scripts/split_supply.py`); sfbuf's follower has a PMOS header off in power-down
+  (its 20 um at V_GS = 0 leaked 0.44 uA at ff_hot); the core's tails are the largest share.
+- Extracted view: the block's configuration simulates every drawn cell's capacitance
+  extraction with its junction areas, the drawn core with each set of parallel identical fingers merged into one instance with `m`
   (`layout/merge_parallel.py`, an exact rewrite: 321 fingers into 73 instances, dummies
   dropped), which runs the whole-block transients in about a third of the time.
 - Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`).

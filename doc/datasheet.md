@@ -15,10 +15,11 @@ channel assessment after wake-up and for averaged link-quality readings.
   and shorts the RSSI filter after enable, then raises rssi_valid.
 - Power-down with every node held at a rail.
 
-Every figure below names its view: **transistors** (the whole block with the drawn core
-`lim_core` as its extracted layout and the other cells as schematics, the sequencer's RTL in
-ngspice through d_cosim), **schematic** (a block bench on schematic cells alone),
-**extracted** (the drawn core alone), **model** (the real-number SystemVerilog model), **RTL**
+Every figure below names its view: **transistors** (the whole block with the drawn cells
+`lim_core`, `os_loop`, `sfbuf`, `lim_det` and `seq_pwr` as their extracted layouts and `bias`,
+`rssi_iv` and the replica rectifier as schematics, the sequencer's RTL in ngspice through
+d_cosim), **schematic** (a block bench on schematic cells alone), **extracted** (a drawn cell
+alone), **model** (the real-number SystemVerilog model), **RTL**
 (the sequencer in Icarus) or **gates** (the sequencer routed by the kit's OpenROAD flow). The
 run that made each figure is named beside it.
 
@@ -177,6 +178,17 @@ The model's whole transfer curve, 1 uV to 1 V rms (model, tt; `make sweep-range`
 The drawn core, lim_core (357 x 95.5 um; `make core-layout`):
 
 ![lim_core](lim_core_layout.png)
+
+The other drawn cells (`make layout`: each DRC clean and LVS matched in its own configuration,
+`signoff/<cell>.toml`): os_loop (197 x 417 um; its R strings interleaved segment by segment,
+the four MIM units as one 2 x 2 array, the aux pair between its tails),
+sfbuf (25 x 25 um), lim_det (76 x 39 um) and seq_pwr (143 x 90 um, the header beside the
+vdd_seq strap):
+
+![os_loop](os_loop_layout.png)
+![sfbuf](sfbuf_layout.png)
+![lim_det](lim_det_layout.png)
+![seq_pwr](seq_pwr_layout.png)
 
 ## Using atrelo
 

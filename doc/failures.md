@@ -203,6 +203,55 @@ each input-pair finger gave large drain junctions, and the differential lines ra
 one shared diffusion for the pair (A A B B B B A A with end dummies) and wider spacing of the
 line pairs: 6.46 MHz. The extracted edge at ss_cold is 4.92 MHz against the stretch goal of 5.
 
+**The extracted chain's -3 dB edge 4.92 MHz at ss_cold (stretch goal 5 MHz).** With every
+wire taken out the extracted devices alone gave 5.45 MHz, so the wiring was not the only load:
+each stage's output drives the next stage's input pair, w=40u l=1u a side, whose gate
+capacitance dominated the node. Fix: the pair at w=32u l=0.8u (the same W/L, W*L 25.6 um2,
+still at least the 20 um2 that sigma(Vos) <= 0.8 mV needs): the extracted edge 5.74 MHz at
+ss_cold and 7.89 at tt, 1 dB less gain a chain (core-layout, 2026-12-23 17:05 UTC).
+
+## Layout (the other cells)
+
+**sfbuf, first draw.** The vdd line was drawn before the cell widened to take the power-down
+switch, so the vdd label sat on an isolated Metal2 square (M2.d and an LVS open on vdd), and the
+vbn strap stopped below the top tail row's gate (M3.d, an open gate). Fix: the line drawn once
+the width is final; the strap run to the top row's gate.
+
+**sfbuf, the header's gate.** The header's gate via sat 0.44 um from its drain strap (M2.b) and
+the pd line no longer reached its label once the cell widened (an LVS open on pd). Fix: the gate
+taken right along Metal1 to the tie's column before its via; the pd line drawn to the final width.
+
+**lim_det, first draw.** The via stacks on the 0.5 um NMOS contacts sat 0.18 um from their own
+gate contacts (M1.b, eight places), and the 41 um PMOS row had n-well ties only at its ends
+(LU.a, its middle 20.9 um from a tie). Fix: the stacks 0.9 um up the Metal1; ties on both sides
+of the matched diode and mirror group.
+
+**os_loop: MIM units cut to 30 um.** The kit's Magic cap_cmim procedure clamps w and l to 30 um
+unless told otherwise. Fix: wmax 75 and lmax 75 (the kit allows 75 x 75 um).
+
+**os_loop: the MIM array placed off.** The array's bounding box is one unit's, so placing by box
+put it off. Fix: place it once, read the first unit's centre from its label, and place it again.
+
+**os_loop: pSD.i and pSD.j at every kit MOS with a guard ring.** The ring sat 0.22 um from the
+gate on the gate-contact side against 0.30 um. Fix: diff_gate_space 0.17 (the ring 0.1 um out).
+
+**os_loop: LVS open on a power-down switch, and Metal1 notches at ring ties.** The kit cell's
+labels are not centred in its box, so tracks placed from an assumed centre missed the device;
+ties that stopped a little past a ring strip left notches. Fix: track ends taken from the labels;
+ties ending at the strip's far edge.
+
+**seq_pwr, first draw.** The column procedure reused the last device's drain x, leaving the
+delay inverter's NMOS drain open, and the vdd_seq strap stopped short of the second decoupling
+capacitor's top plate. Via pads of 0.26 um and TopMetal1 0.1 um around TopVia1 broke M2.c1,
+V1.c1 and TV1.d; the thick-oxide ties broke NW.e1; two stubs at the delay PMOS left M1.b notches.
+Fix: each device's drain kept; the strap the full cell width; 0.32 um pads, 0.42 um of
+TopMetal1; ties moved in and the well enlarged; stubs the contact column's width.
+
+**Benches probed devices inside a drawn cell.** rssi_dc read the follower's and its tail's Vdsat
+and stab the aux pair's, its return's and its tail's by device name, which the extracted cells
+do not keep. Fix: each bench holds a kit device of the same size at the same node voltages
+(ideal sources) and reads its Vdsat.
+
 ## The sequencer's flow and its power-down current
 
 **The clock tree on the ungated clock drew 3.1 uA in power-down.** The stock clock-tree step
@@ -250,3 +299,22 @@ at ss_cold, unloaded.
 active (en high, clock running), ngspice stops with 'timestep too small' at a clock edge at
 every step limit tried above 0.2 ns; at 0.2 ns it runs about 0.2 us of block time a minute.
 Cause not found; open. The power-down bench, where the logic is off, converges.
+Three recorded attempts with the logic alone on seq_pwr (a deck of its own, 8 MHz with 1 ns
+edges): gear order 2, reltol 1e-4, rshunt 1e12 and a 5 ns largest step stopped at 1.012 us
+(node xpwr.enb, as vdd_seq ramps); a 1 ns step stopped at 1.375 us, the first clock edge with
+the rail up; adding itl4 100, vntol 1e-5 and abstol 1e-11 stopped at the same point. The logic
+alone on an ideal rail also stopped at a clock edge (1.5 us, inside a buffer), so the kit's
+standard cells on its MOS models are the cause, not the header. Standing in: OpenROAD's power
+report of the routed block with a wake's activity (scripts/logic_power.sh, row logic_current).
+
+**The kit's cell models would not compile in Icarus.** Icarus 13 refuses their specify blocks
+('ifnone with an edge-sensitive path'), and without them the delayed_* wires stay X. Fix (for
+the power check's own copy): specify blocks left out and each delayed_* wire tied to its pin.
+
+## Power-down (the drawn cells)
+
+**The follower leaked 0.44 uA in power-down.** ipd's breakdown by block at ff_hot (1.32 V,
+105 C): sfbuf 455 nA of 1.916 uA, its 20 um follower at V_GS = 0 with 1.32 V across it. Fix: a
+PMOS header (w=4u l=0.5u, off with pd) in the follower's drain: two off devices in series, 2.4 nA
+(ipd, 2026-12-23 17:22 UTC). The core's 1.14 uA is its 204 tail fingers (1u x 8u) at V_GS = 0 with
+their drains held at vdd, about 5.6 nA each; it stays.
