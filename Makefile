@@ -9,6 +9,8 @@ CONFIG    := signoff/atrelo.toml
 CORE      := signoff/lim_core.toml
 # the drawn leaf cells besides the core: layout/<cell>.tcl, each with signoff/<cell>.toml
 DRAWN     := sfbuf lim_det os_loop seq_pwr
+# those the block's configuration simulates with their parallel fingers merged (the core's too)
+MERGED    := sfbuf lim_det
 CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CORNERS   := tt ss_hot ss_cold ff_hot
@@ -60,6 +62,8 @@ draw: netlist
 	signoff extract $(CORE) lim_core
 	python3 layout/merge_parallel.py build/extracted/lim_core.spice build/layout/lim_core_merged.spice
 	@for c in $(DRAWN); do bash layout/cell_layout.sh $$c || exit 1; done
+	@for c in $(MERGED); do signoff extract signoff/$$c.toml $$c >/dev/null || exit 1; \
+	  python3 layout/merge_parallel.py build/extracted/$$c.spice build/layout/$${c}_merged.spice || exit 1; done
 
 # every drawn cell, then its DRC (the kit's KLayout deck), LVS (Magic and netgen) and capacitance
 # extraction, by signoff (signoff run --only drc,lvs,pex of each cell's configuration)

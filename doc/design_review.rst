@@ -1,13 +1,17 @@
 Design review table
 ===================
 
-Every finding of the atrelo design review (R1 to R10, and R11 to R15 from its review of
-the first cut), the three cases of its second round (S1 to S3), and the project's own
-review items, each with the failing case, its severity, the fix, the test or run that
-covers it, and the result. Runs are named by bench (``benches/``) and corner;
-"CI" is ``make test`` (``signoff run`` of ``signoff/lim_core.toml`` and
-``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures are
-on transistors: the drawn core extracted (``lim_core``), the other cells as schematics.
+Every finding of the atrelo design review (R1 to R10, R11 to R15 from its review of the
+first cut, R16 to R21 from its last round), the three cases of its second round (S1 to S3),
+and the project's own review items, each with the failing case, its severity, the fix, the
+test or run that covers it, and the result. The held reading (R22 to R27) is not built yet
+(``signoff/pending``). Runs are named by bench (``benches/``) and corner; "CI" is
+``make test`` (``signoff run`` of ``signoff/lim_core.toml``, each drawn cell's configuration
+and ``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures
+are on transistors: the drawn cells (``lim_core``, ``os_loop``, ``sfbuf``, ``lim_det``,
+``seq_pwr``) extracted, ``bias``, ``rssi_iv`` and the replica rectifier as schematics. Rows
+R1 to R15 give the figures of the CI run they were closed with (README, earlier results);
+the tree's present figures are in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +217,63 @@ on transistors: the drawn core extracted (``lim_core``), the other cells as sche
        its fingers, every vbn copy at about half its current)
      - met; the fault is caught at ss_hot and ff_hot (2.69 and 2.97 dB; ``make model`` on
        the patched tree, outside CI), and by the sign-off's fault check in CI
+   * - R16 supply_current leaves out the sequencer
+     - idd at tt, 264.6 uA, with the sequencer as its d_cosim view, whose supply carries no
+       current
+     - moderate
+     - the routed sequencer's own current added: at transistor level on vdd_seq ngspice stops
+       with 'timestep too small' (three recorded attempts, and the logic alone on an ideal rail;
+       Design failures), so OpenROAD's power report of the routed block with its parasitics and
+       a wake's activity stands in (``scripts/logic_power.sh``)
+     - ``logic_power`` (row ``logic_current``, tt) and the goal ``supply_with_logic_ua``
+       (supply_current plus the logic's, at most 290 uA), CI; ``seq_pwr``'s own row
+       ``header_drop`` at the logic's current (25 uA), four corners, CI
+     - RUN_R16
+   * - R17 the offset sweep wakes from a warm loop
+     - offset_range at ss_cold: each point of one long run started from the last point's
+       cancelling voltage on the 34 pF capacitor
+     - suspected
+     - each offset a wake of its own from the operating point with en low (a settled
+       power-down: the capacitor holds no charge), one ngspice run an offset
+       (``scripts/offset_sweep.py``, a command bench: signoff's ``at`` makes separate runs but
+       one row cannot take its figure from several of them), read over 2 us from rssi_valid's rise
+     - ``offset_sweep`` (row ``offset_range``), ss_cold, CI
+     - RUN_R17
+   * - R18 the mode bench cannot fail on R5's order
+     - mode_post printed, but did not judge, how long rssi_valid was low before slow_q moved
+     - minor
+     - the figure from the crossings at vdd/2, judged by a row
+     - ``mode`` (row ``mode_valid_first``, at least 125 ns, one clock cycle), tt, CI
+     - RUN_R18
+   * - R19 the 1 dB band of the clear and mode benches from a stale slope
+     - both took 3.38 mV/dB at 27 C scaled by T, less 10%
+     - minor
+     - each run measures the RSSI's slope at its corner: a separate ngspice of the run's own
+       netlist, a wake at 1 mV rms then +1 dB (``scripts/slope_run.py``)
+     - ``clear`` (four corners, +-5 mV) and ``mode`` (tt) print ``band_mv``, CI
+     - RUN_R19
+   * - R20 power-down current with little margin and no junctions in the schematic cells
+     - ff_hot, 1.32 V, 105 C: 1.916 uA against 2 uA, with no breakdown
+     - moderate
+     - ipd prints each block's share (the top level with a 0 V source in each block's vdd,
+       generated from it by ``scripts/split_supply.py``); sfbuf's follower, the largest share
+       after the core (455 nA), gets a PMOS header off in power-down; os_loop, sfbuf,
+       lim_det and seq_pwr drawn, with their junctions
+     - ``ipd`` (row ``powerdown_current``), ff_hot, the drawn cells extracted, CI
+     - RUN_R20
+   * - R21 set-up fails on a system Python
+     - a distribution's python3 first on PATH: its pip refuses (externally managed) and
+       set-up stopped
+     - minor
+     - set-up tries pip, and where the python3 is the distribution's and pip refuses, installs
+       python3-numpy and python3-matplotlib
+     - set-up from a clean clone with an empty HOME and /usr/bin/python3 (3.13, externally
+       managed) first on PATH, twice (2026-12-23 16:55 UTC): all of /usr/bin first, then only
+       python3 taken from it
+     - met: pip refused ('externally-managed-environment') and the distribution's packages
+       were installed; the first run then stopped, as it should, at /usr/bin/iverilog (Icarus
+       12, not d_cosim's 13); the second ended 'setup: done', numpy 2.2.4 and matplotlib
+       3.10.1 importing in that python3
 
 Crossings
 ---------
@@ -242,13 +303,16 @@ The whole block's wake stands for the sequencer, ``lim_det`` and the filter.
      - 0.131, 0.181
      - 74.9, 69.9, 64.8
      - 14.38
-     - f_hp over the project's 200 kHz: pending ``offset_hp-crossings``
+     - f_hp over the project's 200 kHz; with the R strings in 16 segments a side (the sped-up
+       loop unchanged) CI runs this crossing (row ``offset_hp_cold``): 162.8 kHz, upper edge
+       6.02 MHz (this tree's ``make test``, 2026-12-23 17:53 UTC)
    * - tt, 1.32 V, -40 C
      - 82.0, 5.12, **209**
      - 0.131, 0.182
      - 75.7, 71.5, 65.5
      - 14.38
-     - f_hp over the project's 200 kHz: pending ``offset_hp-crossings``
+     - f_hp over the project's 200 kHz; now a CI run of row ``offset_hp_cold``: 139.8 kHz,
+       upper edge 5.81 MHz (the same run)
    * - ss, 1.08 V, 105 C, best-case R and MIM
      - 73.0, 7.98, 117
      - 0.213, 0.032
