@@ -228,7 +228,7 @@ the tree's present figures are in the datasheet.
      - ``logic_power`` (row ``logic_current``, tt) and the goal ``supply_with_logic_ua``
        (supply_current plus the logic's, at most 290 uA), CI; ``seq_pwr``'s own row
        ``header_drop`` at the logic's current (25 uA), four corners, CI
-     - RUN_R16
+     - open (pending ``seq_pwr-active``): the logic 19.38 uA once rssi_valid is high and 21.47 uA during the wake (typical Liberty); supply_current 264.6 uA plus 19.4, 284.0 uA at tt against 290 (goal met); the header drops 8.4 to 16.3 mV at 25 uA; the rail's droop, en_seq's delay loaded and rssi_valid's fall at gate level not run (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
    * - R17 the offset sweep wakes from a warm loop
      - offset_range at ss_cold: each point of one long run started from the last point's
        cancelling voltage on the 34 pF capacitor
@@ -238,20 +238,20 @@ the tree's present figures are in the datasheet.
        (``scripts/offset_sweep.py``, a command bench: signoff's ``at`` makes separate runs but
        one row cannot take its figure from several of them), read over 2 us from rssi_valid's rise
      - ``offset_sweep`` (row ``offset_range``), ss_cold, CI
-     - RUN_R17
+     - met: within 1 dB of the zero-offset wake up to 10 mV (-0.22 dB at 5 mV, -0.42 dB at 7.4 mV, -0.65 dB at 10 mV); at 12 mV the aux pair is out of range and rssi_valid never rises (the stuck check holds it low), so no reading is given (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
    * - R18 the mode bench cannot fail on R5's order
      - mode_post printed, but did not judge, how long rssi_valid was low before slow_q moved
      - minor
      - the figure from the crossings at vdd/2, judged by a row
      - ``mode`` (row ``mode_valid_first``, at least 125 ns, one clock cycle), tt, CI
-     - RUN_R18
+     - met: 125 ns, one clock cycle, at each of the five moves of slow_q (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
    * - R19 the 1 dB band of the clear and mode benches from a stale slope
      - both took 3.38 mV/dB at 27 C scaled by T, less 10%
      - minor
      - each run measures the RSSI's slope at its corner: a separate ngspice of the run's own
        netlist, a wake at 1 mV rms then +1 dB (``scripts/slope_run.py``)
      - ``clear`` (four corners, +-5 mV) and ``mode`` (tt) print ``band_mv``, CI
-     - RUN_R19
+     - met: clear 2.43 (ss_cold) to 5.74 mV (ff_hot), 3.68 and 3.89 mV at tt; mode 3.75 mV at tt (the old band: 3.04 mV at tt); every clear and mode row still met (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
    * - R20 power-down current with little margin and no junctions in the schematic cells
      - ff_hot, 1.32 V, 105 C: 1.916 uA against 2 uA, with no breakdown
      - moderate
@@ -260,7 +260,7 @@ the tree's present figures are in the datasheet.
        after the core (455 nA), gets a PMOS header off in power-down; os_loop, sfbuf,
        lim_det and seq_pwr drawn, with their junctions
      - ``ipd`` (row ``powerdown_current``), ff_hot, the drawn cells extracted, CI
-     - RUN_R20
+     - met: 1.463 uA at ff_hot (1.916 before), 27% inside the limit: core 1135.5 nA, rssi_iv 117.6, bias 100.5, os_loop 48.0, lim_det 27.4, replica 22.5, seq_pwr 9.1, sfbuf 2.4 (455 before its header) (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
    * - R21 set-up fails on a system Python
      - a distribution's python3 first on PATH: its pip refuses (externally managed) and
        set-up stopped
@@ -305,7 +305,7 @@ The whole block's wake stands for the sequencer, ``lim_det`` and the filter.
      - 14.38
      - f_hp over the project's 200 kHz; with the R strings in 16 segments a side (the sped-up
        loop unchanged) CI runs this crossing (row ``offset_hp_cold``): 162.8 kHz, upper edge
-       6.02 MHz (this tree's ``make test``, 2026-12-23 17:53 UTC)
+       6.02 MHz (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
    * - tt, 1.32 V, -40 C
      - 82.0, 5.12, **209**
      - 0.131, 0.182

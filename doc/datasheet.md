@@ -97,58 +97,61 @@ figure at each corner. "binding" rows are the specification's, "stretch" rows it
 
 <!-- row table: written by scripts/datasheet.py; edit the script, not the table -->
 
-Figures from the clean-clone CI run of commit 281b7cf (2026-12-23, 11:48 to 12:32 UTC). A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
+Figures from the clean-clone CI run of commit 3dec021 (2026-12-23 19:25 to 20:34 UTC). A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
 
 | row | kind | limit | tt | ss_hot | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|---|
-| chain_gain | binding | ≥ 55 dB | 78.1 | 74.3 | 81.9 | 73.5 | extracted core, os_loop and bias schematic | chain_ac |
-| rssi_conformance | binding | ≤ 2 dB | 0.608 | 0.631 | 0.679 | 0.741 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| wake_time | binding | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted core, schematic cells, RTL sequencer in d_cosim | wake |
-| slow_ripple | binding | ≤ 0.3 dB | 0.0939 | 0.19 | 0.124 | 0.101 | extracted core, schematic cells, RTL sequencer in d_cosim | ripple |
-| input_noise | binding | ≤ 15 nV/rtHz |  | 11.6 |  |  | extracted core, os_loop and bias schematic | noise |
-| supply_current | binding | ≤ 300 uA | 264.6 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | idd |
-| powerdown_current | binding | ≤ 2 uA |  |  |  | 1.92 | extracted core, schematic cells, gate-level sequencer | ipd |
-| model_slope | binding | ≤ 5 % | 0.628 | 0.412 | 0.977 | 0.617 | model against transistors (extracted core, schematic cells) | model |
-| model_range | stretch | ≥ 60 dB | 78 | 73 | 61 | 64 | model | model |
-| chain_bandwidth | stretch | ≥ 5 MHz | 6.46 | 6.9 | 4.92 miss | 7.97 | extracted core, os_loop and bias schematic | chain_ac |
-| limiting_typ | binding | ≥ -6 dB | -0.74 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | typ |
-| limiting | binding | ≥ -6 dB | -0.755 | -0.653 | -0.242 | -1.7 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| conformance_mismatch | binding | ≤ 2 dB | 0.541 to 0.732 (8 runs) |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| offset_loop_margin | binding | ≥ 45 deg | 80 | 83.6 | 76.8 | 82.8 | extracted core, schematic cells | stab |
-| offset_loop_fast_margin | binding | ≥ 45 deg | 77.1 | 81.4 | 73 | 80.5 | extracted core, schematic cells | stab |
-| floor_loop_margin | binding | ≥ 45 deg | 66.1 | 74 | 65.5 | 76.6 | extracted core, schematic cells | stab |
+| chain_gain | binding | ≥ 55 dB | 76.7 | 73.1 | 80.7 | 72.1 | extracted core and os_loop, bias schematic | chain_ac |
+| rssi_conformance | binding | ≤ 2 dB | 0.545 | 0.722 | 0.648 | 0.91 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| wake_time | binding | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake |
+| slow_ripple | binding | ≤ 0.3 dB | 0.0846 | 0.181 | 0.121 | 0.0991 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | ripple |
+| input_noise | binding | ≤ 15 nV/rtHz |  | 11.9 |  |  | extracted core and os_loop, bias schematic | noise |
+| supply_current | binding | ≤ 300 uA | 264.6 |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | idd |
+| powerdown_current | binding | ≤ 2 uA |  |  |  | 1.46 | extracted drawn cells, schematic bias and rssi_iv, gate-level sequencer | ipd |
+| model_slope | binding | ≤ 5 % | 0.117 | 0.62 | 0.357 | 0.062 | model against transistors (extracted drawn cells, schematic bias and rssi_iv) | model |
+| model_range | stretch | ≥ 60 dB | 76 | 73 | 68 | 70 | model | model |
+| chain_bandwidth | stretch | ≥ 5 MHz | 7.71 | 8.43 | 5.56 | 9.84 | extracted core and os_loop, bias schematic | chain_ac |
+| limiting_typ | binding | ≥ -6 dB | -0.299 |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | typ |
+| limiting | binding | ≥ -6 dB | -0.316 | -0.479 | -0.478 | -1.6 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| conformance_mismatch | binding | ≤ 2 dB | 0.522 to 0.627 (8 runs) |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| offset_loop_margin | binding | ≥ 45 deg | 78.5 | 82.6 | 74.6 | 81.8 | extracted core, os_loop and sfbuf; rssi_iv and bias schematic | stab |
+| offset_loop_fast_margin | binding | ≥ 45 deg | 81.3 | 84 | 78 | 83.8 | extracted core, os_loop and sfbuf; rssi_iv and bias schematic | stab |
+| floor_loop_margin | binding | ≥ 45 deg | 66.1 | 74 | 65.5 | 76.6 | extracted core, os_loop and sfbuf; rssi_iv and bias schematic | stab |
 | seq_bench | binding | ≤ 0 count | 0 |  |  |  | RTL in Icarus | seq |
 | seq_reset | binding | ≤ 0 count | 0 |  |  |  | RTL in Icarus | seq |
 | flow_violations | binding | ≤ 0 count | 0 |  |  |  | routed gates (OpenROAD) | flow |
 | flow_setup_slack | binding | ≥ 0 ns | 37.2 |  |  |  | routed gates (OpenROAD) | flow |
 | flow_hold_slack | binding | ≥ 0 ns | 0.11 |  |  |  | routed gates (OpenROAD) | flow |
-| rssi_floor | project | ≥ 0.1 V | 0.167 | 0.209 | 0.131 | 0.202 | schematic (rssi_iv, sfbuf, bias) | rssi_dc |
-| rssi_top_margin | project | ≥ 0 V | 0.221 | 0.0482 | 0.179 | 0.256 | schematic (rssi_iv, sfbuf, bias) | rssi_dc |
-| rssi_floor_block | project | ≥ 0.1 V | 0.174 | 0.188 | 0.153 | 0.176 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| ibias_ptat | project | ≤ 1 % | 0.0581 | 0.0723 | 0.512 | 0.0872 | extracted core, schematic cells, RTL sequencer in d_cosim | opcheck |
-| offset_hp | project | ≤ 200 kHz | 148.0 | 87.6 | 175.7 | 120.4 | extracted core, os_loop and bias schematic | chain_ac |
-| valid_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | wake |
-| gate_rail_wake | project | ≤ 10 mV | 0.108 | 0.102 | 0.0899 | 0.103 | extracted core, schematic cells, RTL sequencer in d_cosim | wake |
-| gate_rail_conform | project | ≤ 10 mV | 0.088 | 0.0757 | 0.0742 | 0.102 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| gate_rail_ripple | project | ≤ 10 mV | 0.0622 | 0.11 | 0.061 | 0.102 | extracted core, schematic cells, RTL sequencer in d_cosim | ripple |
-| wake_offset_time | project | ≤ 20 us |  |  | 14.9 |  | extracted core, schematic cells, RTL sequencer in d_cosim | wake_offset |
-| wake_offset_early | project | ≤ 0 us |  |  | 0 |  | extracted core, schematic cells, RTL sequencer in d_cosim | wake_offset |
-| strong_signal_recovery | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | recover |
-| conform_drift | project | ≤ 0.05 dB | 0.0408 | 0.0456 | 0.031 | 0.0327 | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| wake_offset_pos_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_pos |
-| wake_offset_neg_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_neg |
-| wake_offset_pos_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_pos |
-| wake_offset_neg_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted core, schematic cells, RTL sequencer in d_cosim | wake_neg |
-| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.672 |  | extracted core, schematic cells, RTL sequencer in d_cosim | conform_offset |
-| offset_range | project | ≥ 7.4 mV |  |  | 10 |  | extracted core, schematic cells, RTL sequencer in d_cosim | offset_sweep |
-| rssi_floor_mismatch | project | ≥ 0.1 V | 0.166 to 0.188 (8 runs) |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | conform |
-| clear_channel_valid | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core, schematic cells, RTL sequencer in d_cosim | clear |
-| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core, schematic cells, RTL sequencer in d_cosim | clear |
-| gate_rail_clear | project | ≤ 10 mV | 0.0657 / 0.0658 | 0.0991 / 0.0992 | 0.115 / 0.115 | 0.102 / 0.102 | extracted core, schematic cells, RTL sequencer in d_cosim | clear |
-| noise_source | project | -10 to 10 % | -1.72 | -1.5 | -1.44 | -2.01 | extracted core, schematic cells, RTL sequencer in d_cosim | noise_check |
-| mode_change_early | project | ≤ 0 us | 0 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | mode |
-| gate_rail_mode | project | ≤ 10 mV | 0.0938 |  |  |  | extracted core, schematic cells, RTL sequencer in d_cosim | mode |
-| model_conformance | project | ≤ 2 dB | 0.898 | 0.765 | 0.972 | 0.734 | model | model |
+| rssi_floor | project | ≥ 0.1 V | 0.167 | 0.209 | 0.131 | 0.202 | extracted sfbuf, rssi_iv and bias schematic | rssi_dc |
+| rssi_top_margin | project | ≥ 0 V | 0.22 | 0.0482 | 0.178 | 0.254 | extracted sfbuf, rssi_iv and bias schematic | rssi_dc |
+| rssi_floor_block | project | ≥ 0.1 V | 0.169 | 0.184 | 0.151 | 0.171 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| ibias_ptat | project | ≤ 1 % | 0.0581 | 0.0723 | 0.512 | 0.0872 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | opcheck |
+| offset_hp | project | ≤ 200 kHz | 99.4 | 59.4 | 119.3 | 80.7 | extracted core and os_loop, bias schematic | chain_ac |
+| offset_hp_cold | project | ≤ 200 kHz | 139.8 |  |  | 162.8 | extracted core and os_loop, bias schematic | chain_ac |
+| valid_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake |
+| gate_rail_wake | project | ≤ 10 mV | 0.108 | 0.1 | 0.0883 | 0.1 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake |
+| gate_rail_conform | project | ≤ 10 mV | 0.0906 | 0.0722 | 0.0742 | 0.1 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| gate_rail_ripple | project | ≤ 10 mV | 0.0609 | 0.109 | 0.0608 | 0.0998 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | ripple |
+| wake_offset_time | project | ≤ 20 us |  |  | 14.9 |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake_offset |
+| wake_offset_early | project | ≤ 0 us |  |  | 0 |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake_offset |
+| strong_signal_recovery | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | recover |
+| conform_drift | project | ≤ 0.05 dB | 0.0373 | 0.0417 | 0.0288 | 0.0248 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| wake_offset_pos_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake_pos |
+| wake_offset_neg_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake_neg |
+| wake_offset_pos_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake_pos |
+| wake_offset_neg_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | wake_neg |
+| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.645 |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform_offset |
+| offset_range | project | ≥ 7.4 mV |  |  | 10 |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | offset_sweep |
+| rssi_floor_mismatch | project | ≥ 0.1 V | 0.159 to 0.177 (8 runs) |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | conform |
+| clear_channel_valid | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | clear |
+| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | clear |
+| gate_rail_clear | project | ≤ 10 mV | 0.0649 / 0.0649 | 0.097 / 0.097 | 0.114 / 0.114 | 0.1 / 0.0999 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | clear |
+| noise_source | project | -10 to 10 % | -2.7 | -2.48 | -2.19 | -3.18 | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | noise_check |
+| mode_change_early | project | ≤ 0 us | 0 |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | mode |
+| mode_valid_first | project | ≥ 125 ns | 125.0 |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | mode |
+| gate_rail_mode | project | ≤ 10 mV | 0.0975 |  |  |  | extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim | mode |
+| model_conformance | project | ≤ 2 dB | 0.872 | 0.785 | 0.987 | 0.859 | model | model |
+| logic_current | project | ≤ 25 uA | 19.4 |  |  |  | routed gates (OpenROAD power, typical Liberty) | logic_power |
 
 <!-- end of row table -->
 
