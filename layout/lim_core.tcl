@@ -33,68 +33,14 @@ drc off
 snap internal
 random seed 1   ;# the kit's device cells get the same names each run
 
-# ---- drawing helpers (um) ----
-proc sn {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn [expr {min($x1,$x2)}]]um [sn [expr {min($y1,$y2)}]]um \
-               [sn [expr {max($x1,$x2)}]]um [sn [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-proc hw {layer y x1 x2 {w 0.3}} {rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}]}
-proc vw {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]}
-# via n joins metal n and n+1; pads of pad um on both
-proc via {n x y {pad 0.3}} {
-    set h [expr {$pad / 2.0}]
-    rect m$n [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    rect m[expr {$n+1}] [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
+source layout/draw.tcl   ;# the shared drawing helpers (run from the project root)
+
+# ---- the core's own drawing helpers (um) ----
 # an upright Metal3 drop from a Metal2 track at y0 to a Metal4 track at y1
 proc drop {x y0 y1} {
     vw m3 $x $y0 $y1
     via 2 $x $y0 0.4
     via 3 $x $y1 0.4
-}
-# stacked vias from metal a to metal b; inner pads large enough for the minimum area
-proc stack {x y a b} {for {set n $a} {$n < $b} {incr n} {via $n $x $y 0.4}}
-# a kit device as a cell definition, drawn once by its own procedure
-proc device {kind args} {
-    load devlib -silent
-    box values 0 0 0 0
-    set inst d[incr ::ndev]
-    magic::gencell sg13g2::$kind $inst {*}$args
-    return [instance list celldef $inst]
-}
-# place a cell with its bounding box at (x, y); returns the instance name
-proc place {def name x y {orient 0}} {
-    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
-    select clear
-    getcell $def $orient
-    if {[llength [lindex [what -list] 2]] != 1} {error "$def was not placed as $name"}
-    identify $name
-    return $name
-}
-proc at {inst label} {
-    box values -1000um -1000um -1000um -1000um
-    findlabel $inst/$label
-    set b [box values]
-    if {[lindex $b 0] == -1000} {error "no label $label in $inst"}
-    return [list [sn [lindex $b 0]] [sn [lindex $b 1]]]
-}
-proc ax {inst label} {return [lindex [at $inst $label] 0]}
-proc ay {inst label} {return [lindex [at $inst $label] 1]}
-proc bbox {inst} {
-    select clear
-    select cell $inst
-    if {[llength [lindex [what -list] 2]] != 1} {error "no instance $inst"}
-    set b [box values]
-    select clear
-    return $b
-}
-# substrate tie: psd with a contact strip, Metal1 on it
-proc ptap {x1 y1 x2 y2} {
-    rect psd [expr {$x1-0.07}] [expr {$y1-0.07}] [expr {$x2+0.07}] [expr {$y2+0.07}]
-    rect psc $x1 $y1 $x2 $y2
 }
 
 # ---- the kit's devices ----
@@ -149,19 +95,8 @@ proc tail_rows {first n x_drains x_vbn} {
         hw m2 $yg [ax $i G0] $x_vbn
         via 2 $xd $yc
         via 2 $x_vbn $yg
-        # contact columns: even ones drains, odd ones sources (shared)
-        set x0 [ax $i D0]
-        set step [expr {[ax $i S1] - $x0}]
         for {set f 0} {$f < $row_nf} {incr f} {via 1 [ax $i G$f] $yg}
-        for {set c 0} {$c <= $row_nf} {incr c} {
-            set xc [expr {$x0 + $c * $step}]
-            if {$c % 2 == 0} {
-                via 1 $xc $yc
-            } else {
-                vw m1 $xc [expr {$yc - 0.3}] [expr {$yc - 1.05}]
-                hw m1 [expr {$yc - 1.05}] $x_sp $xc
-            }
-        }
+        row_contacts $i $yc $x_sp $row_nf
     }
 }
 

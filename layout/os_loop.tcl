@@ -24,45 +24,10 @@ drc off
 snap internal
 random seed 1   ;# the kit's device cells get the same names each run
 
-# ---- drawing helpers (um), as in lim_core ----
-proc sn {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn [expr {min($x1,$x2)}]]um [sn [expr {min($y1,$y2)}]]um \
-               [sn [expr {max($x1,$x2)}]]um [sn [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-proc hw {layer y x1 x2 {w 0.3}} {rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}]}
-proc vw {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]}
-proc via {n x y {pad 0.4}} {
-    set h [expr {$pad / 2.0}]
-    rect m$n [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    rect m[expr {$n+1}] [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc stack {x y a b} {for {set n $a} {$n < $b} {incr n} {via $n $x $y}}
-proc device {kind args} {
-    load devlib -silent
-    box values 0 0 0 0
-    set inst d[incr ::ndev]
-    magic::gencell sg13g2::$kind $inst {*}$args
-    return [instance list celldef $inst]
-}
-proc place {def name x y {orient 0}} {
-    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
-    select clear
-    getcell $def $orient
-    if {[llength [lindex [what -list] 2]] != 1} {error "$def was not placed as $name"}
-    identify $name
-    return $name
-}
-proc bbox {inst} {
-    select clear
-    select cell $inst
-    if {[llength [lindex [what -list] 2]] != 1} {error "no instance $inst"}
-    set b [box values]
-    select clear
-    return $b
-}
+source layout/draw.tcl   ;# the shared drawing helpers (run from the project root)
+
+# ---- this cell's own helpers (um); its vias have 0.4 um pads by default ----
+set via_pad 0.4
 # place a device centred at (cx, cy): measured once in a scratch cell
 proc put {def name cx cy {orient 0}} {
     global ndim
@@ -77,15 +42,6 @@ proc put {def name cx cy {orient 0}} {
     lassign $ndim($def,$orient) w h
     return [place $def $name [expr {$cx - $w/2.0}] [expr {$cy - $h/2.0}] $orient]
 }
-proc at {inst label} {
-    box values -1000um -1000um -1000um -1000um
-    findlabel $inst/$label
-    set b [box values]
-    if {[lindex $b 0] == -1000} {error "no label $label in $inst"}
-    return [list [sn [lindex $b 0]] [sn [lindex $b 1]]]
-}
-proc ax {inst label} {return [lindex [at $inst $label] 0]}
-proc ay {inst label} {return [lindex [at $inst $label] 1]}
 # contact column c of a multi-finger device (D0 S1 D2 ..)
 proc col {inst c} {return [expr {[ax $inst D0] + $c * ([ax $inst S1] - [ax $inst D0])}]}
 # the guard ring's contact line on one side (the kit draws it 0.46 um inside the box)
@@ -113,14 +69,6 @@ proc to_ring {x y0 y_r {w 0.2}} {
 proc drop {x y0 y1} {
     vw m2 $x $y0 $y1 0.2
     via 2 $x $y1
-}
-proc port_label {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # ---- the kit's devices ----

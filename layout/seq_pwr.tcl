@@ -10,22 +10,9 @@ drc off
 snap internal
 random seed 1   ;# the kit's device cells get the same names each run
 
-# ---- drawing helpers (um), as in the core's script ----
-proc sn {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn [expr {min($x1,$x2)}]]um [sn [expr {min($y1,$y2)}]]um \
-               [sn [expr {max($x1,$x2)}]]um [sn [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-proc hw {layer y x1 x2 {w 0.3}} {rect $layer [expr {min($x1,$x2) - $w/2}] [expr {$y - $w/2}] [expr {max($x1,$x2) + $w/2}] [expr {$y + $w/2}]}
-proc vw {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w/2}] [expr {min($y1,$y2) - $w/2}] [expr {$x + $w/2}] [expr {max($y1,$y2) + $w/2}]}
-proc via {n x y {pad 0.3}} {
-    set h [expr {$pad / 2.0}]
-    rect m$n [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    rect m[expr {$n+1}] [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-    rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
-proc stack {x y a b} {for {set n $a} {$n < $b} {incr n} {via $n $x $y 0.4}}
+source layout/draw.tcl   ;# the shared drawing helpers (run from the project root)
+
+# ---- this cell's own helpers (um) ----
 # TopVia1 from Metal5 to TopMetal1 (the MIM plates' metals), a square of s um
 # (TopMetal1 encloses the cuts by 0.42, TV1.d)
 proc topvia {x y {s 2.4}} {
@@ -34,38 +21,6 @@ proc topvia {x y {s 2.4}} {
     rect m5 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     rect m6 [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     rect via5 [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
-}
-proc device {kind args} {
-    load devlib -silent
-    box values 0 0 0 0
-    set inst d[incr ::ndev]
-    magic::gencell sg13g2::$kind $inst {*}$args
-    return [instance list celldef $inst]
-}
-proc place {def name x y {orient 0}} {
-    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
-    select clear
-    getcell $def $orient
-    if {[llength [lindex [what -list] 2]] != 1} {error "$def was not placed as $name"}
-    identify $name
-    return $name
-}
-proc at {inst label} {
-    box values -1000um -1000um -1000um -1000um
-    findlabel $inst/$label
-    set b [box values]
-    if {[lindex $b 0] == -1000} {error "no label $label in $inst"}
-    return [list [sn [lindex $b 0]] [sn [lindex $b 1]]]
-}
-proc ax {inst label} {return [lindex [at $inst $label] 0]}
-proc ay {inst label} {return [lindex [at $inst $label] 1]}
-proc bbox {inst} {
-    select clear
-    select cell $inst
-    if {[llength [lindex [what -list] 2]] != 1} {error "no instance $inst"}
-    set b [box values]
-    select clear
-    return $b
 }
 # width and height of a device as placed (mirrored, h: source left, drain right)
 proc dsize {def} {
