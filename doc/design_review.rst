@@ -274,6 +274,14 @@ the tree's present figures are in the datasheet.
        were installed; the first run then stopped, as it should, at /usr/bin/iverilog (Icarus
        12, not d_cosim's 13); the second ended 'setup: done', numpy 2.2.4 and matplotlib
        3.10.1 importing in that python3
+   * - R22 to R27 the held RSSI reading (the slope's line from V_BE/R, the intercept's trim,
+       the budgets, no replica servo)
+     - the reading read against the line fitted at tt is off by -17.4 to +15.2 dB over the
+       corners (R22)
+     - beyond the rows
+     - not built yet: the architecture's section on a held reading
+     - none yet (pending ``rssi-reading-held``)
+     - open
 
 Crossings
 ---------

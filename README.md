@@ -98,7 +98,7 @@ numpy and matplotlib.
   of 208 kOhm, 34 pF floating; os_fast shorts 15 of the 16 (the sped-up loop as before, 208 kOhm
   a side). With 12 segments f_hp was 245 kHz at ff, 1.32 V, -40 C; with 16 it stays under the
   project's 200 kHz there.
-- RSSI: the slope rises with temperature (2.9 to 5.0 mV/dB over the corners, the runs
+- RSSI: the slope rises with temperature (2.95 to 5.10 mV/dB over the corners in the CI run
   below); R_iv returns to a regulated floor (a replica of the follower's V_GS plus 75 mV).
   C_slow is parked on the floor through a long switch (w=0.5u l=10u) while in fast mode,
   which keeps the floor loop's margin at 65 degrees or more.

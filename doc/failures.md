@@ -318,3 +318,21 @@ the power check's own copy): specify blocks left out and each delayed_* wire tie
 PMOS header (w=4u l=0.5u, off with pd) in the follower's drain: two off devices in series, 2.4 nA
 (ipd, 2026-12-23 17:22 UTC). The core's 1.14 uA is its 204 tail fingers (1u x 8u) at V_GS = 0 with
 their drains held at vdd, about 5.6 nA each; it stays.
+
+## Sign-off of the drawn cells
+
+**A schematic fault no longer reached the simulation.** The planted offset-loop fault patched
+os_loop's schematic; once the cell was drawn the block simulates its extraction, so the fault
+run passed (CI run of the working tree, 2026-12-23 17:53 UTC: faults 2 of 3). Fix: the fault is
+planted in the layout script (Metal4 straps from ap1 and an1 to sp and sn), rebuilt by
+layout/cell_layout.sh: offset_loop_fast_margin 27.8 deg at ss_cold, caught.
+
+**A merged extraction hid the layout fault.** With os_loop simulated through its merged
+extracted netlist, the fault's rebuild needs signoff extract, which stops on the LVS mismatch
+the fault makes, and a build that fails is no catch. Fix: os_loop is left to signoff's own
+extraction (the merge saved only 6 of 22 MOS there); sfbuf and lim_det keep theirs.
+
+**The offset sweep counted a wake with no reading as in range.** At 12 mV rssi_valid never
+rose; the first post script took the missing reading as 1 dB and interpolated to 12 mV. Fix: a
+wake with no reading counts as past 1 dB, and the range ends at the last offset within it (10 mV).
+
