@@ -323,7 +323,7 @@ their drains held at vdd, about 5.6 nA each; it stays.
 
 **A schematic fault no longer reached the simulation.** The planted offset-loop fault patched
 os_loop's schematic; once the cell was drawn the block simulates its extraction, so the fault
-run passed (CI run of the working tree, 2026-12-23 17:53 UTC: faults 2 of 3). Fix: the fault is
+run passed (make test in the working tree, 2026-12-23 17:53 UTC: faults 2 of 3). Fix: the fault is
 planted in the layout script (Metal4 straps from ap1 and an1 to sp and sn), rebuilt by
 layout/cell_layout.sh: offset_loop_fast_margin 27.8 deg at ss_cold, caught.
 
