@@ -8,10 +8,10 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/atrelo.toml
 CORE      := signoff/lim_core.toml
 # the drawn leaf cells besides the core: layout/<cell>.tcl, each with signoff/<cell>.toml
-DRAWN     := sfbuf lim_det os_loop seq_pwr
+DRAWN     := sfbuf lim_det os_loop seq_pwr lim_rep bias rssi_iv
 # those the block's configuration simulates with their parallel fingers merged (the core's too)
-MERGED    := sfbuf lim_det
-CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr
+MERGED    := sfbuf lim_det bias rssi_iv
+CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr lim_rep
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CORNERS   := tt ss_hot ss_cold ff_hot
 SPEED     ?= fast
@@ -19,7 +19,7 @@ comma     := ,
 space     := $(empty) $(empty)
 export PDK_ROOT PDK FLOW_HOME
 
-.PHONY: all netlist rtl draw layout flow test typ wake core-layout mismatch model sweep-range datasheet clean
+.PHONY: all netlist rtl draw layout flow test typ wake core-layout mismatch mismatch-reading model sweep-range datasheet clean
 
 all: netlist rtl
 
@@ -32,13 +32,6 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/xschem/$*.log"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem: a symbol is missing in $*"; exit 1; }
-
-# rssi_iv with its floor loop opened at the replica's gate, for the stab bench (generated from
-# the cell's own netlist, so it cannot go stale)
-netlist: build/xschem/rssi_iv_brk.spice
-build/xschem/rssi_iv_brk.spice: build/xschem/rssi_iv.spice
-	sed -e 's/^\.subckt rssi_iv \(.*\)$$/.subckt rssi_iv_brk \1 flr rpg/' -e 's/^XMrp fa flr /XMrp fa rpg /' $< >$@
-	@grep -q '^XMrp fa rpg ' $@ && grep -q '^.subckt rssi_iv_brk .* flr rpg$$' $@ || { echo "rssi_iv_brk: XMrp's gate not found in $<"; rm -f $@; exit 1; }
 
 # the top level with each block's vdd on its own 0 V source, for ipd's breakdown by block
 netlist: build/spice/atrelo_split.spice
@@ -64,6 +57,14 @@ draw: netlist
 	@for c in $(DRAWN); do bash layout/cell_layout.sh $$c || exit 1; done
 	@for c in $(MERGED); do signoff extract signoff/$$c.toml $$c >/dev/null || exit 1; \
 	  python3 layout/merge_parallel.py build/extracted/$$c.spice build/layout/$${c}_merged.spice || exit 1; done
+	@$(MAKE) --no-print-directory build/layout/rssi_iv_brk.spice
+
+# the drawn rssi_iv with its floor loop opened at the replica's gate, for the stab bench (made from
+# the cell's merged extraction, so it cannot go stale: the replica is the NMOS fa-flr-frs)
+build/layout/rssi_iv_brk.spice: build/layout/rssi_iv_merged.spice
+	sed -e 's/^\.subckt rssi_iv \(.*\)$$/.subckt rssi_iv_brk \1 flr rpg/' -e 's/^\(X[^ ]* fa\) flr frs /\1 rpg frs /' $< >$@
+	@test "$$(grep -c '^X[^ ]* fa rpg frs ' $@)" = 1 && grep -q '^.subckt rssi_iv_brk .* flr rpg$$' $@ || { echo "rssi_iv_brk: the replica fa-flr-frs not found once in $<"; rm -f $@; exit 1; }
+
 
 # every drawn cell, then its DRC (the kit's KLayout deck), LVS (Magic and netgen) and capacitance
 # extraction, by signoff (signoff run --only drc,lvs,pex of each cell's configuration)
@@ -109,6 +110,12 @@ core-layout: netlist
 mismatch: netlist rtl draw
 	signoff sim $(CONFIG) conform --corner tt --samples 30 -j 8 --out build/mismatch
 	python3 scripts/mismatch_summary.py build/mismatch/spec
+
+# 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI: about 25 minutes on 8
+# cores); the spread of the reading's distance from the nominal line
+mismatch-reading: netlist rtl draw
+	signoff sim $(CONFIG) reading --corner tt --samples 30 -j 8 --out build/mismatch_reading
+	python3 scripts/mismatch_summary.py build/mismatch_reading/spec reading
 
 # the real-number model against the transistors at each corner: the model bench fits the model's
 # parameters from block benches at the corner, runs the model and its own transistor run over

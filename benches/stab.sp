@@ -4,18 +4,18 @@
 * No block here biases itself (ibias and the logic levels are the bench's): no start-up case.
 .include common/ibias_ptat.inc
 .include ../spice/lim_core.spice
-.include ../build/xschem/rssi_iv_brk.spice
+.include ../build/layout/rssi_iv_brk.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
 Xib ibin en vdd ibias_ptat
 Vib ibin ibias 0
-Xbias vdd vss ibias en vbn vbp vcm pd bias
+Xbias vdd vss ibias en vbn vbp vbr vcm pd bias
 
 * --- offset loop: the chain and os_loop as in common/chain.inc, opened differentially where
 * the aux drains meet st1's loads (x = o1p/o1n, y = dpy/dny)
 Vosf os_fast 0 0
-Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn en lim_core
+Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
 Xos vdd vss o4p o4n dpy dny vbn vbp os_fast en os_loop
 Vop o1p dpy dc 0 ac 0
 Von o1n dny dc 0 ac 0 180
@@ -30,13 +30,16 @@ Bsn sn 0 V = v(vcm)
 Rsp sp inp 500
 Rsn sn inn 500
 
-* --- floor loop: ideal rectifier currents (k = ibias/10 uA), vsw = isum/k in uA
+* --- floor loop: ideal rectifier currents (k = the rectifiers' unit current on vbr over 1 uA, read
+* from one bias unit on vbr with its drain at a tail's level), vsw = isum/k in uA
+Xmku ku vbr 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=1
+Vku ku 0 0.45
 Vrf rf_short 0 0
 Vsq slow_q 0 0
 Vsw sw 0 8
 * the real cell, closed
-Bisr isr 0 I = v(sw)*1e-6*i(Vib)/10e-6
-Bipr ipr 0 I = 0.72e-6*i(Vib)/10e-6
+Bisr isr 0 I = -v(sw)*i(Vku)
+Bipr ipr 0 I = -0.72*i(Vku)
 Iacr isr 0 dc 0 ac 0
 Xfl vdd vss isr ipr vbn vbp rf_short slow_q vfr en pd rssi_iv
 Xbfr vdd vss vfr outr vbn pd sfbuf
@@ -45,8 +48,8 @@ Clr outr 0 2p
 * the copy, opened at the replica XMrp's gate (x = rpg, y = flb). Both returns from fx to flr
 * (the shunt XMsh and the Miller XCc) pass this gate; opened at XMsh's gate instead, the loop
 * flr -> XMrp -> fx -> XCc -> flr, which is positive, would stay closed.
-Bisb isb 0 I = v(sw)*1e-6*i(Vib)/10e-6
-Bipb ipb 0 I = 0.72e-6*i(Vib)/10e-6
+Bisb isb 0 I = -v(sw)*i(Vku)
+Bipb ipb 0 I = -0.72*i(Vku)
 Iacb isb 0 dc 0 ac 0
 Xbk vdd vss isb ipb vbn vbp rf_short slow_q vfb en pd flb rpg rssi_iv_brk
 Vfl rpg flb dc 0 ac 0
@@ -67,6 +70,15 @@ Erv rv 0 vdd 0 1
 Xmar rd rg rs 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
 Xmrr rd rb rv rv sg13_lv_pmos w=3u l=2u ng=3 m=1
 Xmtr rs rt 0 0 sg13_lv_nmos w=3u l=8u ng=3 m=1
+* the floor loop's sink, shunt, replica and PMOS mirror output in the drawn rssi_iv, the same way
+Efx ffx 0 xfl.fx 0 1
+Efl ffl 0 xfl.flr 0 1
+Efa ffa 0 xfl.fa 0 1
+Efs ffs 0 xfl.frs 0 1
+Xmskr ffx rt 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=1
+Xmshr ffl ffx 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
+Xmrpr ffa ffl ffs 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xmpbr ffx ffa rv rv sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 .control
 set num_threads=1
@@ -152,10 +164,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13
     if d3 > dmax
       let dmax = d3
     end
-    let skm = v(xfl.fx) - @n.xfl.xmsk.nsg13_lv_nmos[vdss]
-    let shm = v(xfl.flr) - @n.xfl.xmsh.nsg13_lv_nmos[vdss]
-    let rpm = v(xfl.fa) - v(xfl.frs) - @n.xfl.xmrp.nsg13_lv_nmos[vdss]
-    let pbm = vd - v(xfl.fx) - @n.xfl.xmpb.nsg13_lv_pmos[vdss]
+    let skm = v(xfl.fx) - @n.xmskr.nsg13_lv_nmos[vdss]
+    let shm = v(xfl.flr) - @n.xmshr.nsg13_lv_nmos[vdss]
+    let rpm = v(xfl.fa) - v(xfl.frs) - @n.xmrpr.nsg13_lv_nmos[vdss]
+    let pbm = vd - v(xfl.fx) - @n.xmpbr.nsg13_lv_pmos[vdss]
     let flrv = v(xfl.flr)
     let fxv = v(xfl.fx)
     echo "floor_{$cname}_flr_v = $&flrv"

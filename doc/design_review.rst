@@ -2,14 +2,15 @@ Design review table
 ===================
 
 Every finding of the atrelo design review (R1 to R10, R11 to R15 from its review of the
-first cut, R16 to R21 from its last round), the three cases of its second round (S1 to S3),
-and the project's own review items, each with the failing case, its severity, the fix, the
-test or run that covers it, and the result. The held reading (R22 to R27) is not built yet
-(``signoff/pending``). Runs are named by bench (``benches/``) and corner; "CI" is
+first cut, R16 to R21 from its round on the drawn cells, R22 to R27 from its review of the
+held reading), the three cases of its second round (S1 to S3), and the project's own review
+items, each with the failing case, its severity, the fix, the test or run that covers it, and
+the result. The macro's findings (R28 to R32) belong to the macro, which is not built yet. Runs are named by bench (``benches/``) and corner; "CI" is
 ``make test`` (``signoff run`` of ``signoff/lim_core.toml``, each drawn cell's configuration
 and ``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures
-are on transistors: the drawn cells (``lim_core``, ``os_loop``, ``sfbuf``, ``lim_det``,
-``seq_pwr``) extracted, ``bias``, ``rssi_iv`` and the replica rectifier as schematics. Rows
+are on transistors: every cell drawn and extracted (``lim_core``, ``os_loop``, ``sfbuf``,
+``lim_det``, ``seq_pwr``, ``lim_rep``, ``bias``, ``rssi_iv``); before this round ``bias``,
+``rssi_iv`` and the replica rectifier were schematics. Rows
 R1 to R15 give the figures of the CI run they were closed with (README, earlier results);
 the tree's present figures are in the datasheet.
 
@@ -274,14 +275,67 @@ the tree's present figures are in the datasheet.
        were installed; the first run then stopped, as it should, at /usr/bin/iverilog (Icarus
        12, not d_cosim's 13); the second ended 'setup: done', numpy 2.2.4 and matplotlib
        3.10.1 importing in that python3
-   * - R22 to R27 the held RSSI reading (the slope's line from V_BE/R, the intercept's trim,
-       the budgets, no replica servo)
-     - the reading read against the line fitted at tt is off by -17.4 to +15.2 dB over the
-       corners (R22)
+   * - R22 the reading moves with temperature and process
+     - read against the line fitted at tt, an input read -17.4 to -5.0 dB off at ss_cold and
+       +0.7 to +15.2 dB at ff_hot (PTAT/R tails: the slope in proportion to T)
      - beyond the rows
-     - not built yet: the architecture's section on a held reading
-     - none yet (pending ``rssi-reading-held``)
-     - open
+     - the rectifiers' and the replica's tails on their own line vbr: V_BE/R (the kit's pnp,
+       an NMOS-input OTA forcing V_BE onto rppd) plus a PTAT/R sink, about 57:43 at 27 C; the
+       vbr diode's drain held at the tails' V_DS (the slope had moved +-2.4% with the
+       supply); the floor's PTAT lift as the intercept's trim; a nominal line from the fit at
+       tt, 27 C (3.9809 mV/dB, 264.64 mV at 1 mV rms)
+     - ``reading`` (tt at -40, 27 and 105 C: row ``reading``; at 1.08 and 1.32 V:
+       ``reading_supply``), ``reading_cal`` (ss_hot and ff_hot processes and supplies, one
+       27 C point taken out: ``reading_cal``), ``conform``'s slope at the four corners
+       (``slope_held``), CI
+     - RESULT_R22
+   * - R23 a gain held up at hot has no headroom at ss_hot
+     - ss, 1.08 V, 105 C: 15% more tail current drops the stages' output common mode into the
+       tails' and replica's headroom
+     - serious
+     - no gain hold: the stages keep PTAT/R; the detector's current follows the stage gain in
+       dB instead, and the intercept is trimmed in rssi_iv
+     - ``rssi_dc`` (``rssi_top_margin``), ``conform`` (``rssi_conformance``, ``limiting``) and
+       ``chain_ac`` (``chain_gain``) at ss_hot, CI
+     - RESULT_R23
+   * - R24 the RSSI's zero is PTAT and the knee moves
+     - the lift (1 uA PTAT/R through 75 kOhm) and the rectifier's knee moved the intercept
+       +-1.85 dB at tt
+     - serious
+     - the lift kept PTAT and raised to 94 kOhm (the mix with a constant line was tried in
+       scratch runs and gave less trim per mV of lift); at ff, 105 C its sink left saturation
+       (the shunt's V_GS, 0.145 V) and the reading fell 3.5 dB: the shunt at w=2u l=2u
+       keeps it at 0.22 V; the follower's tail stays on vbn (the replica's sink and it move
+       together)
+     - ``reading`` and ``reading_cal`` (the 27 C offset taken out at ss and ff), CI; the
+       shunt's operating points at the four corners (a scratch op of rssi_dc's netlist,
+       2026-12-24 01:25 UTC)
+     - RESULT_R24
+   * - R25 a V_GS as the CTAT term spreads the slope +-9% with process
+     - a zero-TC mix of V_GS/R and PTAT/R moves the detector's current +9.1 / -8.5% at ss and ff
+     - serious
+     - V_BE of the kit's pnpMPA (8 emitters of 2u x 5u) over rppd: the slope's I x R_iv a ratio
+       of resistors; the OTA's pair 4u/4u (sigma(Vos) about 0.2% of V_BE)
+     - ``slope_held`` at the four corners; ``vbr_current`` on the drawn bias (signoff/bias.toml)
+     - RESULT_R25
+   * - R26 the budgets have little room
+     - a 36 uA replica stage or a leaky long branch would pass 300 uA or the power-down margin
+     - serious
+     - the new branches 4.8 uA at tt (schematic operating point, 2026-12-24 02:05 UTC: the
+       pnp's 0.53, the OTA's 0.55, the output's 1.18, its copy's 2.02, the diode's follower 0.55 uA); every new
+       vdd-to-vss path has an off device in power-down (og to vdd, vbr and nn to vss, the
+       follower's drain behind a PMOS header off with pd); power-down with the drawn cells,
+       its breakdown by block (bias and the replica each a line)
+     - ``idd`` with ``logic_current`` (goal ``supply_with_logic_ua``, at most 290 uA), ``ipd``
+       (``powerdown_current``, goal ``powerdown_goal_ua`` 1.6 uA), CI
+     - RESULT_R26
+   * - R27 a replica gain servo would put one pair's offset on all five stages
+     - a replica's sigma(Vos) common to the five stages: about 2.3 dB sigma of chain gain
+     - serious
+     - no servo on the chain; the two new local loops (the V_BE/R OTA loop and the vbr
+       diode's follower) are bias loops, checked for settling and ringing
+     - ``bias_settle`` (``vbr_settle``, ``vbr_ring``, ``vbr_ring_diode``), four corners, CI
+     - RESULT_R27
 
 Crossings
 ---------

@@ -19,13 +19,14 @@ set row_nf   2     ;# tail fingers a row (shared source in the middle)
 if {$tail_nf % $row_nf || $rtail_nf % $row_nf || $pair_nf % 2 || $unit_k % 2} {error "lim_core: finger counts do not tile"}
 
 # ---- floorplan (um) ----
-# bottom band, M4 across every cell: vss, vdd, vbn, en; top band: chain pair (n, p) and isum
-set y_vss 0.7 ; set y_vdd 1.9 ; set y_vbn 3.0 ; set y_en 3.8
+# bottom band, M4 across every cell: vss, vdd, vbn (the stages' tails), vbr (the rectifiers'
+# tails, beside vbn), en; top band: chain pair (n, p) and isum
+set y_vss 0.7 ; set y_vdd 1.9 ; set y_vbn 3.0 ; set y_vbr 3.8 ; set y_en 4.6
 set x_inp 0.6 ; set x_inn 1.8 ;# input drops (M3), apart: their coupling loads the chain
 set x_sp  2.7                  ;# vss spine (Metal1 on a substrate tie)
 set x_dev 3.6                  ;# left edge of the devices
-set y_dev 4.4                  ;# bottom of the device area (PMOS, R_L)
-set row_y0 8.2 ; set row_dy 2.6 ;# tail rows
+set y_dev 5.2                  ;# bottom of the device area (PMOS, R_L)
+set row_y0 9.0 ; set row_dy 2.6 ;# tail rows
 set u_space 0.8                ;# rectifier units: space between neighbours
 
 if {[info exists env(LIM_CORE_GDS)]} {set out $env(LIM_CORE_GDS)} else {set out build/layout/lim_core_magic.gds}
@@ -74,17 +75,18 @@ set x_t3  [expr {$x_vbn + 0.8}]
 # the bands every cell carries
 proc track {y x1 x2 w} {rect m4 $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]}
 proc bands {w {pn 1}} {
-    global y_vss y_vdd y_vbn y_en y_N y_P y_isum
+    global y_vss y_vdd y_vbn y_vbr y_en y_N y_P y_isum
     track $y_vss 0 $w 0.8
     track $y_vdd 0 $w 0.8
     track $y_vbn 0 $w 0.4
+    track $y_vbr 0 $w 0.4
     track $y_en  0 $w 0.4
     track $y_isum 0 $w 0.4
     if {$pn} {track $y_N 0 $w 0.4; track $y_P 0 $w 0.4}
 }
 
-# tail rows: drains to x_drain (M3), gates to the vbn drop, sources to the vss spine
-proc tail_rows {first n x_drains x_vbn} {
+# tail rows: drains to x_drain (M3), gates to the gate line's drop x_g, sources to the vss spine
+proc tail_rows {first n x_drains x_g} {
     global d_row x_dev row_y0 row_dy x_sp row_nf
     for {set r 0} {$r < $n} {incr r} {
         set i [place $d_row t[expr {$first + $r}] $x_dev [expr {$row_y0 + ($first + $r) * $row_dy}]]
@@ -92,9 +94,9 @@ proc tail_rows {first n x_drains x_vbn} {
         set yc [ay $i D0]
         set yg [ay $i G0]
         hw m2 $yc [ax $i D0] $xd
-        hw m2 $yg [ax $i G0] $x_vbn
+        hw m2 $yg [ax $i G0] $x_g
         via 2 $xd $yc
-        via 2 $x_vbn $yg
+        via 2 $x_g $yg
         for {set f 0} {$f < $row_nf} {incr f} {via 1 [ax $i G$f] $yg}
         row_contacts $i $yc $x_sp $row_nf
     }
@@ -253,7 +255,7 @@ set x_sa [expr {$x_vr + 0.8}]
 set x_sb [expr {$x_vr + 1.6}]
 set x_vd [expr {$x_vr + 2.4}]
 set width [sn [expr {$x_vd + 0.5}]]
-# tails: row A to sa, row B to sb (rtail_nf fingers each)
+# tails: row A to sa, row B to sb (rtail_nf fingers each), gates on the vbr drop x_vr
 set nr [expr {$rtail_nf / $row_nf}]
 tail_rows 0 $nr [lrepeat $nr $x_sa] $x_vr
 tail_rows $nr $nr [lrepeat $nr $x_sb] $x_vr
@@ -326,8 +328,8 @@ vw m3 $x_sa [ay pda D] $y_sa
 via 2 $x_sa $y_sa 0.4
 vw m3 $x_sb [expr {$row_y0 - 0.7}] $y_sb
 via 2 $x_sb $y_sb 0.4
-vw m3 $x_vr $y_vbn [expr {$y_top_row + 1.4}]
-via 3 $x_vr $y_vbn 0.4
+vw m3 $x_vr $y_vbr [expr {$y_top_row + 1.4}]
+via 3 $x_vr $y_vbr 0.4
 drop $x_inp $y_gp $y_P
 drop $x_inn $y_gm $y_N
 vw m1 $x_sp $y_vss [expr {$yg + 0.15}] 0.5
@@ -379,6 +381,7 @@ port_label isum 0.2 $y_isum
 port_label vdd  0.2 $y_vdd
 port_label vss  0.2 $y_vss
 port_label vbn  0.2 $y_vbn
+port_label vbr  0.2 $y_vbr
 port_label en   0.2 $y_en
 puts "lim_core: [format %.2f $total] x [format %.2f $height] um"
 select top cell

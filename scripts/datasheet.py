@@ -30,23 +30,23 @@ DOC = os.path.join(ROOT, "doc")
 MARK_A = "<!-- row table: written by scripts/datasheet.py; edit the script, not the table -->"
 MARK_B = "<!-- end of row table -->"
 
-# the view each bench simulates (the block's configuration: lim_core, os_loop, sfbuf, lim_det
-# and seq_pwr are their drawn, extracted layouts; bias, rssi_iv and the replica rectifier are
-# schematics; the model and the logic are their own views)
+# the view each bench simulates (the block's configuration: every cell is its drawn, extracted
+# layout; the model and the logic are their own views)
 VIEW = {
-    "chain_ac": "extracted core and os_loop, bias schematic",
-    "noise": "extracted core and os_loop, bias schematic",
-    "rssi_dc": "extracted sfbuf, rssi_iv and bias schematic",
-    "stab": "extracted core, os_loop and sfbuf; rssi_iv and bias schematic",
-    "model": "model against transistors (extracted drawn cells, schematic bias and rssi_iv)",
+    "chain_ac": "extracted core, os_loop and bias",
+    "noise": "extracted core, os_loop and bias",
+    "rssi_dc": "extracted rssi_iv, sfbuf and bias",
+    "stab": "extracted cells; the floor loop opened in a copy of rssi_iv's extraction",
+    "bias_settle": "extracted bias",
+    "model": "model against transistors (extracted cells)",
     "model.range_1db_db": "model",
     "model.err_db_model": "model",
     "seq": "RTL in Icarus",
     "flow": "routed gates (OpenROAD)",
     "logic_power": "routed gates (OpenROAD power, typical Liberty)",
-    "ipd": "extracted drawn cells, schematic bias and rssi_iv, gate-level sequencer",
+    "ipd": "extracted cells, gate-level sequencer",
 }
-DEFAULT_VIEW = "extracted drawn cells, schematic bias and rssi_iv, RTL sequencer in d_cosim"
+DEFAULT_VIEW = "extracted cells, RTL sequencer in d_cosim"
 
 
 def need(path):
@@ -246,6 +246,33 @@ def plot_chain(run_dir, run):
     tag(fig, "ds_chain.png", run)
 
 
+def plot_reading(run_dir, run):
+    """The reading against the nominal line: at tt over temperature (reading), and at ss_hot's and
+    ff_hot's process and supply after the 27 C offset (reading_cal)."""
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for temp, col in ((-40, "tab:blue"), (27, "k"), (105, "tab:red")):
+        p = need(os.path.join(run_dir, "spec", "reading", f"tt_temp_{temp}", "reading_levels.csv"))
+        d = np.genfromtxt(p, delimiter=",", names=True)
+        ax.semilogx(d["level_uv_rms"], d["err_db"], "o-", ms=3, lw=0.8, color=col, label=f"{temp} C")
+    ax.set_title("tt, 1.2 V: off the nominal line, no trim", fontsize=9)
+    for corner, ls in (("ss_hot", "-"), ("ff_hot", "--")):
+        p = need(os.path.join(run_dir, "spec", "reading_cal", corner, "reading_cal_levels.csv"))
+        d = np.genfromtxt(p, delimiter=",", names=True)
+        for temp, col in ((-40, "tab:blue"), (27, "k"), (105, "tab:red")):
+            m = d["temp_c"] == temp
+            bx.semilogx(d["level_uv_rms"][m], d["err_cal_db"][m], "o" + ls, ms=3, lw=0.8, color=col,
+                        label=f"{corner[:2]} {temp} C")
+    bx.set_title("ss (1.08 V), ff (1.32 V): after the 27 C offset", fontsize=9)
+    for a in (ax, bx):
+        a.axhline(1.5, color="grey", lw=0.6, ls=":")
+        a.axhline(-1.5, color="grey", lw=0.6, ls=":")
+        a.set_xlabel("input (uV rms)")
+        a.grid(True, which="both", lw=0.3)
+        a.legend(fontsize=6, ncol=2)
+    ax.set_ylabel("reading error (dB)")
+    tag(fig, "ds_reading.png", run)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("run_dir")
@@ -258,6 +285,7 @@ def main():
     plot_wake(a.run_dir, a.run)
     plot_ripple(a.run_dir, a.run)
     plot_chain(a.run_dir, a.run)
+    plot_reading(a.run_dir, a.run)
 
 
 if __name__ == "__main__":

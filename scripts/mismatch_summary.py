@@ -1,11 +1,16 @@
-"""Spread of the conformance figures over the mismatch samples of one `signoff sim` run."""
+"""Spread of the conformance (or reading) figures over the mismatch samples of one `signoff sim` run.
+
+    python3 scripts/mismatch_summary.py RUN/spec [conform|reading]
+"""
 import glob, os, re, sys
 import numpy as np
 
-runs = sorted(glob.glob(os.path.join(sys.argv[1], "conform", "tt_sample_*", "post.log")))
+bench = sys.argv[2] if len(sys.argv) > 2 else "conform"
+runs = sorted(glob.glob(os.path.join(sys.argv[1], bench, "tt_sample_*", "post.log")))
 if not runs:
-    raise SystemExit(f"no mismatch samples under {sys.argv[1]}/conform")
-names = ("err_db", "slope_mv_db", "rssi_100uv_v")
+    raise SystemExit(f"no mismatch samples under {sys.argv[1]}/{bench}")
+names = {"conform": ("err_db", "slope_mv_db", "rssi_100uv_v"),
+         "reading": ("err_db", "offset_db", "slope_mv_db")}[bench]
 table = {n: [] for n in names}
 for path in runs:
     text = open(path).read()

@@ -116,7 +116,7 @@ BIAS = f"""* the block's bias cell from the bench's PTAT/R current (R3)
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Xib ibias en vdd ibias_ptat
-Xbias vdd 0 ibias en vbn vbp vcm pd bias
+Xbias vdd 0 ibias en vbn vbp vbr vcm pd bias
 """
 WR = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
 
@@ -129,7 +129,7 @@ stage = run_ngspice("model_stage", f"""* model_stage: st1's DC transfer and the 
 Vx x 0 dc 0 ac 1
 Ep inp vcm x 0 0.5
 En inn vcm x 0 -0.5
-Xcore vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn en lim_core
+Xcore vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
 * isum at the isum mirror's diode level
 Visum isum 0 {{vdd-0.45}}
 Cloadp outp 0 0.2p
@@ -229,7 +229,7 @@ def rect_deck(name, v_tap, v_ped):
 Vx x 0 0
 Ep inp vcm x 0 0.5
 En inn vcm x 0 -0.5
-Xr vdd 0 inp inn iout vbn en lim_rect
+Xr vdd 0 inp inn iout vbr en lim_rect
 * the output on the isum node's level
 Vio iout 0 {v_tap}
 .control
@@ -516,8 +516,8 @@ run_ngspice("model_tran", f"""* model_tran: the extracted chain, replica, offset
 Vamp amp 0 PWL({' '.join(pwl)})
 Vofs ofs 0 0
 Xsrc inp inn vcm amp ofs if_source
-Xcore vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn en lim_core
-Xrep vdd 0 vcm vcm iped vbn en lim_rect
+Xcore vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
+Xrep vdd 0 vcm iped vbr en lim_rep
 Vosf os_fast 0 0
 Xos vdd 0 o4p o4n o1p o1n vbn vbp os_fast en os_loop
 Vrf rf_short 0 0
@@ -559,7 +559,7 @@ for a, vt, vm, et, em in zip(LEVELS, v_tr, v_model, err_t, err_m):
 log("views: slope_model_mv_db, range_1db_db, err_db_model from the model (model/atrelo_rnm.sv in Icarus,")
 log("  parameters from the block benches above at this corner); slope_transistors_mv_db and err_db_transistors")
 log("  from transistors: the extracted core (lim_core) with the schematic cells (bias, os_loop, rssi_iv,")
-log("  sfbuf, the lim_rect replica), fast mode held by logic levels, no noise, no mismatch")
+log("  sfbuf, the lim_rep replica), fast mode held by logic levels, no noise, no mismatch")
 print(f"slope_model_mv_db = {slope_m*1e3:.4f}")
 print(f"slope_transistors_mv_db = {slope_t*1e3:.4f}")
 print(f"slope_err_pct = {abs(slope_m - slope_t) / slope_t * 100:.3f}")

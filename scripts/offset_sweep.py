@@ -43,7 +43,6 @@ def deck(name, ofs, arms):
     return f"""* {name}: a wake from a settled power-down, {arms*1e6:.1f} uV rms, {ofs*1e3:.2f} mV of driver offset
 .include {HEADER}
 .include {NETLIST}
-.include {ROOT}/build/xschem/lim_rect.spice
 .include {cosim}
 .include {ROOT}/spice/atrelo.spice
 .include {ROOT}/benches/common/if_source.inc

@@ -1,11 +1,13 @@
 * atrelo: the top level.
 .subckt atrelo vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid
-* bias: gate lines vbn/vbp (PTAT/R from ibias), off while en is low; vcm replica
-xbias vdd vss ibias en vbn vbp vcm pd bias
+* bias: gate lines vbn/vbp (PTAT/R from ibias) and vbr (V_BE/R mixed with PTAT/R, the rectifiers'
+* tails: the held slope), off while en is low; vcm replica
+xbias vdd vss ibias en vbn vbp vbr vcm pd bias
 * the gain chain with its six rectifiers summing at isum
-xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn en lim_core
-* zero-input replica rectifier: its inputs at the chain's common mode (R1's pedestal)
-xrep vdd vss vcm vcm iped vbn en lim_rect
+xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
+* zero-input replica rectifier: its inputs at the chain's common mode (R1's pedestal), its tails on
+* the rectifiers' line
+xrep vdd vss vcm iped vbr en lim_rep
 * offset loop: st4's outputs back into st1's loads
 xos vdd vss o4p o4n o1p o1n vbn vbp os_fast en os_loop
 * RSSI current-to-voltage stage with its switched filter, and the output follower

@@ -10,7 +10,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=inp}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=inn}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=iout}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vbn}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=vbr}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=en}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MAS l=2u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l_MAS_D sig_type=std_logic lab=iout}
@@ -72,14 +72,14 @@ C {lab_pin.sym} 1120 550 0 0 {name=l_MBL4_S sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1120 520 0 0 {name=l_MBL4_B sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=MTA l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 0 {name=l_MTA_D sig_type=std_logic lab=sa}
-C {lab_pin.sym} 1980 520 0 1 {name=l_MTA_G sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1980 520 0 1 {name=l_MTA_G sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 2020 550 0 0 {name=l_MTA_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 520 0 0 {name=l_MTA_B sig_type=std_logic lab=vss}
-T {tails: I0 = 2 uA each from vbn, two bias units (w=1u l=8u fingers, the bias diode's own} 2120 460 0 0 0.2 0.2 {}
+T {tails: I0 = 2 uA each from vbr (the rectifiers' own line), two bias units (w=1u l=8u fingers, the bias diode's own} 2120 460 0 0 0.2 0.2 {}
 T {finger: a narrow single device misses its share by -35% to +24% over the corners)} 2120 482 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 520 0 0 {name=MTB l=8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 490 0 0 {name=l_MTB_D sig_type=std_logic lab=sb}
-C {lab_pin.sym} 2880 520 0 1 {name=l_MTB_G sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2880 520 0 1 {name=l_MTB_G sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 2920 550 0 0 {name=l_MTB_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2920 520 0 0 {name=l_MTB_B sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 780 0 0 {name=MPA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

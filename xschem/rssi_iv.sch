@@ -16,16 +16,16 @@ C {iopin.sym} -200 280 0 0 {name=p8 lab=slow_q}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=vfil}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=en}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Ms1 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Ms1 l=4u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_Ms1_D sig_type=std_logic lab=isum}
 C {lab_pin.sym} 180 0 0 1 {name=l_Ms1_G sig_type=std_logic lab=isum}
 C {lab_pin.sym} 220 -30 0 0 {name=l_Ms1_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l_Ms1_B sig_type=std_logic lab=vdd}
-T {--- isum mirror, 1:1. W=96u L=2u (24 fingers): ~0.14 uA/um at 13.6 uA, near weak} 320 -60 0 0 0.2 0.2 {}
-T {inversion, so the output keeps Vds - Vdsat >= 0.11 V under niv at ss_hot (the worst} 320 -38 0 0 0.2 0.2 {}
-T {corner: 1.08 V, slope +26% at 105 C); L=2u for output resistance (its gds bends the} 320 -16 0 0 0.2 0.2 {}
-T {top of the curve); 192 um2 for matching (a gain error is a slope error).} 320 6 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Ms2 l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {--- isum mirror, 1:1. W=192u L=4u (48 fingers): ~0.07 uA/um at 13.6 uA, weak inversion, so} 320 -60 0 0 0.2 0.2 {}
+T {the output keeps Vds - Vdsat >= 0.1 V under niv at ss_hot (1.08 V); L=4u: its output's Vds} 320 -38 0 0 0.2 0.2 {}
+T {(vdd - niv) moves with the supply, and at L=2u that moved the slope by +-0.6% over 1.08 to} 320 -16 0 0 0.2 0.2 {}
+T {1.32 V (the held reading); 768 um2 a side for matching (a gain error is a slope error).} 320 6 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Ms2 l=4u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 0 {name=l_Ms2_D sig_type=std_logic lab=niv}
 C {lab_pin.sym} 1080 0 0 1 {name=l_Ms2_G sig_type=std_logic lab=isum}
 C {lab_pin.sym} 1120 -30 0 0 {name=l_Ms2_S sig_type=std_logic lab=vdd}
@@ -42,14 +42,15 @@ C {lab_pin.sym} 2920 30 0 0 {name=l_Mp2_D sig_type=std_logic lab=ped}
 C {lab_pin.sym} 2880 0 0 1 {name=l_Mp2_G sig_type=std_logic lab=iped}
 C {lab_pin.sym} 2920 -30 0 0 {name=l_Mp2_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 0 0 0 {name=l_Mp2_B sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mn1 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=Mn1 l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l_Mn1_D sig_type=std_logic lab=ped}
 C {lab_pin.sym} 180 260 0 1 {name=l_Mn1_G sig_type=std_logic lab=ped}
 C {lab_pin.sym} 220 290 0 0 {name=l_Mn1_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 260 0 0 {name=l_Mn1_B sig_type=std_logic lab=vss}
 T {NMOS 1:1 mirror sinks the 4.8 uA pedestal from niv; 8u/8u (64 um2) for matching, L for low gds (niv swings} 320 200 0 0 0.2 0.2 {}
-T {0.3 V across the range; gds there bends the curve); Vds - Vdsat >= 0.49 V everywhere.} 320 222 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=Mn2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3 V across the range; gds there bends the curve); Vds - Vdsat >= 0.49 V everywhere. Two 4 um fingers each (ng=2),} 320 222 0 0 0.2 0.2 {}
+T {drawn A B B A between dummies: a common centroid needs two of each.} 320 244 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 260 0 0 {name=Mn2 l=8u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 230 0 0 {name=l_Mn2_D sig_type=std_logic lab=niv}
 C {lab_pin.sym} 1080 260 0 1 {name=l_Mn2_G sig_type=std_logic lab=ped}
 C {lab_pin.sym} 1120 290 0 0 {name=l_Mn2_S sig_type=std_logic lab=vss}
@@ -79,13 +80,13 @@ C {lab_pin.sym} 1120 520 0 0 {name=l_Mrp_B sig_type=std_logic lab=vss}
 T {--- regulated floor. Replica of sfbuf's follower (w=20u l=1u at 10 uA): w=2u l=1u at} 1220 460 0 0 0.2 0.2 {}
 T {1 uA, same density, same 2 um fingers. Its drain current is forced to equal the 1 uA} 1220 482 0 0 0.2 0.2 {}
 T {sink XMsk through the PMOS mirror XMpa/XMpb; the loop sets flr = V(frs) + V_GS.} 1220 504 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 520 0 0 {name=Rs w=0.5u l=145u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 520 0 0 {name=Rs w=0.5u l=180u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 490 0 0 {name=l_Rs_P sig_type=std_logic lab=frs}
 C {lab_pin.sym} 2000 550 0 0 {name=l_Rs_M sig_type=std_logic lab=vss}
-T {the "+0.1 V": the replica's 1 uA (PTAT/R) through 75 kOhm rppd (0.5 um wide, 287} 2120 460 0 0 0.2 0.2 {}
-T {squares) = 0.075 V at 27 C, PTAT over corners; it lifts the floor and the whole output.} 2120 482 0 0 0.2 0.2 {}
-T {0.075 rather than 0.1 V: the pin at the 100 uV current is >= 0.137 V at every corner} 2120 504 0 0 0.2 0.2 {}
-T {with it, and each mV less is headroom for the isum mirror at ss_hot.} 2120 526 0 0 0.2 0.2 {}
+T {the lift: the replica's 1 uA (PTAT/R) through 94 kOhm rppd (0.5 um wide, 360 squares)} 2120 460 0 0 0.2 0.2 {}
+T {= 0.094 V at 27 C, PTAT: it lifts the floor and the whole output, and its rise with T} 2120 482 0 0 0.2 0.2 {}
+T {(0.38 mV/K) trims the intercept's drift (the chain's gain and the rectifier's knee: design} 2120 504 0 0 0.2 0.2 {}
+T {review R24) now that the slope holds, with the shunt below keeping the sink saturated.} 2120 526 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 520 0 0 {name=Mpa l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 550 0 0 {name=l_Mpa_D sig_type=std_logic lab=fa}
 C {lab_pin.sym} 2880 520 0 1 {name=l_Mpa_G sig_type=std_logic lab=fa}
@@ -104,13 +105,15 @@ C {lab_pin.sym} 1120 780 0 0 {name=l_Msk_B sig_type=std_logic lab=vss}
 T {1 uA sink from vbn, sets the replica's current: one bias unit (w=1u l=8u, the bias} 1220 720 0 0 0.2 0.2 {}
 T {cell's unit), the same finger as the follower's tail, so the replica sits at the follower's} 1220 742 0 0 0.2 0.2 {}
 T {density at every corner.} 1220 764 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=Msh l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 780 0 0 {name=Msh l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 750 0 0 {name=l_Msh_D sig_type=std_logic lab=flr}
 C {lab_pin.sym} 1980 780 0 1 {name=l_Msh_G sig_type=std_logic lab=fx}
 C {lab_pin.sym} 2020 810 0 0 {name=l_Msh_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 780 0 0 {name=l_Msh_B sig_type=std_logic lab=vss}
-T {shunt: carries Io + dI (1 to ~8.5 uA) from flr to vss; w=4u l=1u keeps its gate} 2120 720 0 0 0.2 0.2 {}
-T {(fx) near 0.3-0.4 V so the sink XMsk stays saturated.} 2120 742 0 0 0.2 0.2 {}
+T {shunt: carries Io + dI (1 to ~8.5 uA) from flr to vss; w=2u l=2u keeps its gate (fx) at 0.22 V or} 2120 720 0 0 0.2 0.2 {}
+T {more at ff, 105 C, so the sink XMsk stays saturated (at w=4u l=1u fx fell to 0.145 V there: the} 2120 742 0 0 0.2 0.2 {}
+T {lift's current fell 20% short of PTAT and the reading drifted 3 dB at ff), and itself saturated at} 2120 764 0 0 0.2 0.2 {}
+T {12 uA (at w=1u l=4u it was not, and the floor loop's margin fell to 44 deg at tt).} 2120 786 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 780 0 0 {name=Cc model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 750 0 0 {name=l_Cc_c0 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 2900 810 0 0 {name=l_Cc_c1 sig_type=std_logic lab=flr}

@@ -6,9 +6,9 @@ Vss vss 0 0
 Ven en 0 {vdd}
 Vosf os_fast 0 0
 Xib ibias en vdd ibias_ptat
-Xbias vdd vss ibias en vbn vbp vcm pd bias
+Xbias vdd vss ibias en vbn vbp vbr vcm pd bias
 Xos vdd vss o4p o4n o1p o1n vbn vbp os_fast en os_loop
-Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn en lim_core
+Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
 Visum isum 0 {vdd-0.45}
 Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p

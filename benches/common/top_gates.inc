@@ -1,8 +1,6 @@
 * The SPICE levels above the leaf cells, as top.inc, with the sequencer at gate level (the
 * flow's routed netlist on the kit's transistors) in place of its d_cosim view.
 .include ../../spice/lim_core.spice
-* the zero-input replica rectifier outside the drawn core (lim_rect is no longer a listed cell)
-.include ../../build/xschem/lim_rect.spice
 .include ../../spice/wake_seq_gates.spice
 * the top level with each block's vdd on a 0 V source of its own (scripts/split_supply.py,
 * run by make netlist), for the power-down current's breakdown by block

@@ -1,0 +1,27 @@
+* The reading's transient: a wake, then six decade-half levels with the input's noise; the deck
+* sets .param ofsv (V in series with inp) first. As conform_body.inc, with the levels the
+* reading is judged at (the held reading, design review R22).
+.include block.inc
+.include noise_in.inc
+Ven en_drv 0 PWL(0 0 1u 0 1.001u {vdd})
+Vslow slow 0 0
+* level k from 30 us + (k-1)*10 us, 100 uV * 10^(k/2) rms, k = 0..5 (100 uV to 31.6 mV), the last
+* one 32 mV itself; steps fall on zero crossings of the tone
+Bamp amp 0 V = 1.41421*min(100e-6*pow(10, max(0, floor((time-30e-6)/10e-6)+1)/2), 32e-3)
+Vofs ofs nz {ofsv}
+.control
+set num_threads=1
+* the noise level from a .noise run of this netlist at this corner (R10)
+shell python3 $ROOT/scripts/noise_src.py --length 90e-6
+load nz_level.raw
+echo "vn_in_nv = $&vn_in_nv"
+set nz_sigma = "$&nz_sigma"
+alter Vnzlev dc = $nz_sigma
+save v(nz) v(rssi) v(amp) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+tran 5n 80u 0 10n
+linearize
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata reading.txt v(nz) v(rssi) v(amp) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+.endc

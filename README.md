@@ -8,8 +8,10 @@ an RSSI current-to-voltage stage with fast and slow filters, a source-follower b
 an 8 MHz SystemVerilog wake-up sequencer (run inside ngspice through d_cosim).
 
 The whole block is built as transistors and closed at the four corners with the input's
-noise, mismatch and driver offset; the core (the five stages and six rectifiers) is drawn
-and every whole-block figure is simulated on its extracted netlist. A real-number
+noise, mismatch and driver offset; every cell is drawn (the core of five stages and six
+rectifiers, and the seven leaf cells around it) and every whole-block figure is simulated on
+their extracted netlists. Beyond the specification's rows, the RSSI reading is held against
+one nominal line over temperature (the rectifiers' tails on a V_BE/R line mixed with PTAT/R). A real-number
 SystemVerilog model of the chain and RSSI takes its parameters from block benches at each
 corner; the sequencer has its own self-checking bench and reset test, and is placed and
 routed by the kit's OpenROAD flow, whose gate-level netlist is in the power-down current.
@@ -22,7 +24,7 @@ stands in `signoff/pending`, which CI prints.
         ibias (10 uA at 27 C, PTAT/R)   en   slow   clk (8 MHz)
                |                         |     |      |
             [bias] ---- vcm             [wake_seq: SV in d_cosim]--> rssi_valid
-               | vbn, vbp, pd            | rf_short | os_fast | slow_q   ^ lim, far
+               | vbn, vbp, vbr, pd       | rf_short | os_fast | slow_q   ^ lim, far
   inp/inn -+-[st1]-+-[st2]-+-[st3]-+-[st4]-+-[st5]-+--> outp/outn    |
  (1 kOhm)  |       |       |       |   +---|-------|---[lim_det]-----+
          [r0]    [r1]    [r2]    [r3]    [r4]    [r5]    six full-wave rectifiers
@@ -34,8 +36,8 @@ stands in `signoff/pending`, which CI prints.
 
 | cell | kind | file |
 |---|---|---|
-| lim_stage, lim_rect, os_loop, rssi_iv, sfbuf, bias, lim_det, seq_pwr | xschem leaf cells | `xschem/*.sch` (netlisted by `make netlist` to `build/xschem/`) |
-| os_loop, sfbuf, lim_det, seq_pwr | drawn leaf cells | `layout/<cell>.tcl` (Magic, drawn by `layout/cell_layout.sh`), each with `signoff/<cell>.toml` |
+| lim_stage, lim_rect, os_loop, rssi_iv, sfbuf, bias, lim_det, seq_pwr, lim_rep | xschem leaf cells | `xschem/*.sch` (netlisted by `make netlist` to `build/xschem/`) |
+| os_loop, sfbuf, lim_det, seq_pwr, lim_rep, bias, rssi_iv | drawn leaf cells | `layout/<cell>.tcl` (Magic, drawn by `layout/cell_layout.sh`), each with `signoff/<cell>.toml` |
 | lim_core (st1..st5, r0..r5) | SPICE, and drawn | `spice/lim_core.spice`; the layout script `layout/lim_core.tcl` (Magic) |
 | atrelo (top level) | SPICE | `spice/atrelo.spice` |
 | wake_seq | SystemVerilog | `rtl/wake_seq.sv`; its simulation view `spice/wake_seq_cosim.spice` |
@@ -48,8 +50,9 @@ rail); slow (0 = fast RSSI filter); clk (8 MHz); rssi_valid.
 ![lim_core, the drawn core](doc/lim_core_layout.png)
 
 The other drawn cells: [os_loop](doc/os_loop_layout.png) (197 x 417 um), [sfbuf](doc/sfbuf_layout.png)
-(25 x 25 um), [lim_det](doc/lim_det_layout.png) (76 x 39 um), [seq_pwr](doc/seq_pwr_layout.png) (143 x 90 um).
-bias, rssi_iv and the zero-input replica rectifier are not drawn yet (`signoff/pending`).
+(25 x 25 um), [lim_det](doc/lim_det_layout.png) (76 x 39 um), [seq_pwr](doc/seq_pwr_layout.png) (143 x 90 um),
+[lim_rep](doc/lim_rep_layout.png) (the zero-input replica rectifier, 33 x 20 um), [bias](doc/bias_layout.png)
+(101 x 112 um) and [rssi_iv](doc/rssi_iv_layout.png) (567 x 89 um, to be folded for the macro).
 
 ## Set-up and use
 
@@ -67,6 +70,7 @@ make test                            # the tests: both sign-off configurations, 
 | `make wake SPEED=fast` | enable edge to a valid RSSI (fast mode, 1 mV rms), at each of the four corners |
 | `make core-layout` | Magic draws lim_core (`layout/lim_core.tcl`), then the kit's KLayout DRC, LVS (Magic and netgen), capacitance extraction and the chain gain on the extracted netlist at the four corners, each figure printed with its view (`signoff/lim_core.toml`) |
 | `make mismatch` | 30 fixed-seed mismatch samples of the conformance run at tt (outside CI), and the spread of the error and slope |
+| `make mismatch-reading` | 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI), and the spread of its distance from the nominal line |
 | `make test` | netlists, the sequencer's model, every drawn cell and the core's extraction, the flow, then `signoff run` of `signoff/lim_core.toml`, each drawn cell's configuration and `signoff/atrelo.toml`, with each run's time |
 | `make netlist`, `make rtl`, `make draw` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); every drawn cell's GDS, the core's extracted netlist and the cells' pictures |
 | `make layout` | every drawn cell, then its DRC (the kit's KLayout deck), LVS (Magic and netgen) and capacitance extraction by signoff, one verdict line a cell |
@@ -88,6 +92,14 @@ numpy and matplotlib.
 - Bias: every tail and source is made of equal unit fingers of the bias diode (NMOS w=1u
   l=8u at 1 uA; PMOS w=1u l=2u at 1 uA), from `ibias` (PTAT/R). The kit's lv MOS gives a
   current per um that depends on finger width (see Design failures).
+- The rectifiers' line vbr (the held reading): the six rectifiers and the replica take their
+  tails from a diode fed with V_BE/R (the kit's pnpMPA, an NMOS-input OTA forcing V_BE onto a
+  2000 um rppd) plus a PTAT/R sink of about half a unit at the same node, about 0.6 and 0.5 uA
+  at 27 C, copied 12:7 into two units: near 1 uA a unit, falling slightly with T, so the slope
+  holds where PTAT/R tails made it rise with T. The diode's drain is held at vcm less a
+  rectifier unit's V_GS (a follower closes it), so it sees the tails' V_DS at every supply:
+  their DIBL had moved the slope by +-2.4% from 1.08 to 1.32 V. `ibias` stays the one bias
+  input; the new branches draw 4.8 uA at tt (a schematic operating point).
 - The chain: R_L = 20.6 kOhm (the input pair's own output resistance took 2 dB off each
   stage at the budgeted 12.5 kOhm); input pair w=32u l=0.8u a side (W*L 25.6 um2: a third
   less gate load on the previous stage than 40u/1u, for the chain's bandwidth).
@@ -98,10 +110,11 @@ numpy and matplotlib.
   of 208 kOhm, 34 pF floating; os_fast shorts 15 of the 16 (the sped-up loop as before, 208 kOhm
   a side). With 12 segments f_hp was 245 kHz at ff, 1.32 V, -40 C; with 16 it stays under the
   project's 200 kHz there.
-- RSSI: the slope rises with temperature (2.95 to 5.10 mV/dB over the corners in the CI run
-  below); R_iv returns to a regulated floor (a replica of the follower's V_GS plus 75 mV).
-  C_slow is parked on the floor through a long switch (w=0.5u l=10u) while in fast mode,
-  which keeps the floor loop's margin at 65 degrees or more.
+- RSSI: R_iv returns to a regulated floor (a replica of the follower's V_GS plus a PTAT lift
+  of 94 mV at 27 C, whose rise with T trims the intercept's drift). The floor's shunt is w=2u
+  l=2u so that the lift's sink stays saturated at ff, 105 C. The isum mirror is 192u/4u a side
+  (L 4u for the slope's supply sensitivity). C_slow is parked on the floor through a long
+  switch (w=0.5u l=10u) while in fast mode.
 - Power-down: with en low every node is held at a rail by a small switch (the tails and
   diode nodes at vdd, the floor, the pedestal, the ibias pin and the rssi pin at vss), so
   the operating point converges on its own and the wake starts from the real sleep state;
@@ -118,9 +131,11 @@ numpy and matplotlib.
   block's vdd, `scripts/split_supply.py`); sfbuf's follower has a PMOS header off in power-down
   (its 20 um at V_GS = 0 leaked 0.44 uA at ff_hot); the core's tails are the largest share.
 - Extracted view: the block's configuration simulates every drawn cell's capacitance
-  extraction with its junction areas, the drawn core with each set of parallel identical fingers merged into one instance with `m`
-  (`layout/merge_parallel.py`, an exact rewrite: 321 fingers into 73 instances, dummies
-  dropped), which runs the whole-block transients in about a third of the time.
+  extraction with its junction areas, the core, sfbuf, lim_det, bias and rssi_iv with each set
+  of parallel identical fingers merged into one instance with `m` (`layout/merge_parallel.py`,
+  an exact rewrite: 321 fingers of the core into 73 instances, dummies dropped), which runs the
+  whole-block transients in about a third of the time. The stab bench opens the floor loop in
+  a copy of rssi_iv's merged extraction (`build/layout/rssi_iv_brk.spice`, made by `make draw`).
 - Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`).
 
 ## Results

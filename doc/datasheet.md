@@ -15,9 +15,9 @@ channel assessment after wake-up and for averaged link-quality readings.
   and shorts the RSSI filter after enable, then raises rssi_valid.
 - Power-down with every node held at a rail.
 
-Every figure below names its view: **transistors** (the whole block with the drawn cells
-`lim_core`, `os_loop`, `sfbuf`, `lim_det` and `seq_pwr` as their extracted layouts and `bias`,
-`rssi_iv` and the replica rectifier as schematics, the sequencer's RTL in ngspice through
+Every figure below names its view: **transistors** (the whole block with every cell as its
+extracted layout: `lim_core`, `os_loop`, `sfbuf`, `lim_det`, `seq_pwr`, `lim_rep` (the
+zero-input replica rectifier), `bias` and `rssi_iv`; the sequencer's RTL in ngspice through
 d_cosim), **schematic** (a block bench on schematic cells alone), **extracted** (a drawn cell
 alone), **model** (the real-number SystemVerilog model), **RTL**
 (the sequencer in Icarus) or **gates** (the sequencer routed by the kit's OpenROAD flow). The
@@ -185,21 +185,46 @@ The drawn core, lim_core (357 x 95.5 um; `make core-layout`):
 The other drawn cells (`make layout`: each DRC clean and LVS matched in its own configuration,
 `signoff/<cell>.toml`): os_loop (197 x 417 um; its R strings interleaved segment by segment,
 the four MIM units as one 2 x 2 array, the aux pair between its tails),
-sfbuf (25 x 25 um), lim_det (76 x 39 um) and seq_pwr (143 x 90 um, the header beside the
-vdd_seq strap):
+sfbuf (25 x 25 um), lim_det (76 x 39 um), seq_pwr (143 x 90 um, the header beside the
+vdd_seq strap), lim_rep (33 x 20 um, the replica drawn as the core's rectifiers), bias
+(101 x 112 um: the unit fingers in one array with the reference diode in its centre and
+dummies at the ends, the pnp's eight emitters and R beside them, the output and its copy
+interdigitated) and rssi_iv (567 x 89 um: the isum mirror's halves interdigitated, the
+pedestal mirrors common-centroid with dummies, the resistors in equal folded segments,
+C_slow's switch by its plate):
 
 ![os_loop](os_loop_layout.png)
 ![sfbuf](sfbuf_layout.png)
 ![lim_det](lim_det_layout.png)
 ![seq_pwr](seq_pwr_layout.png)
+![lim_rep](lim_rep_layout.png)
+![bias](bias_layout.png)
+![rssi_iv](rssi_iv_layout.png)
+
+## The reading
+
+A node compares the RSSI with one threshold for channel assessment, so the reading is held
+against one nominal line rather than each corner's own (the rectifiers' tails on a V_BE/R line
+mixed with PTAT/R: the slope no longer grows with T; the floor's PTAT lift trims the
+intercept). The nominal line is the conformance fit at tt, 1.2 V, 27 C:
+
+    rssi = 264.64 mV + 3.9809 mV/dB x (input in dB re 1 mV rms)
+
+(`scripts/nominal_line.py`; fast mode, 2 pF || 100 kOhm on the pin). READING_FIGURES
+
+![reading against the nominal line](ds_reading.png)
+
+One-point calibration: with the input at a known level (1 mV rms, say) at 27 C, store
+(rssi - nominal)/3.9809 mV/dB as an offset in dB and subtract it from every later reading.
 
 ## Using atrelo
 
 - Drive inp/inn from a stage whose common-mode feedback refers to vcm. The offset loop
   cancels up to about 10 mV of driver offset at ss_cold, the corner with the least range
   (project row offset_range).
-- The RSSI slope is proportional to absolute temperature (I0 · R_iv with a PTAT/R bias):
-  read it per corner from the table (fitted slope) or calibrate at one temperature.
+- The RSSI reads against one nominal line (next section) with no trim at the typical
+  process over temperature and supply; a platform that needs the process corners too stores
+  one offset in dB, taken at one level at 27 C, and subtracts it.
 - Read the RSSI only while rssi_valid is high. After a strong signal the sequencer may
   drop rssi_valid for a rerun of the speed-ups (about 14 us).
 

@@ -247,6 +247,47 @@ V1.c1 and TV1.d; the thick-oxide ties broke NW.e1; two stubs at the delay PMOS l
 Fix: each device's drain kept; the strap the full cell width; 0.32 um pads, 0.42 um of
 TopMetal1; ties moved in and the well enlarged; stubs the contact column's width.
 
+**rssi_iv, first draw.** The kit's DRC (layout/cell_layout.sh rssi_iv check) found M1.b at
+each inverter: the gate strap began 0.15 um above the centre of the kit's 0.51 um gate pad,
+0.14 um from the contact columns of the l=0.13u devices. Also M3.b, R_iv's jogged end 0.1 um
+from Rs's end, and V1.b, a tie-strip via 0.16 um from a dummy's gate via on the same line.
+Fix: the strap ends at the pad's centre; Rs's end leaves 1 um right of both strings; the
+strip's vias keep clear of the line's other vias.
+
+**rssi_iv: R_f bypassed by its own wiring.** The first extraction coupled niv and vfil by
+23 fF (adjacent channel tracks over about 150 um), a path around R_f (1 MOhm) of about 3% of
+C_fast, and vfil carried 51 fF of wiring, with C_f drawn at the far end from R_f and the
+switches. Fix: a vss track between niv and vfil, and C_f, C_c and C_iv over the switches:
+3.0 fF across R_f and 41 fF on vfil (pex of the check run, 2026-12-24 00:47 UTC).
+
+**rssi_iv: the L=4u isum mirror in the first floorplan.** With XMs1/XMs2 at w=192u l=4u ng=48
+the mirror's row grew from 117 to 421 um. Drawn in the first floorplan (resistors and plates
+placed from the left edge), the cell was 567 x 126 um and C_slow's last unit, C_f and C_iv sat
+about 300 um left of the switches and the NMOS row they join, so vfil would have run the
+band's width (seen in the drawn picture; that drawing was not checked). Fix: the resistors
+placed leftwards from the NMOS links (R_f in 10 segments, Rs in 2), the plates in one row as
+tall as C_iv ending at the right edge (C_iv, C_slow as five 69.41 x 36.5 um units, C_f, C_c):
+567 x 89 um, C_slow's top plate down 1 um from its PMOS switch, 34 fF on vfil and 2.2 fF
+across R_f (pex of the check run, 2026-12-24 01:11 UTC).
+
+**bias: the pnp drawn as one kit device.** Drawn alone first as the kit's pnpMPA with nx=8
+(eight emitters in one base), it was extracted by Magic as one pnpMPA of a single emitter
+(a=10p), so LVS read area 10 against the schematic's 80 (a=10p, m=8). Fix: eight single-emitter
+devices, 2 x 4, each base ring tied to its collector ring on Metal1 and the emitters joined on
+Metal2; signoff merges them in parallel to area 80, and the schematic stays as it was.
+
+**bias, first check.** The kit's DRC (the first layout/cell_layout.sh bias check) found LU.a,
+P+ in the n-well more than 20 um from a tie, in the PMOS row and the Mg/Mgc grid, tied only at
+their ends; and M3.b, the NMOS row's first substrate tie rising 0.5 um from the load string's
+vss riser. Fix: ties between the PMOS row's devices and a tie strip over the grid; the first
+tie joined to the array's spine on Metal1.
+
+**bias, redrawn for the vbr diode's follower: an empty device.** The vbr diode Mdr, moved to a
+row with its gates up, was asked of the kit's Magic procedure with the same parameters as the
+array's unit row (w=1u l=8u, two fingers, gate contacts on top); the procedure made no second
+cell ('Can't place a cell on an exact copy of itself'), returned no name, and the script stopped
+at its first placement. Fix: Mdr is placed from the array's own unit cell.
+
 **Benches probed devices inside a drawn cell.** rssi_dc read the follower's and its tail's Vdsat
 and stab the aux pair's, its return's and its tail's by device name, which the extracted cells
 do not keep. Fix: each bench holds a kit device of the same size at the same node voltages
@@ -336,3 +377,37 @@ extraction (the merge saved only 6 of 22 MOS there); sfbuf and lim_det keep thei
 rose; the first post script took the missing reading as 1 dB and interpolated to 12 mV. Fix: a
 wake with no reading counts as past 1 dB, and the range ends at the last offset within it (10 mV).
 
+
+## The held reading
+
+**A V_BE/R source would not fit under 1.08 V with a follower.** The pnp's V_BE is 0.76 V at
+-40 C (8 emitters of 2u x 5u at 0.5 uA); an NMOS follower's or a mirror's V_GS on top of it
+(0.4 to 0.5 V at ss, -40 C) passes the supply. Fix: an NMOS-input OTA forces V_BE onto R (its
+inputs sit at V_BE, its output drives a PMOS gate near vdd), with a Miller capacitor across the
+output device (scratch operating points at the four corners and at tt, -40 and 105 C).
+
+**The slope moved with the supply by +-2.4%.** At tt, 27 C the six-level slope read 4.069,
+4.173 and 4.267 mV/dB at 1.08, 1.2 and 1.32 V (scratch transients of the chain, replica, offset
+loop, rssi_iv and sfbuf, no noise). Cause: the rectifiers' tails sit at V_DS = the chain's common
+mode less a V_GS, which follows vdd, while their diode sits at V_DS = V_GS; a 1u x 8u unit gives
+1.6% more current per 0.1 V (DC sweep at tt), and the isum mirror's output (L 2u) added its own.
+Fix: the vbr diode's drain held at vcm less a rectifier unit's V_GS (Mx, with the follower Mf
+closing the diode), and the isum mirror at L 4u: -0.7% and +0.6% at 1.08 and 1.32 V.
+
+**A PTAT sink mixed by units could not give 43% of the current.** The mix of V_BE/R and PTAT/R
+that holds the slope came out near 57:43; in whole bias units it is 1:1 or 2:1. Fix: the PTAT
+part sinks at the V_BE/R node (Mps), so the output device carries V_BE/R plus it and R's length
+sets the ratio; the copy is 12 of the output's 7 fingers.
+
+**The reading drifted 3.5 dB at ff from 27 to 105 C, not at tt or ss.** reading_cal at ff_hot
+on the schematic cells (2026-12-24 01:15 UTC): 3.54 dB after the 27 C offset, 1.86 dB at ss_hot.
+Cause: the floor's lift did not rise at ff, 105 C (0.105 to 0.103 V from 27 to 105 C, where it
+should rise by a quarter): its sink XMsk sat at V_DS = 0.145 V, the shunt's V_GS, about 4 U_T
+there, and lost 20% of its current. Fix: the shunt at w=2u l=2u (its V_GS 0.22 V at ff, 105 C
+and still saturated at 12 uA; at w=1u l=4u it left saturation at 12 uA and the floor loop's margin
+fell to 44 deg at tt).
+
+**The rssi_dc bench read 1.3 mA.** The replica PMOS that stands in for the drawn isum mirror
+(for its Vdsat) had its gate on xdut.isum, which is a port and has no such name inside the cell:
+the gate sat at 0 V and the device conducted fully from vdd. Fix: its gate on isum, and the
+replica on its own supply, out of idd_blocks_ua.
