@@ -14,7 +14,7 @@ Vofs ofs 0 {ofsv}
 .control
 set num_threads=1
 save v(rssi) v(rssi_valid) v(slow) v(xdut.os_fast) v(xdut.slow_q) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
-tran 5n 80u 0 10n
+tran 5n 100u 0 10n
 linearize
 set wr_singlescale
 set wr_vecnames

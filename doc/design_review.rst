@@ -288,7 +288,7 @@ the tree's present figures are in the datasheet.
        ``reading_supply``), ``reading_cal`` (ss_hot and ff_hot processes and supplies, one
        27 C point taken out: ``reading_cal``), ``conform``'s slope at the four corners
        (``slope_held``), CI
-     - RESULT_R22
+     - tt met, ss and ff in part (the clean-clone CI run of commit dee0da0, 2026-12-24 from 02:39 UTC): reading 0.76, 0.46 and 1.37 dB at -40, 27 and 105 C, 0.62 and 0.71 dB at 1.08 and 1.32 V; after one 27 C point 1.13 dB at ss_hot's process and supply, 1.80 dB at ff_hot's (pending ``reading_cal``); slope 3.981, 3.929, 3.936 and 3.811 mV/dB at tt, ss_hot, ss_cold and ff_hot, ff_hot 4.3% under the nominal (pending ``slope_held``); untrimmed over the four corners -2.94 to +2.07 dB (was -17.4 to +15.2)
    * - R23 a gain held up at hot has no headroom at ss_hot
      - ss, 1.08 V, 105 C: 15% more tail current drops the stages' output common mode into the
        tails' and replica's headroom
@@ -297,7 +297,7 @@ the tree's present figures are in the datasheet.
        dB instead, and the intercept is trimmed in rssi_iv
      - ``rssi_dc`` (``rssi_top_margin``), ``conform`` (``rssi_conformance``, ``limiting``) and
        ``chain_ac`` (``chain_gain``) at ss_hot, CI
-     - RESULT_R23
+     - met (the same run): least top margin 0.112 V at ss_hot (rssi_dc), chain gain 73.1 dB and conformance 0.74 dB at ss_hot; the stages' bias unchanged
    * - R24 the RSSI's zero is PTAT and the knee moves
      - the lift (1 uA PTAT/R through 75 kOhm) and the rectifier's knee moved the intercept
        +-1.85 dB at tt
@@ -310,14 +310,14 @@ the tree's present figures are in the datasheet.
      - ``reading`` and ``reading_cal`` (the 27 C offset taken out at ss and ff), CI; the
        shunt's operating points at the four corners (a scratch op of rssi_dc's netlist,
        2026-12-24 01:25 UTC)
-     - RESULT_R24
+     - met at tt and ss (the same run: the readings above); at ff, 105 C the intercept holds (+0.91 dB at 100 uV after the 27 C point) and the slope falls (R22); the shunt's gate 0.22 V at ff, 105 C and it 16 mV inside saturation at 12 uA there (scratch op)
    * - R25 a V_GS as the CTAT term spreads the slope +-9% with process
      - a zero-TC mix of V_GS/R and PTAT/R moves the detector's current +9.1 / -8.5% at ss and ff
      - serious
      - V_BE of the kit's pnpMPA (8 emitters of 2u x 5u) over rppd: the slope's I x R_iv a ratio
        of resistors; the OTA's pair 4u/4u (sigma(Vos) about 0.2% of V_BE)
      - ``slope_held`` at the four corners; ``vbr_current`` on the drawn bias (signoff/bias.toml)
-     - RESULT_R25
+     - met with process at 27 C, not with temperature at ff: slope_held as in R22 (ss_hot -1.3%, ss_cold -1.1%, ff_hot -4.3%); the drawn bias's vbr unit current 1.013, 0.916, 0.977 and 1.042 uA at tt, ss_hot, ss_cold and ff_hot (signoff/bias.toml in the same run)
    * - R26 the budgets have little room
      - a 36 uA replica stage or a leaky long branch would pass 300 uA or the power-down margin
      - serious
@@ -328,14 +328,14 @@ the tree's present figures are in the datasheet.
        its breakdown by block (bias and the replica each a line)
      - ``idd`` with ``logic_current`` (goal ``supply_with_logic_ua``, at most 290 uA), ``ipd``
        (``powerdown_current``, goal ``powerdown_goal_ua`` 1.6 uA), CI
-     - RESULT_R26
+     - met (the same run): supply_current 269.6 uA, with the logic's 19.4 uA 289.0 uA against 290 (goal met by 1.0 uA); powerdown_current 1.507 uA at ff_hot (goal 1.6 met); its breakdown by block: bias 140.9 nA (was 100.5), rssi_iv 121.0, replica 22.5, core 1135.5 nA
    * - R27 a replica gain servo would put one pair's offset on all five stages
      - a replica's sigma(Vos) common to the five stages: about 2.3 dB sigma of chain gain
      - serious
      - no servo on the chain; the two new local loops (the V_BE/R OTA loop and the vbr
        diode's follower) are bias loops, checked for settling and ringing
      - ``bias_settle`` (``vbr_settle``, ``vbr_ring``, ``vbr_ring_diode``), four corners, CI
-     - RESULT_R27
+     - met (the same run): the tails' current within 0.2% 8.3 to 9.0 us after en (limit 10 us; overshoot 31 to 56% at start-up), 0.035% or less of ringing 6 to 10 us after a 2% step into either loop; the floor loop's margin 51.5 deg or more, the offset loop's 74.6 or more (stab)
 
 Crossings
 ---------

@@ -38,7 +38,7 @@ VIEW = {
     "rssi_dc": "extracted rssi_iv, sfbuf and bias",
     "stab": "extracted cells; the floor loop opened in a copy of rssi_iv's extraction",
     "bias_settle": "extracted bias",
-    "model": "model against transistors (extracted cells)",
+    "model": "model against transistors (extracted cells; one rectifier's DC law from lim_rect's schematic)",
     "model.range_1db_db": "model",
     "model.err_db_model": "model",
     "seq": "RTL in Icarus",

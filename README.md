@@ -140,93 +140,66 @@ numpy and matplotlib.
 
 ## Results
 
-Run: the clean-clone CI run of commit 3dec021, 2026-12-23 19:25 to 20:34 UTC (`bash .ci/run`
-with an empty HOME and the shared documents beside the clone, which runs `make test`): every
-configuration SIGNOFF PASS (signoff/lim_core.toml, signoff/sfbuf.toml, signoff/lim_det.toml,
-signoff/os_loop.toml, signoff/seq_pwr.toml and signoff/atrelo.toml: 49 of 49 rows, the goal
-and the three planted faults), lock compared. Whole-block figures are on transistors with
-the drawn cells (lim_core, os_loop, sfbuf, lim_det, seq_pwr) extracted and bias, rssi_iv and
-the replica rectifier as schematics; the model's are the real-number model against its own
-transistor run; the logic's are the RTL in Icarus and the routed gates (logic_current:
-OpenROAD's power report). Every row, with its view, is in the datasheet
-([doc/datasheet.md](doc/datasheet.md)); the specification's rows and the ones this round
-added or moved:
+Run: the clean-clone CI run of commit dee0da0, 2026-12-24 02:39 to 04:35 UTC (`bash .ci/run`
+with an empty HOME and the shared documents beside the clone, which runs `make test`). Every
+cell's configuration SIGNOFF PASS (lim_core, sfbuf, lim_det, os_loop, seq_pwr, lim_rep, bias,
+rssi_iv); signoff/atrelo.toml ended SIGNOFF FAIL: 51 of 56 rows passed, both goals, 3 of 4
+faults. Of the five rows that did not pass, slope_held and reading_cal are in
+`signoff/pending` (with their records), and the mode bench's three rows gave no value (its
+post script found the RSSI still moving 0.40 mV over the bench's last 10 us, against a tenth
+of the 1 dB band, 0.38 mV): the bench now runs 100 us in place of 80 us, and so run alone at
+tt (signoff sim, 2026-12-24 04:40 to 04:54 UTC) its three rows are met (0 us, 125 ns, 0.14 mV); the model_bias_diode
+fault is a listed miss in `signoff/pending`. That CI run was not repeated on the commits after
+it (the mode bench's length, the fault on the reading row taken out of CI, docs): the session
+had no time left for another run of about 110 minutes. Whole-block figures are on transistors
+with every cell extracted; the model's are the real-number model against its own transistor
+run; the logic's are the RTL in Icarus and the routed gates. Every row, with its view, is in
+the datasheet ([doc/datasheet.md](doc/datasheet.md)); the specification's rows and the held
+reading's:
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | chain_gain | >= 55 dB | 76.7 | 73.1 | 80.7 | 72.1 |
-| rssi_conformance | <= 2 dB | 0.545 | 0.722 | 0.648 | 0.91 |
+| rssi_conformance | <= 2 dB | 0.542 | 0.741 | 0.647 | 0.964 |
 | wake_time | <= 20 us | 14.5 | 14.8 | 14.9 | 14.4 |
-| slow_ripple | <= 0.3 dB | 0.0846 | 0.181 | 0.121 | 0.0991 |
+| slow_ripple | <= 0.3 dB | 0.0713 | 0.235 | 0.0615 | 0.123 |
 | input_noise | <= 15 nV/rtHz |  | 11.9 |  |  |
-| supply_current | <= 300 uA | 265 |  |  |  |
-| powerdown_current | <= 2 uA |  |  |  | 1.46 |
-| model_slope | <= 5 % | 0.117 | 0.62 | 0.357 | 0.062 |
-| model_range (stretch) | >= 60 dB | 76 | 73 | 68 | 70 |
-| chain_bandwidth (stretch) | >= 5 MHz | 7.71 | 8.43 | 5.56 | 9.84 |
-| offset_hp | <= 200 kHz | 99.4 | 59.4 | 119 | 80.7 |
-| offset_hp_cold | <= 200 kHz | 140 (1.32 V, -40 C) |  |  | 163 (1.32 V, -40 C) |
-| logic_current | <= 25 uA | 19.4 |  |  |  |
-| offset_range | >= 7.4 mV |  |  | 10 |  |
-| mode_valid_first | >= 125 ns | 125 |  |  |  |
-| seq_bench | 0 | 0 |  |  |  |
-| seq_reset | 0 | 0 |  |  |  |
-| flow_violations | 0 | 0 |  |  |  |
-| flow_setup_slack | >= 0 ns | 37.2 |  |  |  |
-| flow_hold_slack | >= 0 ns | 0.11 |  |  |  |
+| supply_current | <= 300 uA | 269.6 |  |  |  |
+| powerdown_current | <= 2 uA |  |  |  | 1.51 |
+| model_slope | <= 5 % | 0.041 | 0.95 | 0.132 | 0.047 |
+| model_range (stretch) | >= 60 dB | 76 | 72 | 66 | 63 |
+| chain_bandwidth (stretch) | >= 5 MHz | 7.71 | 8.48 | 5.51 | 9.92 |
+| reading | <= 1.5 dB | 0.764 / 0.457 / 1.37 (-40 / 27 / 105 C) |  |  |  |
+| reading_supply | <= 1.5 dB | 0.615 / 0.712 (1.08 / 1.32 V) |  |  |  |
+| reading_cal | <= 1.5 dB |  | 1.13 |  | 1.80 (pending) |
+| slope_held | 3.8615 to 4.1003 mV/dB | 3.98 | 3.93 | 3.94 | 3.81 (pending) |
+| vbr_settle | <= 10 us | 8.33 | 9.04 | 8.49 | 9.03 |
+| floor_loop_margin | >= 45 deg | 51.5 | 54.6 | 52.9 | 57.7 |
+| rssi_top_margin | >= 0 V | 0.243 | 0.112 | 0.127 | 0.169 |
 
-supply_current with the logic's current (the goal supply_with_logic_ua, at most 290 uA):
-284.0 uA at tt. powerdown_current by block at ff_hot (ipd, nA): core 1135.5, rssi_iv 117.6,
-bias 100.5, os_loop 48.0, lim_det 27.4, replica 22.5, seq_pwr 9.1, sfbuf 2.4.
+supply_current with the logic's current (goal supply_with_logic_ua, at most 290 uA): 289.0 uA
+at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA); by block (ipd, nA): core 1135.5,
+bias 140.9, rssi_iv 121.0, os_loop 48.0, lim_det 27.4, replica 22.5, seq_pwr 9.1, sfbuf 2.4.
+Untrimmed, the reading holds within -2.94 to +2.07 dB of the nominal line over the four
+corners' processes and supplies from -40 to 105 C (reading_cal's raw readings and reading's),
+where the PTAT/R tails gave -17.4 to +15.2 dB.
 
-CI's wall time: 4,145 s (69 minutes) on 8 cores, over the 60 minutes aimed at (CI's limit is
-120). The CI run before this round took 2,536 s; since then the whole-block transients run
-on four more extracted cells, the offset sweep runs one wake an offset and the clear and mode
-benches run a slope run each; how much each adds was not measured apart. The signoff
-runs took 12, 8, 7, 8 and 10 s for the five cell configurations and 3,988 s for the block's
-(its rows 3,650 s, the faults 337 s). Each bench's runs in the block's configuration, eight
-at a time (from the run folders' file times):
-
-| bench | runs | longest run (min) | all runs (min) |
-|---|---|---|---|
-| conform | 12 | 17.2 | 196.3 |
-| clear | 8 | 11.2 | 79.2 |
-| ripple | 4 | 8.8 | 33.4 |
-| recover | 4 | 5.6 | 19.6 |
-| wake_neg | 4 | 4.5 | 17.5 |
-| model | 4 | 4.7 | 17.3 |
-| conform_offset | 1 | 15.4 | 15.4 |
-| wake | 4 | 3.9 | 15.2 |
-| wake_pos | 4 | 3.4 | 13.4 |
-| mode | 1 | 6.6 | 6.6 |
-| ipd | 1 | 5.4 | 5.4 |
-| noise_check | 4 | 1.4 | 5.4 |
-| typ | 1 | 4.4 | 4.4 |
-| offset_sweep | 1 | 3.7 | 3.7 |
-| idd | 1 | 3.3 | 3.3 |
-| stab | 4 | 0.9 | 3.1 |
-| wake_offset | 1 | 2.9 | 2.9 |
-| opcheck | 4 | 0.4 | 1.3 |
-| seq | 1 | 0.4 | 0.4 |
-| chain_ac | 6 | 0.0 | 0.1 |
-| rssi_dc | 4 | 0.0 | 0.0 |
-| flow | 1 | 0.0 | 0.0 |
-| noise | 1 | 0.0 | 0.0 |
-| logic_power | 1 | 0.0 | 0.0 |
-
-`make mismatch` on 2026-12-23, 06:29 to 07:19 UTC, on the circuits of commit 174c6a3 (since
-then the input pair went from 40u/1u to 32u/0.8u, the offset loop's R strings from 12 to 16
-segments, sfbuf gained its header and four cells were drawn; the 30 samples were not run
-again, and the eight samples of CI's conformance_mismatch row are the present circuits'
-spread; the conformance run with the input's noise, lim_core extracted, tt): over 30 samples the
-conformance error is 0.65 dB on average (sigma 0.069 dB, 0.54 to 0.81 dB), the fitted slope
-3.829 mV/dB (sigma 0.045), the pin at 100 uV 174.0 mV (sigma 8.9 mV).
+CI's wall time: 6,956 s (116 minutes) on 8 cores, against the 60 minutes aimed at and CI's
+limit of 120; a mismatch run of the reading shared the machine for the last 16 minutes of it.
+The cell configurations took 6 to 9 s each and the block's 6,791 s (its rows 5,661 s, the
+faults 1,129 s). Each bench's own time was not measured apart this round; the reading's five
+runs and reading_cal's six are new, and the whole-block transients now run on eight extracted
+cells. The mismatch spread of the reading (`make mismatch-reading`) is not recorded yet.
 
 ## Open items
 
 `signoff/pending` lists everything not met or not built yet, with its reason; CI prints
 it: the routed sequencer running at transistor level (ngspice stops at its clock edges; its
-current comes from OpenROAD's power report meanwhile), and the held RSSI reading with the
-cells it changes first (bias, rssi_iv and the replica rectifier, not drawn yet).
-`doc/design_review.rst` is the design review table (R1 to R21, S1 to S3, the crossings),
+current comes from OpenROAD's power report meanwhile); the slope held within 3% at ff_hot
+(`slope_held`) and the calibrated reading at ff's process and supply (`reading_cal`), each
+with its three recorded attempts and the best figure; and the planted bias fault that the
+model's own conformance no longer catches now that the rectifiers are on vbr (a listed miss;
+the same patch moves the reading 17 to 25 dB off the nominal line in a scratch run). The macro (every cell placed, its LEF and top-level
+LVS) is not built yet: it places the drawn cells, which are now all drawn.
+`doc/design_review.rst` is the design review table (R1 to R27, S1 to S3, the crossings),
 `doc/failures.md` the design failures met and their fixes.

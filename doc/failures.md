@@ -411,3 +411,9 @@ fell to 44 deg at tt).
 (for its Vdsat) had its gate on xdut.isum, which is a port and has no such name inside the cell:
 the gate sat at 0 V and the device conducted fully from vdd. Fix: its gate on isum, and the
 replica on its own supply, out of idd_blocks_ua.
+
+**The mode bench found no final value.** In the clean-clone CI run of commit dee0da0 its post
+script found the RSSI still moving 0.40 mV over the bench's last 10 us, over its 0.38 mV (a
+tenth of the 1 dB band): the block ends in slow mode after a change at 41 us, and with the drawn
+rssi_iv the slow filter had not quite settled by 80 us. Fix: the bench runs 100 us; run alone at
+tt (2026-12-24 04:54 UTC) its rows are met.
