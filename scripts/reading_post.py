@@ -7,7 +7,6 @@ from noise_src import RAW, read_raw, run_dir
 from nominal_line import SLOPE_MV_DB, PIN_1MV_V, LEVEL_ENDS_US, reading_error
 
 
-
 def measure(folder):
     """The six levels' input (V rms) and RSSI (V), the noise source's misfit and the gates' rail
     distance (mV) of a reading run whose files are in folder; fails a run whose noise did not play

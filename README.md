@@ -95,7 +95,7 @@ numpy and matplotlib.
 - The rectifiers' line vbr (the held reading): the six rectifiers and the replica take their
   tails from a diode fed with V_BE/R (the kit's pnpMPA, an NMOS-input OTA forcing V_BE onto a
   2000 um rppd) plus a PTAT/R sink of about half a unit at the same node, about 0.6 and 0.5 uA
-  at 27 C, copied 12:7 into two units: near 1 uA a unit, falling slightly with T, so the slope
+  at 27 C (the schematic operating point at tt, 2026-12-24 02:05 UTC), copied 12:7 into two units: near 1 uA a unit, falling slightly with T, so the slope
   holds where PTAT/R tails made it rise with T. The diode's drain is held at vcm less a
   rectifier unit's V_GS (a follower closes it), so it sees the tails' V_DS at every supply:
   their DIBL had moved the slope by +-2.4% from 1.08 to 1.32 V. `ibias` stays the one bias

@@ -417,3 +417,12 @@ script found the RSSI still moving 0.40 mV over the bench's last 10 us, over its
 tenth of the 1 dB band): the block ends in slow mode after a change at 41 us, and with the drawn
 rssi_iv the slow filter had not quite settled by 80 us. Fix: the bench runs 100 us; run alone at
 tt (2026-12-24 04:54 UTC) its rows are met.
+
+**The planted bias fault stopped reaching the simulation, then stopped being caught.** Planted in
+bias's schematic, it no longer reached the block once bias was drawn (its extraction is
+simulated). Planted in the layout and schematic alike (15 reference fingers for 10, the most the
+drawn array holds), it reached it, but with the rectifiers on vbr the model's own conformance
+read 1.17 to 1.30 dB (scratch model bench at tt, ss_hot and ff_hot, 2026-12-24 02:21 UTC) and the
+CI run of dee0da0 confirmed it uncaught. Kept as a listed miss in signoff/pending; the same patch
+moves the reading 17 to 25 dB off the nominal line.
+
