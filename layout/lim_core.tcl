@@ -34,15 +34,8 @@ drc off
 snap internal
 random seed 1   ;# the kit's device cells get the same names each run
 
-source layout/draw.tcl   ;# the shared drawing helpers (run from the project root)
-
-# ---- the core's own drawing helpers (um) ----
-# an upright Metal3 drop from a Metal2 track at y0 to a Metal4 track at y1
-proc drop {x y0 y1} {
-    vw m3 $x $y0 $y1
-    via 2 $x $y0 0.4
-    via 3 $x $y1 0.4
-}
+source layout/draw.tcl        ;# the shared drawing helpers (run from the project root)
+source layout/rect_draw.tcl   ;# the rectifier's drawing, shared with the replica lim_rep
 
 # ---- the kit's devices ----
 set ndev 0
@@ -73,7 +66,6 @@ set x_vbn [expr {$x_dev + $row_w + 0.6}]
 set x_t3  [expr {$x_vbn + 0.8}]
 
 # the bands every cell carries
-proc track {y x1 x2 w} {rect m4 $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]}
 proc bands {w {pn 1}} {
     global y_vss y_vdd y_vbn y_vbr y_en y_N y_P y_isum
     track $y_vss 0 $w 0.8
@@ -83,46 +75,6 @@ proc bands {w {pn 1}} {
     track $y_en  0 $w 0.4
     track $y_isum 0 $w 0.4
     if {$pn} {track $y_N 0 $w 0.4; track $y_P 0 $w 0.4}
-}
-
-# tail rows: drains to x_drain (M3), gates to the gate line's drop x_g, sources to the vss spine
-proc tail_rows {first n x_drains x_g} {
-    global d_row x_dev row_y0 row_dy x_sp row_nf
-    for {set r 0} {$r < $n} {incr r} {
-        set i [place $d_row t[expr {$first + $r}] $x_dev [expr {$row_y0 + ($first + $r) * $row_dy}]]
-        set xd [lindex $x_drains $r]
-        set yc [ay $i D0]
-        set yg [ay $i G0]
-        hw m2 $yc [ax $i D0] $xd
-        hw m2 $yg [ax $i G0] $x_g
-        via 2 $xd $yc
-        via 2 $x_g $yg
-        for {set f 0} {$f < $row_nf} {incr f} {via 1 [ax $i G$f] $yg}
-        row_contacts $i $yc $x_sp $row_nf
-    }
-}
-
-# power-down PMOS with its own n-well tie on the right: drain strap at y_strap to x_drain,
-# gate to en, source and well to vdd
-proc pd_switch {name x x_drain {y_strap ""}} {
-    global d_pd y_dev y_vdd y_en
-    set i [place $d_pd $name $x $y_dev]
-    set xd [ax $i D]; set yd [ay $i D]
-    set xs [ax $i S]; set xg [ax $i G]; set yg [ay $i G]
-    set xt [expr {$xs + 1.1}]
-    rect nwell $x [expr {$y_dev - 0.2}] [expr {$xt + 0.55}] [expr {$y_dev + 1.4}]
-    rect nsd [expr {$xt - 0.22}] [expr {$yd - 0.47}] [expr {$xt + 0.22}] [expr {$yd + 0.47}]
-    rect nsc [expr {$xt - 0.15}] [expr {$yd - 0.4}] [expr {$xt + 0.15}] [expr {$yd + 0.4}]
-    hw m1 $yd $xs $xt
-    vw m1 $xt $yd $y_vdd
-    stack $xt $y_vdd 1 4
-    if {$y_strap eq ""} {set y_strap $yd} else {vw m2 $xd $yd $y_strap}
-    via 1 $xd $yd
-    hw m2 $y_strap $xd $x_drain
-    via 2 $x_drain $y_strap
-    vw m1 $xg $yg $y_en
-    stack $xg $y_en 1 4
-    return $i
 }
 
 # ================= lim_stage: NMOS pair, rppd loads, tail, power-down =================
@@ -241,100 +193,15 @@ track $y_P [expr {$x_outp - 0.2}] $width 0.4
 set stage_w $width
 
 # ================= lim_rect: two unbalanced pairs of unit NMOS, tails, power-down =================
-# the unit as placed (turned 90: drain up, gate pad on the left), measured once
-load devlib
-place $d_unit uprobe 0 0 90
-set ub [bbox uprobe]
-set u_w [expr {[lindex $ub 2] - [lindex $ub 0]}]
-set u_dy [expr {[ay uprobe D] - [lindex $ub 1]}]
-set u_pitch [expr {$u_w + $u_space}]
-set n_units [expr {2 * $unit_k + 4}]
+# (layout/rect_draw.tcl): the units' row under the chain pair, its gate lines from the input
+# drops (gp to inp, gm to inn), its small drains to isum
+unit_probe
 load lim_rect -silent
-set x_vr [expr {$x_dev + max($row_w, $n_units * $u_pitch) + 0.6}]
-set x_sa [expr {$x_vr + 0.8}]
-set x_sb [expr {$x_vr + 1.6}]
-set x_vd [expr {$x_vr + 2.4}]
-set width [sn [expr {$x_vd + 0.5}]]
-# tails: row A to sa, row B to sb (rtail_nf fingers each), gates on the vbr drop x_vr
-set nr [expr {$rtail_nf / $row_nf}]
-tail_rows 0 $nr [lrepeat $nr $x_sa] $x_vr
-tail_rows $nr $nr [lrepeat $nr $x_sb] $x_vr
-set y_top_row [expr {$row_y0 + (2 * $nr - 1) * $row_dy}]
-pd_switch pda [expr {$x_vr - 4.4}] $x_sa
-pd_switch pdb [expr {$x_vr - 9.0}] $x_sb [expr {$row_y0 - 0.7}]
-# units in one row, one orientation (drain up, gate pad on the left):
-# dummy, BL AL .. AS BS .. AL BL, dummy; A: inp small, inn large; B: the other way
-set order M
-for {set k 0} {$k < $unit_k / 2} {incr k} {append order "LK"}
-append order "ab"
-for {set k 0} {$k < $unit_k / 2} {incr k} {append order "KL"}
-append order M
-# L = BL, K = AL, a = AS, b = BS, M = dummy
-set y_ub [expr {$y_N - 0.8 - 1.3 - $u_dy}]
-set n 0
-set xs_first ""
-foreach t [split $order ""] {
-    set i [place $d_unit u$n [expr {$x_dev + $n * $u_pitch}] $y_ub 90]
-    set xd [ax $i D]; set yd [ay $i D]
-    set ys [ay $i S]; set xg [ax $i G]; set yg [ay $i G]
-    set y_u1 [expr {$yd + 0.7}]; set y_u2 [expr {$yd + 1.3}]
-    set y_sa [expr {$ys - 0.7}]; set y_sb [expr {$ys - 1.3}]
-    set y_gp [expr {$yg + 0.75}]; set y_gm [expr {$yg - 0.75}]
-    if {$t eq "M"} {
-        # dummy: drain, source and gate tied on a Metal1 line beside it
-        set xt [expr {$xd + $unit_w / 2.0 + 0.3}]
-        vw m1 $xt $ys $yd 0.2
-        hw m1 $yd $xd $xt 0.2
-        hw m1 $ys $xd $xt 0.2
-        hw m1 $yg [expr {$xg - 0.08}] $xt 0.2
-        if {$n == 0} {
-            hw m1 $yg $x_sp $xg 0.3
-        } else {
-            hw m1 $yg $xt [expr {$xt + 0.6}] 0.3
-            ptap [expr {$xt + 0.45}] [expr {$yg - 0.8}] [expr {$xt + 0.75}] [expr {$yg + 0.8}]
-        }
-    } else {
-        switch $t {
-            L {set to_d $y_u2; set to_s $y_sb; set to_g $y_gp}
-            K {set to_d $y_u2; set to_s $y_sa; set to_g $y_gm}
-            a {set to_d $y_u1; set to_s $y_sa; set to_g $y_gp}
-            b {set to_d $y_u1; set to_s $y_sb; set to_g $y_gm}
-        }
-        vw m1 $xd $yd $to_d 0.2
-        via 1 $xd $to_d
-        vw m1 $xd $ys $to_s 0.2
-        via 1 $xd $to_s
-        via 1 $xg $to_g
-        if {$xs_first eq ""} {set xs_first $xd}
-        set x_last $xd
-        if {$t eq "a"} {set x_a $xd}
-        if {$t eq "b"} {set x_b $xd}
-    }
-    incr n
-}
-set x_io [expr {($x_a + $x_b) / 2.0}]
-hw m2 $y_u1 $x_a $x_b
-hw m2 $y_u2 $xs_first $x_vd
-hw m2 $y_sa $xs_first $x_sa
-hw m2 $y_sb $xs_first $x_sb
-hw m2 $y_gp $x_inp $x_last
-hw m2 $y_gm $x_inn $x_last
-# drops
+rect_tails
+rect_units [expr {$y_N - 0.8 - 1.3 - $u_dy}] $x_inp $x_inn
 drop $x_io $y_u1 $y_isum
-vw m3 $x_vd $y_vdd $y_u2
-via 2 $x_vd $y_u2 0.4
-via 3 $x_vd $y_vdd 0.4
-vw m3 $x_sa [ay pda D] $y_sa
-via 2 $x_sa $y_sa 0.4
-vw m3 $x_sb [expr {$row_y0 - 0.7}] $y_sb
-via 2 $x_sb $y_sb 0.4
-vw m3 $x_vr $y_vbr [expr {$y_top_row + 1.4}]
-via 3 $x_vr $y_vbr 0.4
 drop $x_inp $y_gp $y_P
 drop $x_inn $y_gm $y_N
-vw m1 $x_sp $y_vss [expr {$yg + 0.15}] 0.5
-ptap [expr {$x_sp - 0.15}] [expr {$y_dev + 0.6}] [expr {$x_sp + 0.15}] [expr {$yg}]
-stack $x_sp $y_vss 1 4
 bands $width
 set rect_w $width
 

@@ -22,6 +22,7 @@ Run by signoff (a command bench) in $SIGNOFF_DIR, at the corner of SIGNOFF_CORNE
 Any failed simulation, missing measure, unparsed output or failed model run exits non-zero.
 """
 import os, sys, subprocess, time
+from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.getcwd()
@@ -466,6 +467,69 @@ def line_fit(levels, v):
     return slope, (v - (icpt + slope * db)) / slope
 
 
+# ---- 4. the transistor run ------------------------------------------------------------------------
+ends = [LEAD_US + k * DWELL_US for k in range(len(LEVELS))]
+pwl = [f"0 {LEVELS[0]*np.sqrt(2):.6e}"]
+for k in range(1, len(LEVELS)):
+    t_step = ends[k - 1] * 1e-6
+    pwl.append(f"{t_step:.6e} {LEVELS[k-1]*np.sqrt(2):.6e} {t_step + 1e-9:.6e} {LEVELS[k]*np.sqrt(2):.6e}")
+t_stop = ends[-1]
+TRAN_DECK = f"""* model_tran: the extracted chain, replica, offset loop, rssi_iv and sfbuf at the conformance levels
+* fast mode held by its logic levels (the model runs the same levels after its own wake)
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/build/xschem/lim_rect.spice
+.include {ROOT}/benches/common/if_source.inc
+{BIAS}
+* the 2 MHz tone from 1 kOhm, its peak stepped at the level ends (zero crossings of the tone)
+Vamp amp 0 PWL({' '.join(pwl)})
+Vofs ofs 0 0
+Xsrc inp inn vcm amp ofs if_source
+Xcore vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
+Xrep vdd 0 vcm iped vbr en lim_rep
+Vosf os_fast 0 0
+Xos vdd 0 o4p o4n o1p o1n vbn vbp os_fast en os_loop
+Vrf rf_short 0 0
+Vsq slow_q 0 0
+Xiv vdd 0 isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
+Xbuf vdd 0 vfil rssi vbn pd sfbuf
+Cloadp outp 0 0.2p
+Cloadn outn 0 0.2p
+Cloadr rssi 0 2p
+Rloadr rssi 0 100k
+.option method=gear maxord=2 klu
+.control
+set num_threads=1
+{WR}
+save v(rssi) v(amp)
+tran 5n {t_stop}u 0 10n
+linearize
+wrdata tran.txt v(rssi) v(amp)
+.endc
+.end
+"""
+
+
+def transistor_run():
+    """The transistor run: the RSSI over the last AVG_US of each level."""
+    run_ngspice("model_tran", TRAN_DECK)
+    tt_, vr, va = load("tran.txt", 3)
+    v_tr = []
+    for k, te in enumerate(ends):
+        m = (tt_ >= (te - AVG_US) * 1e-6) & (tt_ < te * 1e-6)
+        if m.sum() < 100:
+            raise SystemExit(f"model bench: too few samples in level {k}'s window")
+        a_seen = np.max(np.abs(va[m])) / np.sqrt(2)
+        if abs(a_seen / LEVELS[k] - 1) > 1e-3:
+            raise SystemExit(f"model bench: level {k} plays {a_seen:.4e} V rms, not {LEVELS[k]:.4e}")
+        v_tr.append(float(np.mean(vr[m])))
+    v_tr = np.array(v_tr)
+    return v_tr
+
+
+# the transistor run (about six minutes) goes on beside the model's runs (about two minutes)
+tran_pool = ThreadPoolExecutor(1)
+tran_future = tran_pool.submit(transistor_run)
 v_model, wake_fast_us = run_model("model_levels", LEVELS)
 v_range, _ = run_model("model_range", RANGE_LEVELS)
 # slow mode: the wake at 1 mV rms (its count of 192 cycles and the settle count), and the
@@ -498,58 +562,8 @@ with open(os.path.join(D, "model_range.csv"), "w") as fc:
 log(f"model range: {best_span:.0f} dB within +-1 dB, {RANGE_LEVELS[i]*1e6:.3g} to {RANGE_LEVELS[j]*1e6:.4g} uV rms "
     f"({s_r*1e3:.3f} mV/dB over it)")
 
-# ---- 4. the transistor run ------------------------------------------------------------------------
-ends = [LEAD_US + k * DWELL_US for k in range(len(LEVELS))]
-pwl = [f"0 {LEVELS[0]*np.sqrt(2):.6e}"]
-for k in range(1, len(LEVELS)):
-    t_step = ends[k - 1] * 1e-6
-    pwl.append(f"{t_step:.6e} {LEVELS[k-1]*np.sqrt(2):.6e} {t_step + 1e-9:.6e} {LEVELS[k]*np.sqrt(2):.6e}")
-t_stop = ends[-1]
-run_ngspice("model_tran", f"""* model_tran: the extracted chain, replica, offset loop, rssi_iv and sfbuf at the conformance levels
-* fast mode held by its logic levels (the model runs the same levels after its own wake)
-.include {HEADER}
-.include {NETLIST}
-.include {ROOT}/build/xschem/lim_rect.spice
-.include {ROOT}/benches/common/if_source.inc
-{BIAS}
-* the 2 MHz tone from 1 kOhm, its peak stepped at the level ends (zero crossings of the tone)
-Vamp amp 0 PWL({' '.join(pwl)})
-Vofs ofs 0 0
-Xsrc inp inn vcm amp ofs if_source
-Xcore vdd 0 inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
-Xrep vdd 0 vcm iped vbr en lim_rep
-Vosf os_fast 0 0
-Xos vdd 0 o4p o4n o1p o1n vbn vbp os_fast en os_loop
-Vrf rf_short 0 0
-Vsq slow_q 0 0
-Xiv vdd 0 isum iped vbn vbp rf_short slow_q vfil en pd rssi_iv
-Xbuf vdd 0 vfil rssi vbn pd sfbuf
-Cloadp outp 0 0.2p
-Cloadn outn 0 0.2p
-Cloadr rssi 0 2p
-Rloadr rssi 0 100k
-.option method=gear maxord=2
-.control
-set num_threads=1
-{WR}
-save v(rssi) v(amp)
-tran 5n {t_stop}u 0 10n
-linearize
-wrdata tran.txt v(rssi) v(amp)
-.endc
-.end
-""")
-tt_, vr, va = load("tran.txt", 3)
-v_tr = []
-for k, te in enumerate(ends):
-    m = (tt_ >= (te - AVG_US) * 1e-6) & (tt_ < te * 1e-6)
-    if m.sum() < 100:
-        raise SystemExit(f"model bench: too few samples in level {k}'s window")
-    a_seen = np.max(np.abs(va[m])) / np.sqrt(2)
-    if abs(a_seen / LEVELS[k] - 1) > 1e-3:
-        raise SystemExit(f"model bench: level {k} plays {a_seen:.4e} V rms, not {LEVELS[k]:.4e}")
-    v_tr.append(float(np.mean(vr[m])))
-v_tr = np.array(v_tr)
+v_tr = tran_future.result()
+tran_pool.shutdown()
 slope_t, err_t = line_fit(LEVELS, v_tr)
 
 # ---- 5. figures ---------------------------------------------------------------------------------

@@ -75,6 +75,8 @@ def make(a):
     if not m:
         raise SystemExit(f"noise_src: no '.param vdd' in {a.deck}")
     body, k = re.subn(r"^\.control\b.*?^\.endc\b", "", deck, flags=re.M | re.S | re.I)
+    # the transients' KLU solver left out: KLU breaks .noise (kit notes)
+    body = re.sub(r"^(\.options?\b.*?)\s+klu\b", r"\1", body, flags=re.M | re.I)
     if k != 1:
         raise SystemExit(f"noise_src: {a.deck} has {k} .control blocks, not one")
     ctl = (".control\nset num_threads=1\n"

@@ -10,21 +10,15 @@ whose reading is within 1 dB of the zero-offset one), err_db_5mv, err_db_7p4mv, 
 gate_rail_mv.
 """
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, gate_rail_mv, GATES, say
+from command_bench import ROOT, environment, cosim_view, ngspice
 
-D = os.environ.get("SIGNOFF_DIR")
-HEADER = os.environ.get("SIGNOFF_HEADER")
-NETLIST = os.environ.get("SIGNOFF_NETLIST")
-if not (D and HEADER and NETLIST and os.environ.get("SIGNOFF_VDD")):
-    raise SystemExit("offset_sweep: SIGNOFF_DIR, _HEADER, _NETLIST and _VDD must be set (run it under signoff)")
-VDD = float(os.environ["SIGNOFF_VDD"])
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+D, HEADER, NETLIST, VDD = environment("offset_sweep")
 
 ARMS = 100e-6                                    # the input, V rms
 OFFSETS_MV = [0, 2, 4, 5, 6, 7.4, 8, 10, 12]     # the driver's DC offset in series with inp
@@ -32,10 +26,7 @@ T_EN, T_STOP = 1e-6, 22e-6                       # enable edge; end of each run
 READ = 2e-6                                      # the reading: mean over 2 us from rssi_valid's rise
 JOBS = 3                                         # runs at once, one ngspice thread each
 
-# the d_cosim view names the sequencer's vvp by $ROOT, which a deck of signoff's would fill in
-cosim = os.path.join(D, "wake_seq_cosim.spice")
-with open(os.path.join(ROOT, "spice/wake_seq_cosim.spice")) as f:
-    open(cosim, "w").write(f.read().replace("$ROOT", ROOT))
+cosim = cosim_view(D)
 
 
 def deck(name, ofs, arms):
@@ -55,7 +46,7 @@ Xsrc inp inn vcm amp ofs if_source
 Xib ibin en vdd ibias_ptat
 Vib ibin ibias 0
 Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
+.option method=gear maxord=2 klu
 Ven en 0 PWL(0 0 {T_EN} 0 {T_EN + 1e-9} {VDD})
 Vslow slow 0 0
 Vamp amp 0 {arms * 2 ** 0.5}
@@ -78,13 +69,7 @@ def run(job):
     name, ofs, arms = job
     path = os.path.join(D, name + ".sp")
     open(path, "w").write(deck(name, ofs, arms))
-    r = subprocess.run(["ngspice", "-b", path], cwd=D, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    open(os.path.join(D, name + ".log"), "w").write(out)
-    bad = [l for l in out.splitlines() if l.lower().startswith(("error", "fatal"))
-           or "timestep too small" in l.lower() or "no simulations run" in l.lower()]
-    if r.returncode != 0 or bad:
-        raise SystemExit(f"offset_sweep: {name} failed (exit {r.returncode}): {bad[:3]}; see {name}.log")
+    ngspice(f"offset_sweep: {name}", path, D, os.path.join(D, name + ".log"))
     return name
 
 

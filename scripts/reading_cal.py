@@ -10,7 +10,6 @@ that offset. Figures: err_db, cal_offset_db, err_cold_db, err_hot_db, gate_rail_
 """
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,19 +18,12 @@ import numpy as np
 from wave import say
 from nominal_line import reading_error, SLOPE_MV_DB, PIN_1MV_V
 from reading_post import measure
+from command_bench import ROOT, environment, cosim_view, ngspice
 
-D = os.environ.get("SIGNOFF_DIR")
-HEADER = os.environ.get("SIGNOFF_HEADER")
-NETLIST = os.environ.get("SIGNOFF_NETLIST")
-if not (D and HEADER and NETLIST and os.environ.get("SIGNOFF_VDD")):
-    raise SystemExit("reading_cal: SIGNOFF_DIR, _HEADER, _NETLIST and _VDD must be set (run it under signoff)")
-VDD = float(os.environ["SIGNOFF_VDD"])
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+D, HEADER, NETLIST, VDD = environment("reading_cal")
 TEMPS = [27, -40, 105]      # the calibration point first
 
-# the sequencer's d_cosim view names its vvp by $ROOT, which a deck of signoff's would fill in
-cosim = os.path.join(D, "wake_seq_cosim.spice")
-open(cosim, "w").write(open(os.path.join(ROOT, "spice/wake_seq_cosim.spice")).read().replace("$ROOT", ROOT))
+cosim = cosim_view(D)
 # the SPICE levels above the leaf cells: the netlist holds the cells (lim_core among them), so of
 # top.inc only the sequencer's view and the top level are taken
 REPLACE = {"top.inc": [cosim, os.path.join(ROOT, "spice/atrelo.spice")]}
@@ -65,13 +57,7 @@ def run(temp):
     path = os.path.join(folder, "run.sp")
     open(path, "w").write(f"* reading_cal: the reading at {temp} C\n.include {HEADER}\n.include {NETLIST}\n"
                           f".temp {temp}\n.param vdd={VDD}\n{body}\n.end\n")
-    r = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    open(os.path.join(folder, "run.log"), "w").write(out)
-    bad = [l for l in out.splitlines() if l.lower().startswith(("error", "fatal"))
-           or "timestep too small" in l.lower() or "no simulations run" in l.lower()]
-    if r.returncode != 0 or bad or not os.path.exists(os.path.join(folder, "reading.txt")):
-        raise SystemExit(f"reading_cal: the {temp} C run failed (exit {r.returncode}): {bad[:3]}; see {folder}/run.log")
+    ngspice(f"reading_cal: the {temp} C run", path, folder, os.path.join(folder, "run.log"), must="reading.txt")
     return folder
 
 

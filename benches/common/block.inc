@@ -10,4 +10,6 @@ Xsrc inp inn vcm amp ofs if_source
 Xib ibin en vdd ibias_ptat
 Vib ibin ibias 0
 Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
+* KLU, the sparse solver, takes 11 to 16% off a whole-block transient (the .noise run of
+* scripts/noise_src.py leaves it out: KLU breaks .noise)
+.option method=gear maxord=2 klu

@@ -10,4 +10,4 @@ Xsrc inp inn vcm amp ofs if_source
 Xib ibin en vdd ibias_ptat
 Vib ibin ibias 0
 Xdut vdd vss inp inn vcm outp outn rssi ibias en slow clk rssi_valid atrelo
-.option method=gear maxord=2
+.option method=gear maxord=2 klu

@@ -426,3 +426,18 @@ read 1.17 to 1.30 dB (scratch model bench at tt, ss_hot and ff_hot, 2026-12-24 0
 CI run of dee0da0 confirmed it uncaught. Kept as a listed miss in signoff/pending; the same patch
 moves the reading 17 to 25 dB off the nominal line.
 
+
+**CI ran out of its 120 minutes.** CI's run of commit 93f9d91 was stopped at its limit after
+the block's goals, before its faults; the clean-clone run of dee0da0 had taken 6,956 s. Cause:
+the whole-block transients on eight extracted cells with the input's noise came to about 45,000
+CPU-seconds (each conformance run about 1,200 s; the run times in that run's folders), so the 8
+cores were busy throughout, and the mode bench had grown from 80 to 100 us. On 20 us of the
+conformance deck at tt (scratch runs, 2026-12-24 07:00 to 07:35 UTC): the input's noise doubled
+the time points (20,122 against 9,883 without it); trtol 70 and itl4 40 left them unchanged;
+KLU took 11 to 16% off the time; reltol 3e-4 took a quarter of the points (14,842) and 1e-3
+half (10,194), but at 1e-3 the played noise missed its samples by 8.5% rms (the post scripts
+allow 10%) and the reading at 105 C moved 0.06 dB; the noise band-limited to 20 MHz took a
+sixth of the points and with them 10 to 17% of st4's noise power (its .noise run), so it was
+not kept. Fix: KLU in every whole-block transient, reltol 3e-4 in the block's configuration (the
+conformance run at tt: err_db 0.549 for 0.542 dB), the model bench's transistor run beside its
+model runs, and the block's longest rows first.
