@@ -111,7 +111,7 @@ mismatch: netlist rtl draw
 	signoff sim $(CONFIG) conform --corner tt --samples 30 -j 8 --out build/mismatch
 	python3 scripts/mismatch_summary.py build/mismatch/spec
 
-# 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI: about 25 minutes on 8
+# 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI: about 30 minutes on 8
 # cores); the spread of the reading's distance from the nominal line
 mismatch-reading: netlist rtl draw
 	signoff sim $(CONFIG) reading --corner tt --samples 30 -j 8 --out build/mismatch_reading

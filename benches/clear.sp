@@ -2,6 +2,10 @@
 .param ofsv=5m
 .include common/block.inc
 .include common/noise_in.inc
+* a quiet channel: the noise is its only drive, and at the block's reltol (3e-4) the steps grew
+* past the noise's samples (played 0.088 to 0.108 rms off them, over the post's 0.1, in the
+* clean-clone CI run of commit 65b230c); at 1e-4 they were 0.062 to 0.072 off
+.option reltol=1e-4
 * en: low for 8 clock cycles (a settled power-down), then high
 Ven en_drv 0 PWL(0 0 1u 0 1.001u {vdd})
 Vslow slow 0 0

@@ -239,8 +239,23 @@ The fitted slope is 3.981, 3.929, 3.936 and 3.811 mV/dB at tt, ss_hot, ss_cold a
 (conform, same run): ff_hot is 4.3% under the nominal, against the project's 3% (pending
 `slope_held`); with the earlier PTAT/R tails it ran from 2.95 to 5.10 mV/dB. Untrimmed, the
 reading holds within -2.94 to +2.07 dB over the four corners' processes and supplies from
--40 to 105 C, where the PTAT/R tails gave -17.4 to +15.2 dB. The mismatch spread of the
-reading (`make mismatch-reading`, 30 samples) is not recorded yet.
+-40 to 105 C, where the PTAT/R tails gave -17.4 to +15.2 dB.
+
+Mismatch (`make mismatch-reading`: 30 fixed-seed samples at tt, 1.2 V, 27 C, transistors, the
+reading deck; signoff sim, 2026-12-24 08:03 to 08:31 UTC, on the circuits of commit a91c01c):
+
+| figure over the 30 samples | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| largest distance from the nominal line | 2.23 dB | 1.17 dB | 0.63 dB | 4.72 dB |
+| mean distance (the part's offset) | -0.02 dB | 2.04 dB | -4.18 dB | +3.07 dB |
+| fitted slope | 3.979 mV/dB | 0.050 mV/dB | 3.828 mV/dB | 4.061 mV/dB |
+| largest distance less the sample's own mean offset | 0.64 dB | | | 1.30 dB |
+| largest distance after a calibration at 1 mV rms (less the sample's distance there) | 0.95 dB | | | 1.30 dB |
+
+Mismatch moves the intercept (2 dB sigma) far more than the slope (1.3% sigma): a part read
+against the nominal line with no trim can be 4 to 5 dB off, and after its own one-point
+calibration at 1 mV rms every sample is within 1.30 dB (at 27 C). A platform that wants the reading within 1.5 dB
+calibrates each part once, as below.
 
 ![reading against the nominal line](ds_reading.png)
 
