@@ -107,7 +107,7 @@ the tree's present figures are in the datasheet.
        parallel fingers merged in its extracted netlist (an exact rewrite, a third of the
        time)
      - row ``conform_drift``; run times and CI's wall time in the README
-     - CI 54 minutes on 8 cores (README); conform_drift 0.046 dB at most. With the input noise the drift is judged on the levels 35 dB or more above it (11 to 13 of the 22): below that the noise moves the fast RSSI by 0.1 to 0.4 dB between windows, and the same levels drifted 0.034 dB at most without noise (see Design failures)
+     - CI 80 minutes on 8 cores (the clean-clone run of commit e3697d3, README; it had reached 120 minutes with eight extracted cells before KLU, reltol 3e-4 and the model bench's runs side by side, see Design failures); conform_drift 0.046 dB at most. With the input noise the drift is judged on the levels 35 dB or more above it (11 to 13 of the 22): below that the noise moves the fast RSSI by 0.1 to 0.4 dB between windows, and the same levels drifted 0.034 dB at most without noise (see Design failures)
    * - R9 conformance range stops short
      - 21 levels end at 31.6 mV
      - minor
@@ -288,7 +288,7 @@ the tree's present figures are in the datasheet.
        ``reading_supply``), ``reading_cal`` (ss_hot and ff_hot processes and supplies, one
        27 C point taken out: ``reading_cal``), ``conform``'s slope at the four corners
        (``slope_held``), CI
-     - tt met, ss and ff in part (the clean-clone CI run of commit dee0da0, 2026-12-24 from 02:39 UTC): reading 0.76, 0.46 and 1.37 dB at -40, 27 and 105 C, 0.62 and 0.71 dB at 1.08 and 1.32 V; after one 27 C point 1.13 dB at ss_hot's process and supply, 1.80 dB at ff_hot's (pending ``reading_cal``); slope 3.981, 3.929, 3.936 and 3.811 mV/dB at tt, ss_hot, ss_cold and ff_hot, ff_hot 4.3% under the nominal (pending ``slope_held``); untrimmed over the four corners -2.94 to +2.07 dB (was -17.4 to +15.2)
+     - tt met, ss and ff in part (the clean-clone CI run of commit dee0da0, 2026-12-24 from 02:39 UTC): reading 0.76, 0.46 and 1.37 dB at -40, 27 and 105 C, 0.62 and 0.71 dB at 1.08 and 1.32 V; after one 27 C point 1.13 dB at ss_hot's process and supply, 1.80 dB at ff_hot's (pending ``reading_cal``); slope 3.981, 3.929, 3.936 and 3.811 mV/dB at tt, ss_hot, ss_cold and ff_hot, ff_hot 4.3% under the nominal (pending ``slope_held``); untrimmed over the four corners -2.94 to +2.07 dB (was -17.4 to +15.2); under mismatch (30 samples at tt, 27 C, ``make mismatch-reading``, 2026-12-24 08:03 UTC) 0.63 to 4.72 dB untrimmed, offset sigma 2.04 dB, slope sigma 0.050 mV/dB, within 1.30 dB after each sample's calibration at 1 mV rms. The figures above are from the run of dee0da0; the clean-clone run of e3697d3 read reading 0.80, 0.47 and 1.40 dB, reading_supply 0.63 and 0.70 dB, reading_cal 1.13 and 1.81 dB, slope 3.980, 3.927, 3.935 and 3.809 mV/dB (reltol 3e-4)
    * - R23 a gain held up at hot has no headroom at ss_hot
      - ss, 1.08 V, 105 C: 15% more tail current drops the stages' output common mode into the
        tails' and replica's headroom

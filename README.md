@@ -136,60 +136,97 @@ numpy and matplotlib.
   an exact rewrite: 321 fingers of the core into 73 instances, dummies dropped), which runs the
   whole-block transients in about a third of the time. The stab bench opens the floor loop in
   a copy of rssi_iv's merged extraction (`build/layout/rssi_iv_brk.spice`, made by `make draw`).
-- Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`).
+- Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`); the
+  whole-block transients on KLU, the sparse solver (the `.noise` run leaves it out), at
+  reltol 3e-4 (the cells' configurations and the clear-channel bench at 1e-4: against 1e-4
+  the conformance run at tt read err_db 0.549 for 0.542 dB, the reading at 105 C 1.398 for
+  1.374 dB; signoff sim, 2026-12-24 07:34 UTC).
 
 ## Results
 
-Run: the clean-clone CI run of commit dee0da0, 2026-12-24 02:39 to 04:35 UTC (`bash .ci/run`
-with an empty HOME and the shared documents beside the clone, which runs `make test`). Every
-cell's configuration SIGNOFF PASS (lim_core, sfbuf, lim_det, os_loop, seq_pwr, lim_rep, bias,
-rssi_iv); signoff/atrelo.toml ended SIGNOFF FAIL: 51 of 56 rows passed, both goals, 3 of 4
-faults. Of the five rows that did not pass, slope_held and reading_cal are in
-`signoff/pending` (with their records), and the mode bench's three rows gave no value (its
-post script found the RSSI still moving 0.40 mV over the bench's last 10 us, against a tenth
-of the 1 dB band, 0.38 mV): the bench now runs 100 us in place of 80 us, and so run alone at
-tt (signoff sim, 2026-12-24 04:40 to 04:54 UTC) its three rows are met (0 us, 125 ns, 0.14 mV); the model_bias_diode
-fault is a listed miss in `signoff/pending`. That CI run was not repeated on the commits after
-it (the mode bench's length, the fault on the reading row taken out of CI, docs): the session
-had no time left for another run of about 110 minutes. Whole-block figures are on transistors
-with every cell extracted; the model's are the real-number model against its own transistor
-run; the logic's are the RTL in Icarus and the routed gates. Every row, with its view, is in
-the datasheet ([doc/datasheet.md](doc/datasheet.md)); the specification's rows and the held
-reading's:
+Run: the clean-clone CI run of commit e3697d3, 2026-12-24 10:31 to 11:52 UTC (`bash .ci/run` with an
+empty HOME and the shared documents beside the clone, which runs `make test`). Every cell's
+configuration SIGNOFF PASS (lim_core, sfbuf, lim_det, os_loop, seq_pwr, lim_rep, bias,
+rssi_iv); signoff/atrelo.toml ended SIGNOFF OPEN: 54 of 56 rows passed, both goals, 2 of 3 faults.
+What did not pass is in `signoff/pending` with its records: slope_held and reading_cal at
+ff_hot, and the model_bias_diode fault (a listed miss). Whole-block figures are on
+transistors with every cell extracted; the model's are the real-number model against its own
+transistor run; the logic's are the RTL in Icarus and the routed gates. Every row, with its
+view, is in the datasheet ([doc/datasheet.md](doc/datasheet.md)); the specification's rows and
+the held reading's:
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | chain_gain | >= 55 dB | 76.7 | 73.1 | 80.7 | 72.1 |
-| rssi_conformance | <= 2 dB | 0.542 | 0.741 | 0.647 | 0.964 |
+| rssi_conformance | <= 2 dB | 0.549 | 0.750 | 0.649 | 0.969 |
 | wake_time | <= 20 us | 14.5 | 14.8 | 14.9 | 14.4 |
-| slow_ripple | <= 0.3 dB | 0.0713 | 0.235 | 0.0615 | 0.123 |
+| slow_ripple | <= 0.3 dB | 0.071 | 0.235 | 0.061 | 0.123 |
 | input_noise | <= 15 nV/rtHz |  | 11.9 |  |  |
 | supply_current | <= 300 uA | 269.6 |  |  |  |
 | powerdown_current | <= 2 uA |  |  |  | 1.51 |
-| model_slope | <= 5 % | 0.041 | 0.95 | 0.132 | 0.047 |
+| model_slope | <= 5 % | 0.101 | 0.763 | 0.244 | 0.124 |
 | model_range (stretch) | >= 60 dB | 76 | 72 | 66 | 63 |
 | chain_bandwidth (stretch) | >= 5 MHz | 7.71 | 8.48 | 5.51 | 9.92 |
-| reading | <= 1.5 dB | 0.764 / 0.457 / 1.37 (-40 / 27 / 105 C) |  |  |  |
-| reading_supply | <= 1.5 dB | 0.615 / 0.712 (1.08 / 1.32 V) |  |  |  |
-| reading_cal | <= 1.5 dB |  | 1.13 |  | 1.80 (pending) |
-| slope_held | 3.8615 to 4.1003 mV/dB | 3.98 | 3.93 | 3.94 | 3.81 (pending) |
+| reading | <= 1.5 dB | 0.80 / 0.47 / 1.40 (-40 / 27 / 105 C) |  |  |  |
+| reading_supply | <= 1.5 dB | 0.63 / 0.70 (1.08 / 1.32 V) |  |  |  |
+| reading_cal | <= 1.5 dB |  | 1.13 |  | 1.81 (pending) |
+| slope_held | 3.8615 to 4.1003 mV/dB | 3.980 | 3.927 | 3.935 | 3.809 (pending) |
 | vbr_settle | <= 10 us | 8.33 | 9.04 | 8.49 | 9.03 |
 | floor_loop_margin | >= 45 deg | 51.5 | 54.6 | 52.9 | 57.7 |
 | rssi_top_margin | >= 0 V | 0.243 | 0.112 | 0.127 | 0.169 |
 
 supply_current with the logic's current (goal supply_with_logic_ua, at most 290 uA): 289.0 uA
-at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA); by block (ipd, nA): core 1135.5,
-bias 140.9, rssi_iv 121.0, os_loop 48.0, lim_det 27.4, replica 22.5, seq_pwr 9.1, sfbuf 2.4.
-Untrimmed, the reading holds within -2.94 to +2.07 dB of the nominal line over the four
-corners' processes and supplies from -40 to 105 C (reading_cal's raw readings and reading's),
-where the PTAT/R tails gave -17.4 to +15.2 dB.
+at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA). Untrimmed, the reading holds within
+-2.97 to +2.08 dB of the nominal line over the four corners' processes and supplies from -40 to
+105 C (reading_cal's raw readings and reading's, the same run), where the PTAT/R tails
+gave -17.4 to +15.2 dB.
 
-CI's wall time: 6,956 s (116 minutes) on 8 cores, against the 60 minutes aimed at and CI's
-limit of 120; a mismatch run of the reading shared the machine for the last 16 minutes of it.
-The cell configurations took 6 to 9 s each and the block's 6,791 s (its rows 5,661 s, the
-faults 1,129 s). Each bench's own time was not measured apart this round; the reading's five
-runs and reading_cal's six are new, and the whole-block transients now run on eight extracted
-cells. The mismatch spread of the reading (`make mismatch-reading`) is not recorded yet.
+Mismatch of the reading (`make mismatch-reading`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
+signoff sim, 2026-12-24 08:03 to 08:31 UTC, on the circuits of commit a91c01c): its largest
+distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offset sigma
+2.04 dB, its slope 3.979 mV/dB with sigma 0.050; after each sample's own calibration at 1 mV
+rms, within 1.30 dB. A part is read within 1.5 dB only after its one-point calibration
+(datasheet, "The reading").
+
+CI's wall time: 4,829 s (80 minutes) on 8 cores, against the 60 minutes aimed at and CI's
+limit of 120 (the run of dee0da0 took 6,956 s; CI's own run of 93f9d91 reached 120 minutes
+and was stopped). The cell configurations took 5 to 9 s each and the block's 4,615 s, its
+faults 252 s. The time went down by KLU in every whole-block transient, reltol 3e-4 in the
+block's configuration (the clear-channel bench keeps 1e-4: see the design failures), the model
+bench's transistor run beside its model runs, and the block's longest rows first. Each bench's
+runs (`python3 scripts/bench_times.py build/signoff/atrelo`: the sum of its runs' times, a
+command bench's own threads not counted apart):
+
+| bench | runs | sum of run times (s) | longest run (s) |
+|---|---|---|---|
+| conform | 12 | 11,376 | 1,009 |
+| clear | 8 | 5,864 | 794 |
+| reading | 5 | 2,162 | 451 |
+| ripple | 4 | 1,890 | 528 |
+| recover | 4 | 1,268 | 342 |
+| wake | 4 | 1,067 | 275 |
+| wake_neg | 4 | 984 | 257 |
+| wake_pos | 4 | 892 | 247 |
+| reading_cal | 2 | 880 | 444 |
+| conform_offset | 1 | 824 | 824 |
+| model | 4 | 746 | 200 |
+| mode | 1 | 551 | 551 |
+| ipd | 1 | 435 | 435 |
+| noise_check | 4 | 391 | 105 |
+| stab | 4 | 335 | 93 |
+| typ | 1 | 243 | 243 |
+| offset_sweep | 1 | 216 | 216 |
+| idd | 1 | 200 | 200 |
+| wake_offset | 1 | 177 | 177 |
+| opcheck | 4 | 134 | 35 |
+| bias_settle | 4 | 69 | 20 |
+| seq | 1 | 32 | 32 |
+| chain_ac | 6 | 11 | 3 |
+| rssi_dc | 4 | 8 | 2 |
+| flow | 1 | 2 | 2 |
+| logic_power | 1 | 2 | 2 |
+| noise | 1 | 1 | 1 |
+| all | 88 | 30,757 | |
 
 ## Open items
 
