@@ -441,3 +441,11 @@ sixth of the points and with them 10 to 17% of st4's noise power (its .noise run
 not kept. Fix: KLU in every whole-block transient, reltol 3e-4 in the block's configuration (the
 conformance run at tt: err_db 0.549 for 0.542 dB), the model bench's transistor run beside its
 model runs, and the block's longest rows first.
+
+**The clear-channel bench's noise check failed at reltol 3e-4.** In the clean-clone CI run of
+commit 65b230c two of its eight runs gave no value: the played noise was 0.106 and 0.108 rms off
+its samples (ss_hot and ss_cold at +5 mV), over the post script's 0.1; its eight runs read 0.088
+to 0.108, where the same runs at 1e-4 (the run of dee0da0) read 0.062 to 0.072, and the conformance
+and reading runs at 3e-4 at most 0.077. Cause: with no tone the noise is the quiet channel's only
+drive, so the steps grow past its 10 ns samples. Fix: the clear bench sets reltol 1e-4 itself;
+in the run of e3697d3 all eight gave their values.
