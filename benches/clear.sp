@@ -22,6 +22,10 @@ echo "o4_noise_mv = $&o4_noise_mv"
 set nz_sigma = "$&nz_sigma"
 alter Vnzlev dc = $nz_sigma
 save v(nz) v(xdut.lim) v(xdut.far) v(xdut.os_fast) v(xdut.o4p) v(xdut.o4n) v(xdut.xos.fp) v(xdut.xos.fn) v(rssi) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
+* trtol 1, as ngspice sets it for a circuit with XSPICE devices: the block's configuration keeps
+* 7 (xtrtol), under which this quiet channel's noise played 0.126 rms off its samples with 5 ns
+* steps, 0.109 with 2.5 ns, and 0.107 with trtol 3 (scratch runs at tt, 2026-12-24 17:00 UTC)
+set xtrtol=1
 tran 5n 131u 0 10n
 linearize
 set wr_singlescale

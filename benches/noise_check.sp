@@ -13,7 +13,9 @@ load nz_level.raw
 set nz_sigma = "$&nz_sigma"
 alter Vnzlev dc = $nz_sigma
 save v(nz)
-tran 2.5n 100u 0 10n
+* at most 5 ns steps: the noise is samples 10 ns apart, and with trtol 7 (xtrtol) longer steps
+* would cut its corners
+tran 2.5n 100u 0 5n
 linearize v(nz)
 set wr_singlescale
 set wr_vecnames

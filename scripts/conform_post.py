@@ -3,8 +3,7 @@ import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, swing_pp, swing_ratio_db, check_gates, say
-from noise_src import RAW, read_raw, run_dir
-from wave import moving_mean
+from noise_src import RAW, read_raw, run_dir, played_misfit
 
 w = load("conform.txt")
 t = col(w, "time")
@@ -13,15 +12,7 @@ amp = col(w, "v(amp)")
 valid = col(w, "v(rssi_valid)")
 dout = col(w, "v(outp)") - col(w, "v(outn)")
 # the input carries the corner's noise (R10): fail a run whose source did not play
-# (both through a 50 ns moving mean: ngspice's steps do not fall on the 10 ns samples, and what
-# they cut lies far above the chain's band)
-sigma = read_raw(os.path.join(run_dir(), RAW))["nz_sigma"]
-smp = np.loadtxt(os.path.join(run_dir(), "nz_samples.txt"))
-want = moving_mean(t, sigma * np.interp(t, smp[:, 0], smp[:, 1]), 50e-9)
-got = moving_mean(t, col(w, "v(nz)"), 50e-9)
-miss = float(np.sqrt(np.mean((got - want) ** 2) / np.mean(want ** 2)))
-if not (sigma > 0 and miss < 0.1):
-    raise SystemExit(f"the noise source did not play its samples (rms misfit {miss:.3f})")
+miss = played_misfit(run_dir(), t, col(w, "v(nz)"))
 say("noise_misfit", miss)
 # level k ends at 30 us + k*10 us; its RSSI is the mean of its last 5 us, and its drift the
 # difference of that window's last 2.5 us and first 2.5 us (ten ripple periods each)

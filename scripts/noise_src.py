@@ -136,6 +136,22 @@ def make(a):
           f"{vals['nz_sigma']*1e6:.2f} uV (sinc^4 droop {droop:.3f} over the band)")
 
 
+def played_misfit(folder, t, v, width=50e-9, tol=0.1):
+    """For a post script: the rms misfit of v(nz) on the time grid t against nz_samples.txt
+    scaled by the nz_sigma the deck loaded, both through a moving mean of width (ngspice's steps
+    do not fall on the samples, and what they cut lies far above the chain's band); fails a run
+    whose source did not play."""
+    from wave import moving_mean
+    sigma = read_raw(os.path.join(folder, RAW))["nz_sigma"]
+    smp = np.loadtxt(os.path.join(folder, "nz_samples.txt"))
+    want = moving_mean(t, sigma * np.interp(t, smp[:, 0], smp[:, 1]), width)
+    got = moving_mean(t, v, width)
+    miss = float(np.sqrt(np.mean((got - want) ** 2) / np.mean(want ** 2)))
+    if not (sigma > 0 and miss < tol):
+        raise SystemExit(f"{folder}: the noise source did not play its samples (rms misfit {miss:.3f})")
+    return miss
+
+
 def check_played(t, v, tol=0.1):
     """For a post script: fail unless v(nz) on the time grid t is nz_samples.txt scaled by
     the nz_sigma the deck loaded (a filesource that found no file plays 0)."""

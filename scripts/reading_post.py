@@ -3,7 +3,7 @@ import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, moving_mean, check_gates, gate_rail_mv, GATES, say
-from noise_src import RAW, read_raw, run_dir
+from noise_src import run_dir, played_misfit
 from nominal_line import SLOPE_MV_DB, PIN_1MV_V, LEVEL_ENDS_US, reading_error
 
 
@@ -17,13 +17,7 @@ def measure(folder):
     amp = col(w, "v(amp)")
     valid = col(w, "v(rssi_valid)")
     # the input carries the corner's noise (R10): fail a run whose source did not play
-    sigma = read_raw(os.path.join(folder, RAW))["nz_sigma"]
-    smp = np.loadtxt(os.path.join(folder, "nz_samples.txt"))
-    want = moving_mean(t, sigma * np.interp(t, smp[:, 0], smp[:, 1]), 50e-9)
-    got = moving_mean(t, col(w, "v(nz)"), 50e-9)
-    miss = float(np.sqrt(np.mean((got - want) ** 2) / np.mean(want ** 2)))
-    if not (sigma > 0 and miss < 0.1):
-        raise SystemExit(f"{folder}: the noise source did not play its samples (rms misfit {miss:.3f})")
+    miss = played_misfit(folder, t, col(w, "v(nz)"))
     # each level's RSSI is the mean of its last 5 us (20 ripple periods, the fast filter settled)
     levels, v = [], []
     for te in np.array(LEVEL_ENDS_US) * 1e-6:

@@ -18,7 +18,9 @@ echo "vn_in_nv = $&vn_in_nv"
 set nz_sigma = "$&nz_sigma"
 alter Vnzlev dc = $nz_sigma
 save v(nz) v(rssi) v(amp) v(rssi_valid) v(xdut.xos.osb) v(xdut.xiv.rfb) v(xdut.xiv.rfbn) v(xdut.xiv.sqb) v(xdut.xiv.sqbn)
-tran 5n 80u 0 10n
+* at most 5 ns steps: the input's noise is samples 10 ns apart, and with trtol 7 (xtrtol) longer
+* steps would cut its corners
+tran 5n 80u 0 5n
 linearize
 set wr_singlescale
 set wr_vecnames
