@@ -107,7 +107,7 @@ the tree's present figures are in the datasheet.
        parallel fingers merged in its extracted netlist (an exact rewrite, a third of the
        time)
      - row ``conform_drift``; run times and CI's wall time in the README
-     - CI 80 minutes on 8 cores (the clean-clone run of commit e3697d3, README; it had reached 120 minutes with eight extracted cells before KLU, reltol 3e-4 and the model bench's runs side by side, see Design failures); conform_drift 0.046 dB at most. With the input noise the drift is judged on the levels 35 dB or more above it (11 to 13 of the 22): below that the noise moves the fast RSSI by 0.1 to 0.4 dB between windows, and the same levels drifted 0.034 dB at most without noise (see Design failures)
+     - CI 59 minutes on 8 cores (the clean-clone run of commit bacece8, README; 80 minutes in that of e3697d3, and it had reached 120 minutes with eight extracted cells before KLU, reltol 3e-4, trtol 7 and the model bench's runs side by side, see Design failures); conform_drift 0.043 dB at most. With the input noise the drift is judged on the levels 35 dB or more above it (11 to 13 of the 22): below that the noise moves the fast RSSI by 0.1 to 0.4 dB between windows, and the same levels drifted 0.034 dB at most without noise (see Design failures)
    * - R9 conformance range stops short
      - 21 levels end at 31.6 mV
      - minor

@@ -140,11 +140,18 @@ numpy and matplotlib.
   whole-block transients on KLU, the sparse solver (the `.noise` run leaves it out), at
   reltol 3e-4 (the cells' configurations and the clear-channel bench at 1e-4: against 1e-4
   the conformance run at tt read err_db 0.549 for 0.542 dB, the reading at 105 C 1.398 for
-  1.374 dB; signoff sim, 2026-12-24 07:34 UTC).
+  1.374 dB; signoff sim, 2026-12-24 07:34 UTC), and at ngspice's default trtol of 7, which
+  ngspice otherwise lowers to 1 for the whole circuit when it holds an XSPICE device (the
+  sequencer's d_cosim, the noise's filesource): the control variable `xtrtol` keeps it. The
+  decks with the input's noise then take at most 5 ns steps, and the clear-channel bench keeps
+  trtol 1, whose quiet channel played its noise 0.126 rms off the samples at 7 (its post
+  allows 0.1). Against trtol 1 at tt (signoff sim, 2026-12-24 from 16:40 UTC): 25 to 31% fewer
+  time points, conformance err_db 0.560 for 0.549 dB, the reading at -40 C 0.851 for
+  0.797 dB.
 
 ## Results
 
-Run: the clean-clone CI run of commit e3697d3, 2026-12-24 10:31 to 11:52 UTC (`bash .ci/run` with an
+Run: the clean-clone CI run of commit bacece8, 2026-12-24 17:08 to 18:08 UTC (`bash .ci/run` with an
 empty HOME and the shared documents beside the clone, which runs `make test`). Every cell's
 configuration SIGNOFF PASS (lim_core, sfbuf, lim_det, os_loop, seq_pwr, lim_rep, bias,
 rssi_iv); signoff/atrelo.toml ended SIGNOFF OPEN: 54 of 56 rows passed, both goals, 2 of 3 faults.
@@ -158,26 +165,26 @@ the held reading's:
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | chain_gain | >= 55 dB | 76.7 | 73.1 | 80.7 | 72.1 |
-| rssi_conformance | <= 2 dB | 0.549 | 0.750 | 0.649 | 0.969 |
+| rssi_conformance | <= 2 dB | 0.560 | 0.751 | 0.658 | 0.986 |
 | wake_time | <= 20 us | 14.5 | 14.8 | 14.9 | 14.4 |
-| slow_ripple | <= 0.3 dB | 0.071 | 0.235 | 0.061 | 0.123 |
+| slow_ripple | <= 0.3 dB | 0.071 | 0.238 | 0.061 | 0.125 |
 | input_noise | <= 15 nV/rtHz |  | 11.9 |  |  |
 | supply_current | <= 300 uA | 269.6 |  |  |  |
 | powerdown_current | <= 2 uA |  |  |  | 1.51 |
 | model_slope | <= 5 % | 0.101 | 0.763 | 0.244 | 0.124 |
 | model_range (stretch) | >= 60 dB | 76 | 72 | 66 | 63 |
 | chain_bandwidth (stretch) | >= 5 MHz | 7.71 | 8.48 | 5.51 | 9.92 |
-| reading | <= 1.5 dB | 0.80 / 0.47 / 1.40 (-40 / 27 / 105 C) |  |  |  |
-| reading_supply | <= 1.5 dB | 0.63 / 0.70 (1.08 / 1.32 V) |  |  |  |
-| reading_cal | <= 1.5 dB |  | 1.13 |  | 1.81 (pending) |
-| slope_held | 3.8615 to 4.1003 mV/dB | 3.980 | 3.927 | 3.935 | 3.809 (pending) |
+| reading | <= 1.5 dB | 0.85 / 0.49 / 1.41 (-40 / 27 / 105 C) |  |  |  |
+| reading_supply | <= 1.5 dB | 0.65 / 0.70 (1.08 / 1.32 V) |  |  |  |
+| reading_cal | <= 1.5 dB |  | 1.14 |  | 1.82 (pending) |
+| slope_held | 3.8615 to 4.1003 mV/dB | 3.979 | 3.926 | 3.936 | 3.807 (pending) |
 | vbr_settle | <= 10 us | 8.33 | 9.04 | 8.49 | 9.03 |
 | floor_loop_margin | >= 45 deg | 51.5 | 54.6 | 52.9 | 57.7 |
 | rssi_top_margin | >= 0 V | 0.243 | 0.112 | 0.127 | 0.169 |
 
 supply_current with the logic's current (goal supply_with_logic_ua, at most 290 uA): 289.0 uA
 at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA). Untrimmed, the reading holds within
--2.97 to +2.08 dB of the nominal line over the four corners' processes and supplies from -40 to
+-2.98 to +2.08 dB of the nominal line over the four corners' processes and supplies from -40 to
 105 C (reading_cal's raw readings and reading's, the same run), where the PTAT/R tails
 gave -17.4 to +15.2 dB.
 
@@ -188,45 +195,48 @@ distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offs
 rms, within 1.30 dB. A part is read within 1.5 dB only after its one-point calibration
 (datasheet, "The reading").
 
-CI's wall time: 4,829 s (80 minutes) on 8 cores, against the 60 minutes aimed at and CI's
-limit of 120 (the run of dee0da0 took 6,956 s; CI's own run of 93f9d91 reached 120 minutes
-and was stopped). The cell configurations took 5 to 9 s each and the block's 4,615 s, its
-faults 252 s. The time went down by KLU in every whole-block transient, reltol 3e-4 in the
-block's configuration (the clear-channel bench keeps 1e-4: see the design failures), the model
-bench's transistor run beside its model runs, and the block's longest rows first. Each bench's
-runs (`python3 scripts/bench_times.py build/signoff/atrelo`: the sum of its runs' times, a
-command bench's own threads not counted apart):
+CI's wall time: 3,553 s (59 minutes) on 8 cores, within the 60 minutes aimed at (CI's limit
+is 120; the clean-clone run of e3697d3 took 4,829 s, that of dee0da0 6,956 s, and CI's own run
+of 93f9d91 reached 120 minutes and was stopped). The cell configurations took 6 to 14 s each
+and the block's 3,377 s: its rows 3,052 s, its faults 324 s (the model_bias_diode fault's model
+bench at four corners, two at a time). The time went down by KLU in every whole-block
+transient, reltol 3e-4 and trtol 7 in the block's configuration (the clear-channel bench keeps
+reltol 1e-4 and trtol 1), the model bench's transistor run beside its model runs, and the
+block's longest rows first: the rows' 88 runs took 23,787 run-seconds, against 30,757 in the run
+of e3697d3, and their span (17:11:37 to 18:02:25 UTC, 3,048 s) is within 3% of that sum shared
+evenly over 8 cores. Each bench's runs (`python3 scripts/bench_times.py build/signoff/atrelo`:
+the sum of its runs' times, a command bench's own threads not counted apart):
 
 | bench | runs | sum of run times (s) | longest run (s) |
 |---|---|---|---|
-| conform | 12 | 11,376 | 1,009 |
-| clear | 8 | 5,864 | 794 |
-| reading | 5 | 2,162 | 451 |
-| ripple | 4 | 1,890 | 528 |
-| recover | 4 | 1,268 | 342 |
-| wake | 4 | 1,067 | 275 |
-| wake_neg | 4 | 984 | 257 |
-| wake_pos | 4 | 892 | 247 |
-| reading_cal | 2 | 880 | 444 |
-| conform_offset | 1 | 824 | 824 |
-| model | 4 | 746 | 200 |
-| mode | 1 | 551 | 551 |
-| ipd | 1 | 435 | 435 |
-| noise_check | 4 | 391 | 105 |
-| stab | 4 | 335 | 93 |
-| typ | 1 | 243 | 243 |
-| offset_sweep | 1 | 216 | 216 |
-| idd | 1 | 200 | 200 |
-| wake_offset | 1 | 177 | 177 |
-| opcheck | 4 | 134 | 35 |
-| bias_settle | 4 | 69 | 20 |
-| seq | 1 | 32 | 32 |
-| chain_ac | 6 | 11 | 3 |
-| rssi_dc | 4 | 8 | 2 |
+| conform | 12 | 7,576 | 692 |
+| clear | 8 | 6,061 | 820 |
+| reading | 5 | 1,370 | 298 |
+| ripple | 4 | 1,213 | 312 |
+| recover | 4 | 988 | 260 |
+| model | 4 | 757 | 209 |
+| wake_neg | 4 | 727 | 190 |
+| conform_offset | 1 | 689 | 689 |
+| wake_pos | 4 | 627 | 172 |
+| reading_cal | 2 | 618 | 315 |
+| noise_check | 4 | 596 | 167 |
+| wake | 4 | 548 | 148 |
+| ipd | 1 | 411 | 411 |
+| mode | 1 | 345 | 345 |
+| stab | 4 | 341 | 92 |
+| typ | 1 | 216 | 216 |
+| offset_sweep | 1 | 178 | 178 |
+| wake_offset | 1 | 151 | 151 |
+| idd | 1 | 126 | 126 |
+| opcheck | 4 | 125 | 35 |
+| bias_settle | 4 | 73 | 21 |
+| seq | 1 | 28 | 28 |
+| chain_ac | 6 | 10 | 3 |
+| rssi_dc | 4 | 10 | 4 |
 | flow | 1 | 2 | 2 |
-| logic_power | 1 | 2 | 2 |
 | noise | 1 | 1 | 1 |
-| all | 88 | 30,757 | |
+| logic_power | 1 | 1 | 1 |
+| all | 88 | 23,787 | |
 
 ## Open items
 

@@ -102,23 +102,23 @@ sim on the drawn cells, 2026-12-24 04:40 to 04:54 UTC) it met all three: mode_ch
 
 <!-- row table: written by scripts/datasheet.py; edit the script, not the table -->
 
-Figures from the clean-clone CI run of commit e3697d3 (2026-12-24, 10:31 to 11:52 UTC). A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
+Figures from the clean-clone CI run of commit bacece8 (2026-12-24, 17:08 to 18:08 UTC). A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
 
 | row | kind | limit | tt | ss_hot | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|---|
 | chain_gain | binding | ≥ 55 dB | 76.7 | 73.1 | 80.7 | 72.1 | extracted core, os_loop and bias | chain_ac |
-| rssi_conformance | binding | ≤ 2 dB | 0.549 | 0.75 | 0.649 | 0.969 | extracted cells, RTL sequencer in d_cosim | conform |
+| rssi_conformance | binding | ≤ 2 dB | 0.56 | 0.751 | 0.658 | 0.986 | extracted cells, RTL sequencer in d_cosim | conform |
 | wake_time | binding | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted cells, RTL sequencer in d_cosim | wake |
-| slow_ripple | binding | ≤ 0.3 dB | 0.0711 | 0.235 | 0.0615 | 0.123 | extracted cells, RTL sequencer in d_cosim | ripple |
+| slow_ripple | binding | ≤ 0.3 dB | 0.0706 | 0.238 | 0.0607 | 0.125 | extracted cells, RTL sequencer in d_cosim | ripple |
 | input_noise | binding | ≤ 15 nV/rtHz |  | 11.9 |  |  | extracted core, os_loop and bias | noise |
 | supply_current | binding | ≤ 300 uA | 269.6 |  |  |  | extracted cells, RTL sequencer in d_cosim | idd |
 | powerdown_current | binding | ≤ 2 uA |  |  |  | 1.51 | extracted cells, gate-level sequencer | ipd |
 | model_slope | binding | ≤ 5 % | 0.101 | 0.763 | 0.244 | 0.124 | model against transistors (extracted cells; one rectifier's DC law from lim_rect's schematic) | model |
 | model_range | stretch | ≥ 60 dB | 76 | 72 | 66 | 63 | model | model |
 | chain_bandwidth | stretch | ≥ 5 MHz | 7.71 | 8.48 | 5.51 | 9.92 | extracted core, os_loop and bias | chain_ac |
-| limiting_typ | binding | ≥ -6 dB | -0.312 |  |  |  | extracted cells, RTL sequencer in d_cosim | typ |
-| limiting | binding | ≥ -6 dB | -0.325 | -0.488 | -0.486 | -1.6 | extracted cells, RTL sequencer in d_cosim | conform |
-| conformance_mismatch | binding | ≤ 2 dB | 0.519 to 0.743 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
+| limiting_typ | binding | ≥ -6 dB | -0.328 |  |  |  | extracted cells, RTL sequencer in d_cosim | typ |
+| limiting | binding | ≥ -6 dB | -0.334 | -0.478 | -0.45 | -1.6 | extracted cells, RTL sequencer in d_cosim | conform |
+| conformance_mismatch | binding | ≤ 2 dB | 0.529 to 0.754 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
 | offset_loop_margin | binding | ≥ 45 deg | 78.5 | 82.6 | 74.6 | 81.8 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
 | offset_loop_fast_margin | binding | ≥ 45 deg | 81.3 | 84 | 77.9 | 83.8 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
 | floor_loop_margin | binding | ≥ 45 deg | 51.5 | 54.6 | 52.9 | 57.7 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
@@ -127,9 +127,13 @@ Figures from the clean-clone CI run of commit e3697d3 (2026-12-24, 10:31 to 11:5
 | flow_violations | binding | ≤ 0 count | 0 |  |  |  | routed gates (OpenROAD) | flow |
 | flow_setup_slack | binding | ≥ 0 ns | 37.2 |  |  |  | routed gates (OpenROAD) | flow |
 | flow_hold_slack | binding | ≥ 0 ns | 0.11 |  |  |  | routed gates (OpenROAD) | flow |
-| reading | project | ≤ 1.5 dB | 0.475 to 1.4 (3 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
-| reading_supply | project | ≤ 1.5 dB | 0.634 / 0.703 |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
-| reading_cal | project | ≤ 1.5 dB |  | 1.13 |  | 1.81 miss | extracted cells, RTL sequencer in d_cosim | reading_cal |
+| clear_channel_valid | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
+| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
+| gate_rail_clear | project | ≤ 10 mV | 0.142 / 0.142 | 0.264 / 0.264 | 0.338 / 0.338 | 0.333 / 0.333 | extracted cells, RTL sequencer in d_cosim | clear |
+| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.663 |  | extracted cells, RTL sequencer in d_cosim | conform_offset |
+| reading | project | ≤ 1.5 dB | 0.488 to 1.41 (3 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
+| reading_supply | project | ≤ 1.5 dB | 0.647 / 0.701 |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
+| reading_cal | project | ≤ 1.5 dB |  | 1.14 |  | 1.82 miss | extracted cells, RTL sequencer in d_cosim | reading_cal |
 | vbr_settle | project | ≤ 10 us | 8.33 | 9.04 | 8.49 | 9.03 | extracted bias | bias_settle |
 | vbr_ring | project | ≤ 0.2 % | 0.0156 | 0.0285 | 0.00557 | 0.0346 | extracted bias | bias_settle |
 | vbr_ring_diode | project | ≤ 0.2 % | 0.000304 | 0.000612 | 0.000101 | 0.000812 | extracted bias | bias_settle |
@@ -143,24 +147,20 @@ Figures from the clean-clone CI run of commit e3697d3 (2026-12-24, 10:31 to 11:5
 | offset_hp | project | ≤ 200 kHz | 99.4 | 59.4 | 119.3 | 80.7 | extracted core, os_loop and bias | chain_ac |
 | offset_hp_cold | project | ≤ 200 kHz | 139.8 |  |  | 162.8 | extracted core, os_loop and bias | chain_ac |
 | valid_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | wake |
-| gate_rail_wake | project | ≤ 10 mV | 0.142 | 0.264 | 0.338 | 0.332 | extracted cells, RTL sequencer in d_cosim | wake |
+| gate_rail_wake | project | ≤ 10 mV | 0.142 | 0.265 | 0.338 | 0.333 | extracted cells, RTL sequencer in d_cosim | wake |
 | gate_rail_conform | project | ≤ 10 mV | 0.142 | 0.264 | 0.338 | 0.332 | extracted cells, RTL sequencer in d_cosim | conform |
-| gate_rail_ripple | project | ≤ 10 mV | 0.163 | 0.264 | 0.338 | 0.332 | extracted cells, RTL sequencer in d_cosim | ripple |
+| gate_rail_ripple | project | ≤ 10 mV | 0.163 | 0.265 | 0.338 | 0.333 | extracted cells, RTL sequencer in d_cosim | ripple |
 | wake_offset_time | project | ≤ 20 us |  |  | 14.9 |  | extracted cells, RTL sequencer in d_cosim | wake_offset |
 | wake_offset_early | project | ≤ 0 us |  |  | 0 |  | extracted cells, RTL sequencer in d_cosim | wake_offset |
 | strong_signal_recovery | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | recover |
-| conform_drift | project | ≤ 0.05 dB | 0.0346 | 0.0416 | 0.0322 | 0.0226 | extracted cells, RTL sequencer in d_cosim | conform |
+| conform_drift | project | ≤ 0.05 dB | 0.0357 | 0.0433 | 0.0339 | 0.0264 | extracted cells, RTL sequencer in d_cosim | conform |
 | wake_offset_pos_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted cells, RTL sequencer in d_cosim | wake_pos |
 | wake_offset_neg_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted cells, RTL sequencer in d_cosim | wake_neg |
 | wake_offset_pos_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | wake_pos |
 | wake_offset_neg_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | wake_neg |
-| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.642 |  | extracted cells, RTL sequencer in d_cosim | conform_offset |
 | offset_range | project | ≥ 7.4 mV |  |  | 10 |  | extracted cells, RTL sequencer in d_cosim | offset_sweep |
 | rssi_floor_mismatch | project | ≥ 0.1 V | 0.179 to 0.196 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
-| clear_channel_valid | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
-| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
-| gate_rail_clear | project | ≤ 10 mV | 0.142 / 0.142 | 0.264 / 0.264 | 0.338 / 0.338 | 0.333 / 0.333 | extracted cells, RTL sequencer in d_cosim | clear |
-| noise_source | project | -10 to 10 % | -2.7 | -2.5 | -2.16 | -3.21 | extracted cells, RTL sequencer in d_cosim | noise_check |
+| noise_source | project | -10 to 10 % | -0.722 | -0.64 | -0.577 | -0.875 | extracted cells, RTL sequencer in d_cosim | noise_check |
 | model_conformance | project | ≤ 2 dB | 0.861 | 0.724 | 0.931 | 0.72 | model | model |
 | logic_current | project | ≤ 25 uA | 19.4 |  |  |  | routed gates (OpenROAD power, typical Liberty) | logic_power |
 | slope_held | project | 3.8615 to 4.1003 mV/dB | 3.98 | 3.93 | 3.94 | 3.81 miss | extracted cells, RTL sequencer in d_cosim | conform |
@@ -223,22 +223,22 @@ intercept). The nominal line is the conformance fit at tt, 1.2 V, 27 C:
     rssi = 264.64 mV + 3.9809 mV/dB x (input in dB re 1 mV rms)
 
 (`scripts/nominal_line.py`; fast mode, 2 pF || 100 kOhm on the pin). From the clean-clone CI
-run of commit e3697d3 (2026-12-24, from 10:31 UTC), transistors, six levels from 100 uV to
+run of commit bacece8 (2026-12-24, from 17:08 UTC), transistors, six levels from 100 uV to
 32 mV rms with the input's noise, each read as the mean of its last 5 us:
 
 | condition | largest distance from the nominal line | row |
 |---|---|---|
-| tt, 1.2 V, -40 / 27 / 105 C, no trim | 0.80 / 0.47 / 1.40 dB | reading (at most 1.5 dB) |
-| tt, 27 C, 1.08 / 1.32 V, no trim | 0.63 / 0.70 dB | reading_supply (at most 1.5 dB) |
-| ss, 1.08 V, -40 to 105 C, no trim | +2.08 dB (0.13 to 2.08) | none (reported) |
-| ff, 1.32 V, -40 to 105 C, no trim | -2.97 dB (-0.01 to -2.97) | none (reported) |
-| ss, 1.08 V, -40 and 105 C, after the 27 C offset (+1.27 dB) | 1.13 dB | reading_cal (at most 1.5 dB) |
-| ff, 1.32 V, -40 and 105 C, after the 27 C offset (-1.16 dB) | 1.81 dB (at 105 C) | reading_cal: not met, pending |
+| tt, 1.2 V, -40 / 27 / 105 C, no trim | 0.85 / 0.49 / 1.41 dB | reading (at most 1.5 dB) |
+| tt, 27 C, 1.08 / 1.32 V, no trim | 0.65 / 0.70 dB | reading_supply (at most 1.5 dB) |
+| ss, 1.08 V, -40 to 105 C, no trim | +2.08 dB (0.12 to 2.08) | none (reported) |
+| ff, 1.32 V, -40 to 105 C, no trim | -2.98 dB (+0.07 to -2.98) | none (reported) |
+| ss, 1.08 V, -40 and 105 C, after the 27 C offset (+1.27 dB) | 1.14 dB | reading_cal (at most 1.5 dB) |
+| ff, 1.32 V, -40 and 105 C, after the 27 C offset (-1.16 dB) | 1.82 dB (at 105 C) | reading_cal: not met, pending |
 
-The fitted slope is 3.980, 3.927, 3.935 and 3.809 mV/dB at tt, ss_hot, ss_cold and ff_hot
-(conform, same run): ff_hot is 4.3% under the nominal, against the project's 3% (pending
+The fitted slope is 3.979, 3.926, 3.936 and 3.807 mV/dB at tt, ss_hot, ss_cold and ff_hot
+(conform, same run): ff_hot is 4.4% under the nominal, against the project's 3% (pending
 `slope_held`); with the earlier PTAT/R tails it ran from 2.95 to 5.10 mV/dB. Untrimmed, the
-reading holds within -2.97 to +2.08 dB over the four corners' processes and supplies from
+reading holds within -2.98 to +2.08 dB over the four corners' processes and supplies from
 -40 to 105 C, where the PTAT/R tails gave -17.4 to +15.2 dB.
 
 Mismatch (`make mismatch-reading`: 30 fixed-seed samples at tt, 1.2 V, 27 C, transistors, the

@@ -440,7 +440,12 @@ allow 10%) and the reading at 105 C moved 0.06 dB; the noise band-limited to 20 
 sixth of the points and with them 10 to 17% of st4's noise power (its .noise run), so it was
 not kept. Fix: KLU in every whole-block transient, reltol 3e-4 in the block's configuration (the
 conformance run at tt: err_db 0.549 for 0.542 dB), the model bench's transistor run beside its
-model runs, and the block's longest rows first.
+model runs, and the block's longest rows first: 80 minutes in the clean-clone run of e3697d3.
+Then ngspice's own trtol of 7 kept with `xtrtol` (with an XSPICE device in the circuit it lowers
+trtol to 1 for the whole circuit), with at most 5 ns steps in the decks with the input's noise
+and the clear-channel bench left at trtol 1 (at 7 its quiet channel's noise played 0.126 rms off
+its samples, over the post's 0.1), and the clear-channel rows first among the project's: 59
+minutes in the clean-clone run of bacece8.
 
 **The clear-channel bench's noise check failed at reltol 3e-4.** In the clean-clone CI run of
 commit 65b230c two of its eight runs gave no value: the played noise was 0.106 and 0.108 rms off
