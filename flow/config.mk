@@ -20,9 +20,13 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 export TNS_END_PERCENT    = 100
 
-# about 45 flops and a latch: a small core inside the platform's 17.5 um ring margin
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
+# about 45 flops and a latch, placed inside the macro: the project's power grid (flow/pdn.tcl:
+# Metal1 follow-pins and one Metal4 pair to the die's edges, no ring, no TopMetal) and a core
+# margin of a few um instead of the platform's 17.5 um ring margin
+export PDN_TCL          = $(ATRELO_ROOT)/flow/pdn.tcl
+export CORE_MARGIN      = 4
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY    = 0.75
 
 # Liberty's fanout limit of 8 binds the clock tree too: leaves of 8 at most, and buffers
 # along the root

@@ -77,7 +77,7 @@ make test                            # the tests: both sign-off configurations, 
 | `make wake SPEED=slow` | the same in slow mode, at each corner (`signoff/commands.toml`; no row judges it) |
 | `make model` | the real-number model against the transistors at the four corners: the `model` bench's block benches give the model's parameters, the model and a short transistor run are swept alike, and a table of slopes and errors is printed |
 | `make sweep-range` | the model's whole transfer curve at tt, 1 uV to 1 V rms in 1 dB steps, with its fitted line and the range within +-1 dB: a CSV under `build/` and `doc/model_range.png` |
-| `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
+| `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) on a die of 89.8 um square with the project's power grid (`flow/pdn.tcl`: Metal1 follow-pins and one Metal4 vdd/vss pair to the die's top and bottom edges, no ring, no TopMetal), and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
 | `make datasheet RUN=DIR` | the datasheet's plots and row table from a sign-off run's folder (`scripts/datasheet.py`) |
 
 Tools the project needs: the machine's sign-off command `signoff` (the project's
