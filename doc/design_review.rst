@@ -5,7 +5,7 @@ Every finding of the atrelo design review (R1 to R10, R11 to R15 from its review
 first cut, R16 to R21 from its round on the drawn cells, R22 to R27 from its review of the
 held reading), the three cases of its second round (S1 to S3), and the project's own review
 items, each with the failing case, its severity, the fix, the test or run that covers it, and
-the result. The macro's findings (R28 to R32) belong to the macro, which is not built yet. Runs are named by bench (``benches/``) and corner; "CI" is
+the result. Of the macro's findings (R28 to R32) R31, the logic's die, is built; the others belong to the macro, which is not built yet. Runs are named by bench (``benches/``) and corner; "CI" is
 ``make test`` (``signoff run`` of ``signoff/lim_core.toml``, each drawn cell's configuration
 and ``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures
 are on transistors: every cell drawn and extracted (``lim_core``, ``os_loop``, ``sfbuf``,
@@ -160,7 +160,7 @@ the tree's present figures are in the datasheet.
      - pedestal mirror fingers 6u/6u (PMOS x6) and 8u/8u (NMOS sink)
      - ``conform`` with eight mismatch samples at tt (rows ``conformance_mismatch``,
        ``rssi_floor_mismatch``), CI; ``rssi_dc`` with 30 mismatch samples at tt and ss_cold (a ``signoff sim`` run, 2026-12-23 05:08 UTC)
-     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold; the whole block's pin at 100 uV over the 30 samples of ``make mismatch`` (README) 0.161 to 0.189 V, sigma 8.9 mV
+     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold; the whole block's pin at 100 uV over the 30 samples of ``make mismatch`` (signoff sim, 2026-12-24 18:35 to 19:18 UTC, the circuits of commit bacece8; datasheet) 0.170 to 0.197 V, sigma 7.7 mV
    * - R14 the wake starts from an unsettled state
      - five benches reached their operating point only by ngspice's transient fallback
      - serious
@@ -336,6 +336,12 @@ the tree's present figures are in the datasheet.
        diode's follower) are bias loops, checked for settling and ringing
      - ``bias_settle`` (``vbr_settle``, ``vbr_ring``, ``vbr_ring_diode``), four corners, CI
      - met (the same run): the tails' current within 0.2% 8.3 to 9.0 us after en (limit 10 us; overshoot 31 to 56% at start-up), 0.035% or less of ringing 6 to 10 us after a 2% step into either loop; the floor loop's margin 51.5 deg or more, the offset loop's 74.6 or more (stab)
+   * - R31 the flow's default power grid takes TopMetal2 and a 17.5 um margin
+     - the platform's grid: 5 um rings and 2.2 um stripes on TopMetal1 and TopMetal2, a 17.5 um core margin, a die of 150.6 um square (0.0227 mm2)
+     - serious
+     - the project's grid (``flow/pdn.tcl``): Metal1 follow-pins and one Metal4 vdd/vss pair of 2 um straps to the die's top and bottom edges, no ring, no TopMetal; a 4 um core margin at 60% utilisation
+     - rows ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``, ``logic_current``, ``powerdown_current`` (its gate-level sequencer is the routed netlist), CI; the routed GDS read with KLayout for its layers. The macro's LEF, the other half of the test, is not built yet
+     - met (the clean-clone CI run of commit a84f332, 2026-12-24 from 19:25 UTC, and signoff sim on a scratch copy from 18:40 UTC): a die of 89.8 um square (0.0081 mm2), no shape on TopMetal1 or TopMetal2, the two Metal4 straps from y = 0 to 89.8 um; violations 0, setup slack 37.3 ns, hold slack 0.11 ns, logic_current 19.4 uA, powerdown_current 1.507 uA at ff_hot
 
 Crossings
 ---------

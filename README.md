@@ -188,6 +188,11 @@ at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA). Untrimmed, the readin
 105 C (reading_cal's raw readings and reading's, the same run), where the PTAT/R tails
 gave -17.4 to +15.2 dB.
 
+Mismatch of the conformance run (`make mismatch`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
+signoff sim, 2026-12-24 18:35 to 19:18 UTC, on the circuits of commit bacece8): err_db 0.52 to
+0.75 dB (sigma 0.066), the slope 3.972 mV/dB with sigma 0.050, the rssi pin at 100 uV 0.170 to
+0.197 V; CI's eight samples are its first eight, with the same figures.
+
 Mismatch of the reading (`make mismatch-reading`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
 signoff sim, 2026-12-24 08:03 to 08:31 UTC, on the circuits of commit a91c01c): its largest
 distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offset sigma
@@ -195,7 +200,10 @@ distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offs
 rms, within 1.30 dB. A part is read within 1.5 dB only after its one-point calibration
 (datasheet, "The reading").
 
-CI's wall time: 3,553 s (59 minutes) on 8 cores, within the 60 minutes aimed at (CI's limit
+CI's wall time: 3,553 s (59 minutes) on 8 cores, within the 60 minutes aimed at; the clean-clone
+run of commit a84f332 (the logic's die shrunk, 2026-12-24 19:25 to 20:20 UTC) took 3,324 s with
+the same rows, goals and faults, and its flow, logic_current and powerdown_current rows as
+above to the third figure (setup slack 37.3 ns, hold slack 0.113 ns). CI's limit
 is 120; the clean-clone run of e3697d3 took 4,829 s, that of dee0da0 6,956 s, and CI's own run
 of 93f9d91 reached 120 minutes and was stopped). The cell configurations took 6 to 14 s each
 and the block's 3,377 s: its rows 3,052 s, its faults 324 s (the model_bias_diode fault's model
