@@ -7,7 +7,7 @@ import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, moving_mean, check_gates, vdd, say
-from noise_src import check_played
+from noise_src import played_misfit, run_dir
 from slope_run import measured_slope
 
 T_EN = 1e-6                  # the enable edge in benches/clear.sp
@@ -16,7 +16,7 @@ t = col(w, "time")
 dt = t[1] - t[0]
 top = vdd()
 
-check_played(t, col(w, "v(nz)"))
+say("noise_misfit", played_misfit(run_dir(), t, col(w, "v(nz)")))
 if col(w, "v(xdut.os_fast)").max() < 0.5 * top:
     raise SystemExit("os_fast never rose: the sequencer did not run")
 

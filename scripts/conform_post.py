@@ -12,7 +12,7 @@ amp = col(w, "v(amp)")
 valid = col(w, "v(rssi_valid)")
 dout = col(w, "v(outp)") - col(w, "v(outn)")
 # the input carries the corner's noise (R10): fail a run whose source did not play
-miss = played_misfit(run_dir(), t, col(w, "v(nz)"))
+miss = played_misfit(run_dir(), t, col(w, "v(nz)"), width=50e-9)
 say("noise_misfit", miss)
 # level k ends at 30 us + k*10 us; its RSSI is the mean of its last 5 us, and its drift the
 # difference of that window's last 2.5 us and first 2.5 us (ten ripple periods each)

@@ -4,7 +4,7 @@
 # It writes nz_samples.txt (unit rms, first sample 0) and nz_level.raw (nz_sigma, vn_in_nv,
 # vn_in_uv, enbw_mhz, vn_2m_nv, o4_noise_mv, nz_step), which the deck loads. As the post script
 # of benches/noise_check.sp (--check FILE) it compares the played source with .noise; a post
-# script calls check_played() to fail a run whose source did not play.
+# script calls played_misfit() to fail a run whose source did not play.
 #
 # The .noise run is a separate ngspice on the deck's own netlist: the sequencer's d_cosim
 # model runs once per ngspice process, so an analysis before the deck's transient would leave
@@ -18,6 +18,7 @@ import os
 import re
 import subprocess
 import numpy as np
+from wave import moving_mean
 
 RAW = "nz_level.raw"
 NOISE = "nz_noise.txt"
@@ -136,34 +137,23 @@ def make(a):
           f"{vals['nz_sigma']*1e6:.2f} uV (sinc^4 droop {droop:.3f} over the band)")
 
 
-def played_misfit(folder, t, v, width=50e-9, tol=0.1):
+def played_misfit(folder, t, v, width=None, tol=0.1):
     """For a post script: the rms misfit of v(nz) on the time grid t against nz_samples.txt
-    scaled by the nz_sigma the deck loaded, both through a moving mean of width (ngspice's steps
-    do not fall on the samples, and what they cut lies far above the chain's band); fails a run
-    whose source did not play."""
-    from wave import moving_mean
+    scaled by the nz_sigma the deck loaded; fails a run whose source did not play (a filesource
+    that found no file plays 0) or that misses by tol or more. With width, both go through a
+    moving mean of that width first (ngspice's steps do not fall on the samples, and what they
+    cut lies far above the chain's band); without it the samples themselves are judged."""
     sigma = read_raw(os.path.join(folder, RAW))["nz_sigma"]
     smp = np.loadtxt(os.path.join(folder, "nz_samples.txt"))
-    want = moving_mean(t, sigma * np.interp(t, smp[:, 0], smp[:, 1]), width)
-    got = moving_mean(t, v, width)
+    want = sigma * np.interp(t, smp[:, 0], smp[:, 1])
+    got = v
+    if width:
+        want, got = moving_mean(t, want, width), moving_mean(t, got, width)
     miss = float(np.sqrt(np.mean((got - want) ** 2) / np.mean(want ** 2)))
     if not (sigma > 0 and miss < tol):
-        raise SystemExit(f"{folder}: the noise source did not play its samples (rms misfit {miss:.3f})")
+        raise SystemExit(f"{folder}: the noise source did not play its samples (rms misfit "
+                         f"{miss:.3f}, sigma {sigma:g})")
     return miss
-
-
-def check_played(t, v, tol=0.1):
-    """For a post script: fail unless v(nz) on the time grid t is nz_samples.txt scaled by
-    the nz_sigma the deck loaded (a filesource that found no file plays 0)."""
-    d = run_dir()
-    sigma = read_raw(os.path.join(d, RAW))["nz_sigma"]
-    s = np.loadtxt(os.path.join(d, "nz_samples.txt"))
-    want = sigma * np.interp(t, s[:, 0], s[:, 1])
-    miss = np.sqrt(np.mean((v - want) ** 2) / np.mean(want ** 2))
-    if not (sigma > 0 and miss < tol):
-        raise SystemExit(f"the noise source did not play its samples (rms misfit {miss:.3f}, "
-                         f"sigma {sigma:g})")
-    return sigma
 
 
 def check(a):

@@ -2,7 +2,7 @@
 import sys, os
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
-from wave import load, col, mean_over, moving_mean, check_gates, gate_rail_mv, GATES, say
+from wave import load, col, mean_over, check_gates, gate_rail_mv, GATES, say
 from noise_src import run_dir, played_misfit
 from nominal_line import SLOPE_MV_DB, PIN_1MV_V, LEVEL_ENDS_US, reading_error
 
@@ -17,7 +17,7 @@ def measure(folder):
     amp = col(w, "v(amp)")
     valid = col(w, "v(rssi_valid)")
     # the input carries the corner's noise (R10): fail a run whose source did not play
-    miss = played_misfit(folder, t, col(w, "v(nz)"))
+    miss = played_misfit(folder, t, col(w, "v(nz)"), width=50e-9)
     # each level's RSSI is the mean of its last 5 us (20 ripple periods, the fast filter settled)
     levels, v = [], []
     for te in np.array(LEVEL_ENDS_US) * 1e-6:
