@@ -454,3 +454,12 @@ to 0.108, where the same runs at 1e-4 (the run of dee0da0) read 0.062 to 0.072, 
 and reading runs at 3e-4 at most 0.077. Cause: with no tone the noise is the quiet channel's only
 drive, so the steps grow past its 10 ns samples. Fix: the clear bench sets reltol 1e-4 itself;
 in the run of e3697d3 all eight gave their values.
+
+**The folded os_loop narrowed the chain.** os_loop drawn folded (each 400 um segment as two
+200 um bars in series, 0.048 mm2 for 0.082; its DRC, LVS and filter_tau pass) took
+chain_bandwidth at ss_cold from 5.51 to 5.22 MHz (chain_ac, 2026-12-24 19:05 UTC; the same deck
+with only the old os_loop extraction swapped back read 5.51). Its o1 ports' capacitance is
+unchanged and its o4 ports' 0.16 fF more; the first taps' capacitance doubled (4.9 to 11.8 fF)
+and ap1 couples 0.23 fF onto sn. Cause not found yet. Fix: none yet; the fold is kept on the
+branch os-loop-fold, not merged, since 5.22 MHz leaves too little for the o1 wires (pending row
+macro).
