@@ -5,7 +5,7 @@ Every finding of the atrelo design review (R1 to R10, R11 to R15 from its review
 first cut, R16 to R21 from its round on the drawn cells, R22 to R27 from its review of the
 held reading), the three cases of its second round (S1 to S3), and the project's own review
 items, each with the failing case, its severity, the fix, the test or run that covers it, and
-the result. Of the macro's findings (R28 to R32) R31, the logic's die, is built; the others belong to the macro, which is not built yet. Runs are named by bench (``benches/``) and corner; "CI" is
+the result. The macro's findings (R28 to R32) are named with their tests; of them only R31, the logic's die, is built, and the others wait for the macro, which is not built yet. Runs are named by bench (``benches/``) and corner; "CI" is
 ``make test`` (``signoff run`` of ``signoff/lim_core.toml``, each drawn cell's configuration
 and ``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures
 are on transistors: every cell drawn and extracted (``lim_core``, ``os_loop``, ``sfbuf``,
@@ -336,12 +336,36 @@ the tree's present figures are in the datasheet.
        diode's follower) are bias loops, checked for settling and ringing
      - ``bias_settle`` (``vbr_settle``, ``vbr_ring``, ``vbr_ring_diode``), four corners, CI
      - met (the same run): the tails' current within 0.2% 8.3 to 9.0 us after en (limit 10 us; overshoot 31 to 56% at start-up), 0.035% or less of ringing 6 to 10 us after a 2% step into either loop; the floor loop's margin 51.5 deg or more, the offset loop's 74.6 or more (stab)
+   * - R28 the area budget was spent before the macro began
+     - the cells as drawn add up to about 0.17 mm2 before the ring and the wiring
+     - serious
+     - the budget from the cells as drawn (at most 0.22 mm2, goal 0.18) with two shrinks: os_loop folded, the logic's die
+     - the macro's area row, not built yet
+     - not run: the logic's die is shrunk (R31); os_loop's fold is drawn on the branch os-loop-fold but not merged (it took chain_bandwidth at ss_cold from 5.51 to 5.22 MHz, see Design failures)
+   * - R29 the macro's own LVS and DRC would fail
+     - LVS against a top level with ideal elements; leaves written back by Magic lose EXTBlock
+     - serious
+     - LVS against a top level with no ideal element; every GDS read with ``gds readonly true``
+     - the macro's DRC and LVS, not built yet
+     - not run
+   * - R30 a hierarchical extraction cannot give the top-level wiring
+     - Magic books a parent's wire against its children's inner nodes
+     - serious
+     - the wiring from the macro's flat extraction, less the leaves' own port capacitance
+     - the wiring generator's figures and every binding row with the wiring, not built yet
+     - not run
    * - R31 the flow's default power grid takes TopMetal2 and a 17.5 um margin
      - the platform's grid: 5 um rings and 2.2 um stripes on TopMetal1 and TopMetal2, a 17.5 um core margin, a die of 150.6 um square (0.0227 mm2)
      - serious
      - the project's grid (``flow/pdn.tcl``): Metal1 follow-pins and one Metal4 vdd/vss pair of 2 um straps to the die's top and bottom edges, no ring, no TopMetal; a 4 um core margin at 60% utilisation
      - rows ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``, ``logic_current``, ``powerdown_current`` (its gate-level sequencer is the routed netlist), CI; the routed GDS read with KLayout for its layers. The macro's LEF, the other half of the test, is not built yet
      - met (the clean-clone CI run of commit a84f332, 2026-12-24 from 19:25 UTC, and signoff sim on a scratch copy from 18:40 UTC): a die of 89.8 um square (0.0081 mm2), no shape on TopMetal1 or TopMetal2, the two Metal4 straps from y = 0 to 89.8 um; violations 0, setup slack 37.3 ns, hold slack 0.11 ns, logic_current 19.4 uA, powerdown_current 1.507 uA at ff_hot
+   * - R32 CI would pass 75 minutes with the macro
+     - the macro adds a configuration in series (DRC, flat extractions, LEF, a transient)
+     - minor
+     - the macro's configuration within 5 minutes; each configuration's time recorded
+     - the README's CI times
+     - the macro's configuration is not built yet; CI without it 55 to 59 minutes (the clean-clone runs of a84f332 and bacece8, README)
 
 Crossings
 ---------
