@@ -24,6 +24,8 @@ export TNS_END_PERCENT    = 100
 # Metal1 follow-pins and one Metal4 pair to the die's edges, no ring, no TopMetal) and a core
 # margin of a few um instead of the platform's 17.5 um ring margin
 export PDN_TCL          = $(ATRELO_ROOT)/flow/pdn.tcl
+# the pins' edges inside the macro (flow/io.tcl)
+export IO_CONSTRAINTS   = $(ATRELO_ROOT)/flow/io.tcl
 export CORE_MARGIN      = 4
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.75
