@@ -19,7 +19,7 @@ comma     := ,
 space     := $(empty) $(empty)
 export PDK_ROOT PDK FLOW_HOME
 
-.PHONY: all netlist rtl draw layout flow macro test typ wake core-layout mismatch mismatch-reading model sweep-range datasheet clean
+.PHONY: all netlist rtl draw layout flow macro macro-layout test typ wake core-layout mismatch mismatch-reading model sweep-range datasheet clean
 
 all: netlist rtl
 
@@ -85,10 +85,16 @@ build/spice/atrelo_lvs.spice: spice/atrelo.spice spice/lim_core.spice $(NETLISTS
 	  for f in $(NETLISTS) build/flow/wake_seq_routed.spice; do grep -v '^\.end$$' $$f; done; } >$@
 	@grep -q '^xseq .* wake_seq_routed$$' $@ || { echo "atrelo_lvs: the sequencer's instance not found"; rm -f $@; exit 1; }
 
-# the macro (layout/atrelo.tcl) from the drawn leaves and the routed sequencer, then its checks
-# (signoff/macro.toml: DRC, LVS, extraction, LEF and the power-down row), one verdict line
-macro: draw build/spice/atrelo_lvs.spice
+# the macro (layout/atrelo.tcl) from the drawn leaves and the routed sequencer: its GDS and LEF,
+# and its flat extraction with parallel fingers merged, which its power-down row simulates
+macro-layout: draw flow build/spice/atrelo_lvs.spice
 	bash layout/macro.sh
+	signoff extract -D extracted= signoff/macro.toml atrelo >build/layout/extract_macro.log 2>&1 || { tail -n 5 build/layout/extract_macro.log; exit 1; }
+	python3 layout/merge_parallel.py build/extracted/atrelo.spice build/layout/atrelo_merged.spice
+
+# the macro and its checks (signoff/macro.toml: DRC, LVS, extraction, LEF, the power-down and
+# area rows), one verdict line
+macro: macro-layout
 	@signoff run signoff/macro.toml >build/layout/check_macro.log 2>&1; rc=$$?; \
 	  grep -E '^(PASS|FAIL|N/A|OPEN) ' build/layout/check_macro.log; echo "macro: $$(tail -n 1 build/layout/check_macro.log)"; exit $$rc
 
@@ -98,9 +104,9 @@ macro: draw build/spice/atrelo_lvs.spice
 flow:
 	bash flow/run.sh
 
-# the whole sign-off, as CI runs it: each drawn cell's configuration, then the block's
-test: netlist rtl draw flow
-	@rc=0; for c in $(CORE) $(DRAWN:%=signoff/%.toml) $(CONFIG); do \
+# the whole sign-off, as CI runs it: each drawn cell's configuration, the macro's, then the block's
+test: netlist rtl draw flow macro-layout
+	@rc=0; for c in $(CORE) $(DRAWN:%=signoff/%.toml) signoff/macro.toml $(CONFIG); do \
 	  t=$$SECONDS; signoff run $$c || rc=1; echo "$$c: signoff run took $$((SECONDS - t)) s"; done; \
 	  exit $$rc
 

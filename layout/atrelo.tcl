@@ -69,9 +69,10 @@ proc pin {name edge x y {w 0.4}} {
 # ---- floorplan ----
 set ring_w 2.0                 ;# each ring 2 um of Metal5 (the block draws about 0.3 mA)
 set vss_r 0.0 ; set vdd_r 3.5  ;# rings' outer edges from the macro's edge (the outline): vss outside, vdd inside
-set x0 18.0                    ;# the cells' left edge: channel L (8 to 18) for rssi_iv's inputs
-set y0 8.0                     ;# rssi_iv's bottom
-set c1 7.0 ; set c2 7.5 ; set c3 6.0 ; set v1 11.0
+set band 7.0                   ;# the rings' band: the cells keep 1.5 um inside the vdd ring
+set x0 15.5                    ;# the cells' left edge: channel L (under the rings and to 15.5) for the columns
+set y0 $band                   ;# rssi_iv's bottom
+set c1 6.0 ; set c2 5.0 ; set c3 4.0 ; set v1 10.0
 
 place rssi_iv xiv $x0 $y0
 set y_core [expr {[top_of xiv] + $c1}]
@@ -84,8 +85,8 @@ set dy [sn [expr {[ly xiv vfil] - [ly xbuf in]}]]
 select cell xbuf
 move n ${dy}um
 select clear
-set W [sn [expr {[right_of xbuf] + 8.1}]]
-set H [sn [expr {[top_of xos] + $c3 + 8.0}]]
+set W [sn [expr {[right_of xbuf] + $band}]]
+set H [sn [expr {[top_of xos] + $c3 + $band}]]
 
 set x_v1 [right_of xcore]      ;# V1's left edge
 set x_rb [expr {$x_v1 + $v1}]  ;# the right block's left edge
@@ -93,8 +94,8 @@ place bias xbias $x_rb $y_core
 place lim_det xdet $x_rb [expr {[top_of xbias] + 6.0}]
 place lim_rep xrep [expr {$x_rb + 4.0}] [expr {[top_of xdet] + 14.0}]
 # the logic: seq_pwr turned (outputs on its left edge, supplies on its top), wake_seq above it
-place seq_pwr xpwr [expr {$W - 8.0 - 89.67}] $y_core 90
-place wake_seq xseq [expr {$W - 8.0 - 89.67 - 22.33}] [expr {[top_of xpwr] + 5.3}]
+place seq_pwr xpwr [expr {$W - $band - 1.0 - 89.67}] $y_core 90
+place wake_seq xseq [expr {$W - $band - 1.0 - 89.67 - 22.33}] [expr {[top_of xpwr] + 5.3}]
 puts "atrelo floorplan: W $W H $H core at $y_core os_loop at $y_os"
 
 # ---- ring ----
@@ -118,14 +119,14 @@ set xl_core [lindex [bbox xcore] 0]
 foreach net {vss vdd vbn vbr en} {set yr_$net [ly xcore $net]}
 set y_isum [ly xcore isum]
 # columns (M3) in channel L, west to east
-set cL_rf 9.0 ; set cL_sq 9.7 ; set cL_ip 10.4 ; set cL_vbp 11.1
-set cL_en 14.6 ; set cL_vbn 15.3 ; set cL_isum 16.0
+set cL_rf 7.1 ; set cL_sq 7.8 ; set cL_ip 8.5 ; set cL_vbp 9.2
+set cL_en 13.4 ; set cL_vbn 14.1 ; set cL_isum 14.8
 # C1's tracks (M2 westward; M4 for outp/outn eastward; M2 for pd/vbn eastward)
-set yc1 [expr {[top_of xiv] + 0.9}]
+set yc1 [expr {[top_of xiv] + 0.8}]
 set y1_rf $yc1 ; set y1_sq [expr {$yc1 + 0.8}] ; set y1_ip [expr {$yc1 + 1.6}] ; set y1_vbp [expr {$yc1 + 2.4}]
-set y1_outp [expr {$yc1 + 3.2}] ; set y1_outn [expr {$yc1 + 4.2}]
-set y1_pd [expr {$yc1 + 3.6}] ; set y1_vbn [expr {$yc1 + 4.4}]
-if {$y1_vbn + 0.6 > $y_core} {error "C1 too narrow"}
+set y1_outp [expr {$yc1 + 3.0}] ; set y1_outn [expr {$yc1 + 4.0}]
+set y1_pd [expr {$yc1 + 3.2}] ; set y1_vbn [expr {$yc1 + 4.0}]
+if {$y1_vbn + 0.8 > $y_core} {error "C1 too narrow"}
 
 # isum: the core's top track, west, down column isum
 hw m4 $y_isum $cL_isum $xl_core 0.4
@@ -164,10 +165,10 @@ pin inn left $xl_core [ly xcore inn]
 
 # ---- V1: the bias lines' columns (M3), outp/outn down on M5 ----
 set xr_core [right_of xcore]
-set cV_outp [expr {$xr_core + 1.0}] ; set cV_outn [expr {$xr_core + 2.5}]
+set cV_outp [expr {$xr_core + 0.8}] ; set cV_outn [expr {$xr_core + 2.0}]
 set i 0
 foreach net {vss vdd vbn vbr en vbp pd vcm ibias o4p o4n iped} {
-    set cV_$net [sn [expr {$xr_core + 2.0 + 0.7 * $i}]]
+    set cV_$net [sn [expr {$xr_core + 1.5 + 0.7 * $i}]]
     incr i
 }
 if {$cV_iped + 0.8 > $x_rb} {error "V1 too narrow"}
@@ -308,7 +309,7 @@ foreach {wp yb col} [list os_fast $yb_osf $cX_osf rssi_valid $yb_rv $cX_rv] {
     hw m2 $yb $col [set cW_$wp]
     via 2 $col $yb
 }
-set y_c3 [expr {[top_of xos] + 3.0}]
+set y_c3 [expr {[top_of xos] + 2.0}]
 path m3 0.3 $cX_osf $yb_osf $cX_osf $y_c3
 path m3 0.3 $cX_rv $yb_rv $cX_rv $y_top_pin
 via 3 $cX_rv $y_top_pin 0.4
@@ -324,7 +325,7 @@ foreach {wp col} [list clk $cX_clk slow $cX_slow] {
     pin $wp top $col $y_top_pin
 }
 # os_fast west along C3 (over os_loop, away from the chain) to channel L
-set cL_osf 8.4
+set cL_osf 6.4
 via 2 $cX_osf $y_c3
 hw m2 $y_c3 $cL_osf $cX_osf
 via 2 $cL_osf $y_c3
@@ -348,11 +349,11 @@ set x_vss [lx xseq VSS] ; set x_vdds [lx xseq VDD]
 rect m4 [expr {$x_vss - 1.0}] $yt_w [expr {$x_vss + 1.0}] $H
 via 4 $x_vss $rt_vss 1.6
 pin vss top $x_vss [expr {$H - 1.0}] 2.0
-set y_stk [expr {$yt_p + 1.55}]
+set y_stk [expr {$yt_p + 1.55}] ; set x_pvss [lx xpwr vss]
 rect m4 [expr {$x_vss - 1.0}] $y_stk [expr {$x_vss + 1.0}] $yb_w
-stack $x_vss $y_stk 1 4
-set xl_pv [lindex [lb xpwr vss] 0]
-vw m1 $x_vss [expr {$yt_p - 0.6}] $y_stk 0.6
+stack $x_pvss $y_stk 1 4
+hw m4 $y_stk $x_pvss $x_vss 0.4
+vw m1 $x_pvss [expr {$yt_p - 0.6}] $y_stk 0.6
 set x_bar [lx xpwr vdd_seq]
 set y_jog [expr {$yb_w - 2.66}]
 rect m4 [expr {$x_vdds - 1.0}] $y_jog [expr {$x_vdds + 1.0}] $yb_w
@@ -380,9 +381,29 @@ stack $x_en5 $y_en2 2 5
 hw m5 $y_en2 $cV_en $x_en5 0.4
 stack $cV_en $y_en2 3 5
 
+# ---- the logic's guard rings: p+ to the logic's vss inside, an n-well to vdd outside ----
+set gx1 [expr {$xl_w - 3.4}] ; set gx2 [expr {[right_of xpwr] + 2.0}]
+set gy1 [expr {[lindex [bbox xpwr] 1] - 2.4}] ; set gy2 [expr {$yt_w + 2.2}]
+proc ring_strip {sd sc x1 y1 x2 y2} {
+    # four strips of diffusion with a 0.3 um contact row on the centre line of each side
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $sd [expr {$a - 0.22}] [expr {$b - 0.22}] [expr {$c + 0.22}] [expr {$d + 0.22}]
+        rect $sc [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
+    }
+}
+ring_strip psd psc $gx1 $gy1 $gx2 $gy2
+set n1 2.6
+rect nwell [expr {$gx1 - $n1 - 0.9}] [expr {$gy1 - $n1 - 0.9}] [expr {$gx2 + $n1 + 0.9}] [expr {$gy2 + $n1 + 0.9}]
+rect pwell [expr {$gx1 - $n1 + 0.9}] [expr {$gy1 - $n1 + 0.9}] [expr {$gx2 + $n1 - 0.9}] [expr {$gy2 + $n1 - 0.9}]
+ring_strip nsd nsc [expr {$gx1 - $n1}] [expr {$gy1 - $n1}] [expr {$gx2 + $n1}] [expr {$gy2 + $n1}]
+# the p+ ring to the vss strap, the n-well ring to the vdd pin's strap, where they cross
+stack $x_vss $gy2 1 4
+stack $x_vddpin [expr {$gy2 + $n1}] 1 4
+
 # ---- C2: o4 up from the core into C2, east to V1 and up to lim_det; o1 up to os_loop ----
-set x_o4p [expr {$xl_core + 268.0}] ; set x_o4n [expr {$xl_core + 271.0}]
-set x_o1p [expr {$xl_core + 74.0}]  ; set x_o1n [expr {$xl_core + 77.0}]
+# each tap under its os_loop port, so that the pairs go straight up (the core's Metal3 is clear there)
+set x_o4p [lx xos sp] ; set x_o4n [lx xos sn]
+set x_o1p [lx xos dp] ; set x_o1n [lx xos dn]
 set yc2_n [expr {[top_of xcore] + 1.8}] ; set yc2_p [expr {[top_of xcore] + 2.8}]
 foreach {net x yc col} [list o4p $x_o4p $yc2_p $cV_o4p o4n $x_o4n $yc2_n $cV_o4n] {
     via 3 $x [ly xcore $net] 0.4
@@ -391,6 +412,32 @@ foreach {net x yc col} [list o4p $x_o4p $yc2_p $cV_o4p o4n $x_o4n $yc2_n $cV_o4n
     hw m2 $yc $x $col
     via 2 $col $yc
 }
+# o1 straight up into os_loop's aux pair, o4 on up into its strings
+set yb_os [lindex [bbox xos] 1]
+foreach {net x} [list o1p $x_o1p o1n $x_o1n] {
+    via 3 $x [ly xcore $net] 0.4
+    path m3 0.3 $x [ly xcore $net] $x [expr {$yb_os + 0.6}]
+}
+path m3 0.3 $x_o4p $yc2_p $x_o4p [expr {$yb_os + 0.6}]
+path m3 0.3 $x_o4n $yc2_n $x_o4n [expr {$yb_os + 0.6}]
+# os_loop's left-edge ports: on Metal2 from their ends west, into channel L's columns or the rings
+set xl_os [lindex [bbox xos] 0]
+foreach {net dest} [list vbp $cL_vbp en $cL_en vbn $cL_vbn os_fast $cL_osf vdd ring vss ring] {
+    set y [ly xos $net] ; set xv [expr {$xl_os + 0.3}]
+    via 2 $xv $y
+    if {$dest eq "ring"} {
+        set xr [set rl_$net]
+        hw m2 $y $xr $xv
+        stack $xr $y 2 5
+    } else {
+        hw m2 $y $dest $xv
+        via 2 $dest $y
+    }
+}
+path m3 0.3 $cL_vbp $y1_vbp $cL_vbp [ly xos vbp]
+path m3 0.3 $cL_en $yr_en $cL_en [ly xos en]
+path m3 0.3 $cL_vbn $yr_vbn $cL_vbn [ly xos vbn]
+path m3 0.3 $cL_osf $y_c3 $cL_osf [ly xos os_fast]
 path m3 0.3 $cV_o4p $yc2_p $cV_o4p [ly xdet sp]
 path m3 0.3 $cV_o4n $yc2_n $cV_o4n [ly xdet sn]
 

@@ -14,3 +14,5 @@ if ! grep -q "^atrelo: " build/layout/atrelo_magic.log || [ ! -s build/layout/at
     echo "macro: Magic did not draw atrelo; see build/layout/atrelo_magic.log"; exit 1
 fi
 grep "^atrelo" build/layout/atrelo_magic.log
+"$PY" layout/plot.py build/layout/atrelo.gds doc/atrelo_layout.png \
+    "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp" >/dev/null || exit 1
