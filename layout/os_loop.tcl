@@ -1,18 +1,27 @@
 # os_loop: the offset loop's RC low-pass, aux pair, DC returns and speed-up switches from the
 # kit's devices (run by layout/cell_layout.sh os_loop).
 #
-# Left, the two R strings: 32 straight rppd bars of 0.5 x 400 um interleaved p1 n1 p2 n2 ..
-# p16 n16 between two dummy bars, in one guard ring; links alternate ends, p on Metal2 and n
-# on Metal3 at the top, the other way round at the bottom, so both strings carry the same
-# wiring. Right, the four 75 x 75 um MIM units as one 2x2 array, top plates (fp) joined by a
-# TopMetal1 bar and bottom plates (fn) by Metal5 at the array's centre, both leaving at its
-# left edge 3 um either side of the centre line. Between them, four Metal4 risers (fp fn
-# vss vdd). Above the array the aux pair, common-centroid A BB A between dummies, with its
-# tails (fingers A B B A A B) below and the DC returns (the same pattern) above; the
-# speed-up switches and the os_fast inverter above the R strings' top links.
+# Left, the two R strings, folded: each 0.5 x 400 um segment is two straight 0.5 x 200 um rppd
+# bars in series (the same length and width, so the same resistance), 64 bars interleaved bar
+# by bar p1a n1a p1b n1b p2a n2a .. p16b n16b between two dummy bars, in one guard ring, so
+# both strings see the same gradient and substrate. sp and sn enter at the top; links
+# alternate ends, so every segment boundary (ap1 an1 .. ap15 an15; the speed-up switches tap
+# ap1 and an1) is a top link, fp and fn leave at the top too, and the joints inside a segment
+# are bottom links; p on Metal2 and n on Metal3 at the top, the other way round at the
+# bottom, so both strings carry the same wiring. Right, the four 75 x 75 um MIM units as one
+# 2x2 array, top plates (fp) joined by a TopMetal1 bar and bottom plates (fn) by Metal5 at the
+# array's centre, both leaving at its left edge 3 um either side of the centre line. Between
+# them, four Metal4 risers (fp fn vss vdd). Above the array the aux pair, common-centroid A BB A
+# between dummies, with its tails (fingers A B B A A B) below and the DC returns (the same
+# pattern) above; above the returns, beside the strings' top, the os_fast inverter and the
+# speed-up switches, whose drains reach ap1 and an1 by Metal4 straps over the strings' top;
+# sp, sn and os_fast at the top edge.
+# Bars of half the length halve the cell's height: the strings now stand about as tall as the
+# array with the rows and switches above it (197 x 417 um drawn with 400 um bars).
 
 # ---- device sizes (as xschem/os_loop.sch) ----
 set r_w 0.5 ; set r_l 400 ; set r_n 16     ;# R strings: r_n segments a side
+set r_f 2                                   ;# each segment drawn as r_f bars in series
 set rd_l 30.8                               ;# source degeneration Rd
 set c_w 75                                  ;# MIM unit, 2 x 2
 set pair_w 5 ; set pair_l 1                 ;# aux pair: two 5 um fingers a side (w = 10u)
@@ -76,7 +85,8 @@ set ndev 0
 set nprobe 0
 # guard rings 0.1 um further out than the kit's default, for pSD.i and pSD.j (0.3 um to a gate)
 set mos {guard 1 viasrc 100 viadrn 100 viagate 100 diff_gate_space 0.17}
-set d_rs   [device rppd w $r_w l $r_l nx [expr {2 * $r_n + 2}] bar 0 guard 1 vias 0]
+set r_nb [expr {$r_f * $r_n}]               ;# bars a string
+set d_rs   [device rppd w $r_w l [expr {$r_l / $r_f}] nx [expr {2 * $r_nb + 2}] bar 0 guard 1 vias 0]
 set d_rd   [device rppd w $r_w l $rd_l nx 1 bar 0 guard 1 vias 0]
 # the kit's Magic procedure cuts a cap_cmim to 30 um a side unless wmax and lmax say more
 set d_cap  [device cap_cmim w $c_w l $c_w nx 2 ny 2 wmax $c_w lmax $c_w]
@@ -101,7 +111,11 @@ set y_rt [lindex $rb 3]
 set yt [ay rs R1_1] ;# top terminals
 set yb [ay rs R2_1] ;# bottom terminals
 proc xs {i} {return [ax rs R1_$i]}
-# bar i: 0 and 2n+1 dummies; p_k = 2k-1, n_k = 2k
+# bar i: 0 and 2 r_nb + 1 dummies; a string's bar j (1 .. r_nb): p at 2j-1, n at 2j.
+# Bar j enters at the top when j is odd; link j joins bars j and j+1, at the bottom for odd j
+# and at the top for even j, so segment k is bars 2k-1 and 2k and its end (ap_k, an_k; fp,
+# fn for k = r_n) is top link 2k
+if {$r_f != 2} {error "the links below are for segments of two bars"}
 set y_lt [expr {$y_rt + 1.0}]  ;# top links
 set y_lb [expr {$y_r0 - 1.0}]  ;# bottom links
 # a link on Metal m from the terminals of bars i and j at y_term to a track at y_link
@@ -112,44 +126,46 @@ proc rlink {i j y_term y_link m} {
     }
     hw m$m $y_link [xs $i] [xs $j]
 }
-for {set k 1} {$k < $r_n} {incr k} {
-    set p [expr {2 * $k - 1}]
-    set n [expr {2 * $k}]
-    if {$k % 2} {
-        rlink $p [expr {$p + 2}] $yt $y_lt 2
-        rlink $n [expr {$n + 2}] $yt $y_lt 3
-    } else {
+for {set j 1} {$j < $r_nb} {incr j} {
+    set p [expr {2 * $j - 1}]
+    set n [expr {2 * $j}]
+    if {$j % 2} {
         rlink $p [expr {$p + 2}] $yb $y_lb 3
         rlink $n [expr {$n + 2}] $yb $y_lb 2
+    } else {
+        rlink $p [expr {$p + 2}] $yt $y_lt 2
+        rlink $n [expr {$n + 2}] $yt $y_lt 3
     }
 }
 # dummy bars: both ends on the ring (vss)
-foreach i [list 0 [expr {2 * $r_n + 1}]] {
+foreach i [list 0 [expr {2 * $r_nb + 1}]] {
     to_ring [xs $i] $yt [ring rs t]
     to_ring [xs $i] $yb [ring rs b]
 }
-# sp, sn: Metal2 down to the cell's bottom edge
-set y_port 0.5
+# sp, sn: Metal2 up to the cell's top edge, under the ap1 / an1 straps
+set y_an [expr {$y_rt + 4.0}]   ;# an1, ap1 straps (Metal4)
+set y_ap [expr {$y_rt + 5.0}]
+set y_port [expr {$y_rt + 5.5}]
 foreach {i name} {1 sp 2 sn} {
-    via 1 [xs $i] $yb
-    vw m2 [xs $i] $yb $y_port
+    via 1 [xs $i] $yt
+    vw m2 [xs $i] $yt $y_port
     port_label $name m2 [xs $i] $y_port
 }
-# fp, fn ends: out under the bottom links to the risers
-set i_fp [expr {2 * $r_n - 1}]
-set i_fn [expr {2 * $r_n}]
+# fp, fn ends: out over the top links to the risers
+set i_fp [expr {2 * $r_nb - 1}]
+set i_fn [expr {2 * $r_nb}]
 set x_fp [expr {$x_r1 + 1.5}]
 set x_fn [expr {$x_r1 + 2.5}]
 set x_vss [expr {$x_r1 + 3.5}]
 set x_vdd [expr {$x_r1 + 4.5}]
-set y_e1 [expr {$y_r0 - 2.0}]
-set y_e2 [expr {$y_r0 - 3.0}]
-stack [xs $i_fp] $yb 1 3
-vw m3 [xs $i_fp] $yb $y_e1
+set y_e1 [expr {$y_rt + 2.0}]
+set y_e2 [expr {$y_rt + 3.0}]
+stack [xs $i_fp] $yt 1 3
+vw m3 [xs $i_fp] $yt $y_e1
 hw m3 $y_e1 [xs $i_fp] $x_fp
 via 3 $x_fp $y_e1
-via 1 [xs $i_fn] $yb
-vw m2 [xs $i_fn] $yb $y_e2
+via 1 [xs $i_fn] $yt
+vw m2 [xs $i_fn] $yt $y_e2
 via 2 [xs $i_fn] $y_e2
 hw m3 $y_e2 [xs $i_fn] $x_fn
 via 3 $x_fn $y_e2
@@ -311,28 +327,31 @@ hw m3 $y_vd $x_vdd [expr {[ax pd2 S] + 0.46}]
 via 3 $x_vdd $y_vd
 
 # ================= speed-up switches and the os_fast inverter =================
-set y_sw [expr {$y_rt + 6.0}]
+# above the returns' vdd track, right of the risers: min mip msp msn
+set y_sw [expr {$y_vd + 5.0}]
 set y_ob [expr {$y_sw - 2.2}]   ;# osb
 set y_sv [expr {$y_sw - 3.0}]   ;# vdd
-set y_of [expr {$y_sw + 2.0}]   ;# os_fast
 set y_sf [expr {$y_sw + 2.0}]   ;# fp, fn to the switches' sources
 set y_sn [expr {$y_sw + 2.8}]
-set y_ap [expr {$y_sw + 4.0}]   ;# ap1, an1 (Metal4)
-set y_an [expr {$y_sw + 3.0}]
-put $d_in min [expr {$x_r1 - 17}] $y_sw
-put $d_ip mip [expr {$x_r1 - 13}] $y_sw
-put $d_sw msp [expr {$x_r1 - 8}] $y_sw
-put $d_sw msn [expr {$x_r1 - 4}] $y_sw
+set y_of [expr {$y_sw + 3.6}]   ;# os_fast
+set x_sw [expr {$x_vdd + 5.0}]
+put $d_in min $x_sw $y_sw
+put $d_ip mip [expr {$x_sw + 4}] $y_sw
+put $d_sw msp [expr {$x_sw + 9}] $y_sw
+put $d_sw msn [expr {$x_sw + 13}] $y_sw
 # inverter: gates up to os_fast, drains down to osb, sources on the rings
 foreach u {min mip} {
     drop [ax $u G] [ay $u G] $y_of
     drop [ax $u D] [ay $u D] $y_ob
     to_ring [ax $u S] [ay $u S] [ring $u b]
 }
-hw m3 $y_of [expr {[ax min G] - 1.5}] [ax mip G]
-port_label os_fast m3 [expr {[ax min G] - 1.5}] $y_of
-# min's ring down onto the strings' ring (vss); mip's ring to vdd
-vw m1 [ax min G] [ring min b] [ring rs t] 0.3
+# os_fast: Metal3 past the switches, then up to the cell's top edge
+set x_of [expr {[ax msn D] + 2.0}]
+hw m3 $y_of [ax min G] $x_of
+vw m3 $x_of $y_of $y_port
+port_label os_fast m3 $x_of $y_port
+# min's ring across onto the strings' ring (vss), under the risers; mip's ring to vdd
+rect m1 [expr {[ring rs r] - 0.08}] [expr {$y_sw - 0.15}] [expr {[ring min l] + 0.08}] [expr {$y_sw + 0.15}]
 tie [ax mip G] [ring mip b] $y_sv 3
 # switches: gates down to osb, sources up to fp / fn, drains up to ap1 / an1
 foreach u {msp msn} {
@@ -340,7 +359,7 @@ foreach u {msp msn} {
     tie [ax $u G] [ring $u b] $y_sv 3
 }
 hw m3 $y_ob [ax min D] [ax msn G]
-hw m3 $y_sv [ax mip G] $x_vdd
+hw m3 $y_sv $x_vdd [ax msn G]
 via 3 $x_vdd $y_sv
 drop [ax msp S] [ay msp S] $y_sf
 hw m3 $y_sf [ax msp S] $x_fp
@@ -348,21 +367,23 @@ via 3 $x_fp $y_sf
 drop [ax msn S] [ay msn S] $y_sn
 hw m3 $y_sn [ax msn S] $x_fn
 via 3 $x_fn $y_sn
-# ap1 at bar p1's top link, an1 at bar n2's (Metal4)
-stack [xs 1] $y_lt 2 4
-vw m4 [xs 1] $y_lt $y_ap
-hw m4 $y_ap [xs 1] [ax msp D]
+# ap1 at the free end of p's first top link (bar i = 3, Metal2), an1 at n's (i = 6, Metal3);
+# Metal4 straps over the strings' top and the risers' ends, then Metal2 down to the drains
+set i_ap 3 ; set i_an 6
+stack [xs $i_ap] $y_lt 2 4
+vw m4 [xs $i_ap] $y_lt $y_ap
+hw m4 $y_ap [xs $i_ap] [ax msp D]
 vw m2 [ax msp D] [ay msp D] $y_ap 0.2
 stack [ax msp D] $y_ap 2 4
-via 3 [xs 4] $y_lt
-vw m4 [xs 4] $y_lt $y_an
-hw m4 $y_an [xs 4] [ax msn D]
+via 3 [xs $i_an] $y_lt
+vw m4 [xs $i_an] $y_lt $y_an
+hw m4 $y_an [xs $i_an] [ax msn D]
 vw m2 [ax msn D] [ay msn D] $y_an 0.2
 stack [ax msn D] $y_an 2 4
 
 # ================= risers (Metal4) =================
-vw m4 $x_fp $y_e1 $y_sf 0.4
-vw m4 $x_fn $y_e2 $y_sn 0.4
+vw m4 $x_fp $y_cf $y_e1 0.4
+vw m4 $x_fn $y_cn $y_e2 0.4
 vw m4 $x_vss $y_rtie $y_t0 0.4
 vw m4 $x_vdd $y_vd $y_sv 0.4
 port_label vss m4 $x_vss $y_rtie
