@@ -77,7 +77,7 @@ make test                            # the tests: both sign-off configurations, 
 | `make wake SPEED=slow` | the same in slow mode, at each corner (`signoff/commands.toml`; no row judges it) |
 | `make model` | the real-number model against the transistors at the four corners: the `model` bench's block benches give the model's parameters, the model and a short transistor run are swept alike, and a table of slopes and errors is printed |
 | `make sweep-range` | the model's whole transfer curve at tt, 1 uV to 1 V rms in 1 dB steps, with its fitted line and the range within +-1 dB: a CSV under `build/` and `doc/model_range.png` |
-| `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
+| `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) on a die of 89.8 um square with the project's power grid (`flow/pdn.tcl`: Metal1 follow-pins and one Metal4 vdd/vss pair to the die's top and bottom edges, no ring, no TopMetal), and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
 | `make datasheet RUN=DIR` | the datasheet's plots and row table from a sign-off run's folder (`scripts/datasheet.py`) |
 
 Tools the project needs: the machine's sign-off command `signoff` (the project's
@@ -188,6 +188,11 @@ at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA). Untrimmed, the readin
 105 C (reading_cal's raw readings and reading's, the same run), where the PTAT/R tails
 gave -17.4 to +15.2 dB.
 
+Mismatch of the conformance run (`make mismatch`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
+signoff sim, 2026-12-24 18:35 to 19:18 UTC, on the circuits of commit bacece8): err_db 0.52 to
+0.75 dB (sigma 0.066), the slope 3.972 mV/dB with sigma 0.050, the rssi pin at 100 uV 0.170 to
+0.197 V; CI's eight samples are its first eight, with the same figures.
+
 Mismatch of the reading (`make mismatch-reading`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
 signoff sim, 2026-12-24 08:03 to 08:31 UTC, on the circuits of commit a91c01c): its largest
 distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offset sigma
@@ -195,7 +200,10 @@ distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offs
 rms, within 1.30 dB. A part is read within 1.5 dB only after its one-point calibration
 (datasheet, "The reading").
 
-CI's wall time: 3,553 s (59 minutes) on 8 cores, within the 60 minutes aimed at (CI's limit
+CI's wall time: 3,553 s (59 minutes) on 8 cores, within the 60 minutes aimed at; the clean-clone
+run of commit a84f332 (the logic's die shrunk, 2026-12-24 19:25 to 20:20 UTC) took 3,324 s with
+the same rows, goals and faults, and its flow, logic_current and powerdown_current rows as
+above to the third figure (setup slack 37.3 ns, hold slack 0.113 ns). CI's limit
 is 120; the clean-clone run of e3697d3 took 4,829 s, that of dee0da0 6,956 s, and CI's own run
 of 93f9d91 reached 120 minutes and was stopped). The cell configurations took 6 to 14 s each
 and the block's 3,377 s: its rows 3,052 s, its faults 324 s (the model_bias_diode fault's model
