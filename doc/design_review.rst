@@ -341,7 +341,7 @@ the tree's present figures are in the datasheet.
      - serious
      - the budget from the cells as drawn (at most 0.22 mm2, goal 0.18) with two shrinks: os_loop folded, the logic's die
      - the macro's area row, not built yet
-     - not run: the logic's die is shrunk (R31); os_loop's fold is drawn on the branch os-loop-fold but not merged (it took chain_bandwidth at ss_cold from 5.51 to 5.22 MHz, see Design failures)
+     - not run: the logic's die is shrunk (R31); os_loop is redrawn for the floorplan, 306.6 x 129.5 um (0.040 mm2, was 0.082), chain_bandwidth at ss_cold 5.546 MHz on it with the rest of the block as it is (chain_ac, signoff sim, 2026-12-24 22:39 UTC; the first fold's 5.22 MHz and its cause in Design failures)
    * - R29 the macro's own LVS and DRC would fail
      - LVS against a top level with ideal elements; leaves written back by Magic lose EXTBlock
      - serious

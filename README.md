@@ -49,7 +49,7 @@ rail); slow (0 = fast RSSI filter); clk (8 MHz); rssi_valid.
 
 ![lim_core, the drawn core](doc/lim_core_layout.png)
 
-The other drawn cells: [os_loop](doc/os_loop_layout.png) (197 x 417 um), [sfbuf](doc/sfbuf_layout.png)
+The other drawn cells: [os_loop](doc/os_loop_layout.png) (307 x 130 um, drawn for the macro's floorplan), [sfbuf](doc/sfbuf_layout.png)
 (25 x 25 um), [lim_det](doc/lim_det_layout.png) (76 x 39 um), [seq_pwr](doc/seq_pwr_layout.png) (143 x 90 um),
 [lim_rep](doc/lim_rep_layout.png) (the zero-input replica rectifier, 33 x 20 um), [bias](doc/bias_layout.png)
 (101 x 112 um) and [rssi_iv](doc/rssi_iv_layout.png) (567 x 89 um, to be folded for the macro).

@@ -202,8 +202,9 @@ The drawn core, lim_core (357 x 95.5 um; `make core-layout`):
 ![lim_core](lim_core_layout.png)
 
 The other drawn cells (`make layout`: each DRC clean and LVS matched in its own configuration,
-`signoff/<cell>.toml`): os_loop (197 x 417 um; its R strings interleaved segment by segment,
-the four MIM units as one 2 x 2 array, the aux pair between its tails),
+`signoff/<cell>.toml`): os_loop (307 x 130 um, drawn to sit above lim_core in the macro; its R
+strings in 200 um bars interleaved segment by segment, p1 n1 n2 p2 .., the four MIM units as one
+1 x 4 row, the aux pair between its returns and tails),
 sfbuf (25 x 25 um), lim_det (76 x 39 um), seq_pwr (143 x 90 um, the header beside the
 vdd_seq strap), lim_rep (33 x 20 um, the replica drawn as the core's rectifiers), bias
 (101 x 112 um: the unit fingers in one array with the reference diode in its centre and

@@ -456,10 +456,38 @@ drive, so the steps grow past its 10 ns samples. Fix: the clear bench sets relto
 in the run of e3697d3 all eight gave their values.
 
 **The folded os_loop narrowed the chain.** os_loop drawn folded (each 400 um segment as two
-200 um bars in series, 0.048 mm2 for 0.082; its DRC, LVS and filter_tau pass) took
-chain_bandwidth at ss_cold from 5.51 to 5.22 MHz (chain_ac, 2026-12-24 19:05 UTC; the same deck
-with only the old os_loop extraction swapped back read 5.51). Its o1 ports' capacitance is
-unchanged and its o4 ports' 0.16 fF more; the first taps' capacitance doubled (4.9 to 11.8 fF)
-and ap1 couples 0.23 fF onto sn. Cause not found yet. Fix: none yet; the fold is kept on the
-branch os-loop-fold, not merged, since 5.22 MHz leaves too little for the o1 wires (pending row
-macro).
+200 um bars in series, 228.7 x 209.2 um, 0.048 mm2 for 0.082; its DRC, LVS and filter_tau pass)
+took chain_bandwidth at ss_cold from 5.51 to 5.22 MHz (chain_ac, 2026-12-24 19:05 UTC; the same
+deck with only the old os_loop extraction swapped back read 5.51). Cause: the strings' own
+capacitance makes the loop filter a distributed RC line, which with the 34 pF across its far
+ends adds a second pole of about R C_line / 6; each fF on a tap counts in it by x(1-x), x its
+place along the string, and a coupling between the two strings twice. The fold's sixteen new
+mid-segment joints a side (0.5 fF to vss and 0.32 fF across to the other string each) and its
+ap1/an1 straps (2.0 to 6.1 fF between them) added that lag: the loop's peak at 335 kHz rose
+0.076 dB and the response at 5 MHz fell 0.027 dB, and chain_bandwidth, read 3 dB under that
+peak where the response falls only 0.35 dB/MHz, moved 0.3 MHz. On the fold's extraction
+(chain_ac at ss_cold, ngspice on copies of the deck, 2026-12-24 21:47 to 21:58 UTC): the joints'
+capacitance taken out read 5.37 MHz, the straps' coupling set back 5.28; 1 fF more to vss on
+both strings moved it -3 kHz at sp and sn, -8 at ap1, -9 at ap8 and nothing at fp, 1 fF across
+p8 and n8 -19 kHz, 1 fF on each of dp and dn -2.5 kHz: the taps' lag, not a load on st4 or st1.
+Fix: os_loop redrawn with its taps in Metal1 beside the bars' heads (next note): 5.546 MHz.
+
+**os_loop for the macro's floorplan: the bandwidth short four times, and three slips.** Redrawn
+above lim_core, the strings as horizontal 200 um bars under a 1 x 4 MIM row, first 306.6 x
+139.5 um with 0.8 um rows. chain_bandwidth at ss_cold (chain_ac, 2026-12-24 from 22:05 UTC) read
+5.437 MHz with every tap a Metal2 track and n's head stubs crossing under p's (0.45 fF across the
+strings a tap), 5.490 with n's column over the ring, 5.497 with both columns on Metal1 0.65 um
+beside the heads, 5.521 with them 1.2 um out (0.15 fF across a tap, from the heads of the other
+string that a p1 n1 p2 n2 order puts beside every tap; on that extraction the couplings across
+taken out read +34 kHz). Fix: the blocks in the order p1 n1 n2 p2 p3 n3 .., so half the taps
+are bridges over adjacent heads of one string: 5.545 MHz, the p and n strings still mirrored
+about the heads. Then the rows 0.7 um apart and the channel under the MIM row narrowed, 306.6 x
+129.5 um (the macro's first floorplan, its channels as drawn, comes to 620 x 351 um, 0.218 mm2,
+where 139.5 um gave 0.224), and dp and dn over the macro's o1 columns (x 74 and 77): 5.546 MHz.
+Slips: the MIM row placed at the wrong height (its second placement left out the first's y);
+Metal2 spacing (M2.b) at the speed-up switches, whose drains went down past their gates' via
+pads (the switch block drawn upside down, sources and drains down, gates up); LVS open on fp,
+its via one row off (the strings' ends taken from the block list since). The planted fault
+follows the new drawing: the switches' straps taken from the heads of sp and sn, one row off;
+on the patched copy DRC passes, LVS fails and offset_loop_fast_margin reads 30.0 deg at ss_cold
+(stab, signoff sim, 2026-12-24 22:38 UTC), against 77.4 drawn (22:39 UTC).
