@@ -11,6 +11,8 @@ CORE      := signoff/lim_core.toml
 DRAWN     := sfbuf lim_det os_loop seq_pwr lim_rep bias rssi_iv
 # those the block's configuration simulates with their parallel fingers merged (the core's too)
 MERGED    := sfbuf lim_det bias rssi_iv
+# the macro's leaves, each with its own configuration and extraction (the wiring subtracts theirs)
+LEAVES    := lim_core os_loop rssi_iv sfbuf bias lim_det seq_pwr lim_rep
 CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr lim_rep
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CORNERS   := tt ss_hot ss_cold ff_hot
@@ -19,7 +21,7 @@ comma     := ,
 space     := $(empty) $(empty)
 export PDK_ROOT PDK FLOW_HOME
 
-.PHONY: all netlist rtl draw layout flow macro test typ wake core-layout mismatch mismatch-reading model sweep-range datasheet clean
+.PHONY: all netlist rtl draw layout flow macro wiring wiring-core test typ wake core-layout mismatch mismatch-reading model sweep-range datasheet clean
 
 all: netlist rtl
 
@@ -32,12 +34,6 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/xschem/$*.log"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem: a symbol is missing in $*"; exit 1; }
-
-# the top level with each block's vdd on its own 0 V source, for ipd's breakdown by block
-netlist: build/spice/atrelo_split.spice
-build/spice/atrelo_split.spice: spice/atrelo.spice scripts/split_supply.py
-	@mkdir -p build/spice
-	python3 scripts/split_supply.py $< $@
 
 # the sequencer's simulation model for ngspice's d_cosim: a vvp from Icarus 13, the version
 # of ngspice's libvvp.so (a vvp from another major version is refused at load)
@@ -92,26 +88,64 @@ macro: draw build/spice/atrelo_lvs.spice
 	@signoff run signoff/macro.toml >build/layout/check_macro.log 2>&1; rc=$$?; \
 	  grep -E '^(PASS|FAIL|N/A|OPEN) ' build/layout/check_macro.log; echo "macro: $$(tail -n 1 build/layout/check_macro.log)"; exit $$rc
 
+# the top-level wiring in the benches (design review R30): each leaf's own extraction; the
+# generator's check on a flat netlist of the macro's structure with a known wiring
+# (tests/wiring/synthetic.py); the macro drawn and its flat extraction (signoff extract writes
+# nothing when the macro's LVS fails: then this stops); then scripts/wiring.sh:
+# build/wiring/atrelo_wiring.spice (the subcircuit atrelo_wiring and the parts that the decks
+# building part of the top level take) and build/wiring/atrelo_wired.spice (spice/atrelo.spice
+# with one instance of it; LVS reads spice/atrelo.spice itself), which benches/common/top.inc
+# includes; and the wired top level with each block's vdd on its own 0 V source, for ipd's
+# breakdown by block (benches/common/top_gates.inc)
+wiring: draw build/spice/atrelo_lvs.spice
+	rm -f build/extracted/atrelo.spice build/wiring/atrelo_wiring.spice build/wiring/atrelo_wired.spice build/spice/atrelo_split.spice
+	@mkdir -p build/wiring build/spice
+	@for c in $(LEAVES); do signoff extract signoff/$$c.toml $$c >build/wiring/extract_$$c.log 2>&1 \
+	  || { cat build/wiring/extract_$$c.log; echo "wiring: no extraction of $$c"; exit 1; }; done
+	python3 tests/wiring/synthetic.py build/wiring/synthetic >build/wiring/synthetic.log 2>&1 \
+	  || { cat build/wiring/synthetic.log; exit 1; }
+	@tail -n 1 build/wiring/synthetic.log
+	bash layout/macro.sh
+	@signoff extract signoff/macro.toml atrelo >build/wiring/extract_atrelo.log 2>&1; rc=$$?; \
+	  if [ $$rc -ne 0 ] || [ ! -s build/extracted/atrelo.spice ]; then \
+	    cat build/wiring/extract_atrelo.log; echo "wiring: no flat extraction of the macro (signoff extract exit $$rc)"; exit 1; fi
+	bash scripts/wiring.sh build/wiring
+	python3 scripts/split_supply.py build/wiring/atrelo_wired.spice build/spice/atrelo_split.spice
+
+# the wiring generator one level down, where every cell is drawn: the core's flat extraction less
+# its leaves lim_stage and lim_rect drawn alone (tests/wiring/core_leaves.py copies them out of
+# the core's GDS with their ports labelled), on the nets of spice/lim_core.spice; the leaves abut,
+# so what is left is their edges' coupling and the bands that cross a leaf they do not serve
+wiring-core: draw
+	python3 tests/wiring/core_leaves.py build/layout/lim_core.gds build/wiring_core
+	signoff extract tests/wiring/core_leaves.toml lim_stage lim_rect
+	python3 scripts/wiring.py --top spice/lim_core.spice --cell lim_core --flat build/extracted/lim_core.spice \
+	  --leaf build/extracted/lim_stage.spice --leaf build/extracted/lim_rect.spice \
+	  --wiring build/wiring_core/lim_core_wiring.spice --wired build/wiring_core/lim_core_wired.spice \
+	  --part chain=inp,inn,o1p,o1n --wire-group o1=o1p,o1n --victims in=inp,inn \
+	  $(foreach x,o3p o3n o4p o4n outp outn,--aggressor $(x))
+
 # the sequencer through the stock OpenROAD-flow-scripts flow (ihp-sg13g2, 8 MHz, slow and fast
 # corners) into build/flow/, with its transistor netlist for the power-down bench; about two
 # minutes on two cores. The flow bench reads its results, as the benches read the extraction.
 flow:
 	bash flow/run.sh
 
-# the whole sign-off, as CI runs it: each drawn cell's configuration, then the block's
-test: netlist rtl draw flow
+# the whole sign-off, as CI runs it: the top-level wiring from the macro's extraction, each drawn
+# cell's configuration, then the block's
+test: netlist rtl draw flow wiring
 	@rc=0; for c in $(CORE) $(DRAWN:%=signoff/%.toml) $(CONFIG); do \
 	  t=$$SECONDS; signoff run $$c || rc=1; echo "$$c: signoff run took $$((SECONDS - t)) s"; done; \
 	  exit $$rc
 
 # the whole block at typical: a 2 MHz tone from 1 kOhm stepped in 10 dB levels
-typ: netlist rtl draw
+typ: netlist rtl draw wiring
 	signoff sim $(CONFIG) typ --corner tt --out build/typ
 	@cat build/typ/spec/typ/tt/post.log
 
 # enable edge to a valid RSSI, at each corner: SPEED=fast is the wake bench of the sign-off,
 # SPEED=slow the slow-mode one (signoff/commands.toml: no row judges it; about 10 minutes)
-wake: netlist rtl draw
+wake: netlist rtl draw wiring
 	@case "$(SPEED)" in fast|slow) ;; *) echo "SPEED is fast or slow"; exit 2;; esac
 	@if [ "$(SPEED)" = fast ]; then \
 	  signoff sim $(CONFIG) wake --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 4 --out build/wake; \
@@ -125,13 +159,13 @@ core-layout: netlist
 	bash layout/core_layout.sh
 # 30 fixed-seed mismatch samples of the conformance run at tt (outside CI: about 45 minutes
 # on 8 cores); the spread of err_db and of the slope is printed
-mismatch: netlist rtl draw
+mismatch: netlist rtl draw wiring
 	signoff sim $(CONFIG) conform --corner tt --samples 30 -j 8 --out build/mismatch
 	python3 scripts/mismatch_summary.py build/mismatch/spec
 
 # 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI: about 30 minutes on 8
 # cores); the spread of the reading's distance from the nominal line
-mismatch-reading: netlist rtl draw
+mismatch-reading: netlist rtl draw wiring
 	signoff sim $(CONFIG) reading --corner tt --samples 30 -j 8 --out build/mismatch_reading
 	python3 scripts/mismatch_summary.py build/mismatch_reading/spec reading
 

@@ -9,6 +9,10 @@ ven en 0 PWL(0 0 1u 0 1.001u {vdd})
 xib ibin en vdd ibias_ptat
 vib ibin ibias 0
 xdut vdd 0 ibias en vbn vbp vbr vcm pd bias
+* the top-level wiring on the bias cell's nets (make wiring: design review R30); its couplings to
+* the block's other nets lumped to ground
+.include ../build/wiring/atrelo_wiring.spice
+xwire 0 ibias en vbn vbp vbr vcm pd atrelo_wiring_bias
 xtl tq vbr 0 0 sg13_lv_nmos w=28u l=8u ng=28 m=1
 vtq tq 0 0.4
 Ist1 0 xdut.s PWL(0 0 14u 0 14.01u 20n)

@@ -24,6 +24,10 @@ Ion 0 o1n dc 0 ac 0 180
 Visum isum 0 {vdd-0.45}
 Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p
+* the top-level wiring on the chain's nets, as in common/chain.inc (o1p/o1n's on the core's side
+* of the opening)
+.include ../build/wiring/atrelo_wiring.spice
+Xwire vss inp inn outp outn o1p o1n o4p o4n isum vbn vbp vbr vcm pd ibias en os_fast atrelo_wiring_chain
 * the driver: 500 ohm a side from vcm, no signal
 Bsp sp 0 V = v(vcm)
 Bsn sn 0 V = v(vcm)

@@ -32,6 +32,16 @@ def cosim_view(folder):
     return path
 
 
+def wired_top(name):
+    """The top level with its wiring (make wiring: the macro's flat extraction less the leaves'
+    own): the wiring file and the wired copy of spice/atrelo.spice; stops where one is missing."""
+    files = [os.path.join(ROOT, "build/wiring", f) for f in ("atrelo_wiring.spice", "atrelo_wired.spice")]
+    for f in files:
+        if not os.path.isfile(f):
+            raise SystemExit(f"{name}: {f} is missing (make wiring)")
+    return files
+
+
 def ngspice(name, deck, folder, log, must=None):
     """Runs ngspice on deck in folder, writes its output to log; stops on an exit code, an
     error, a fatal line, a too-small timestep, no simulation, or a missing file must."""

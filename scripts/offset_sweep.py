@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(__file__))
 import numpy as np
 from wave import load, col, mean_over, gate_rail_mv, GATES, say
-from command_bench import ROOT, environment, cosim_view, ngspice
+from command_bench import ROOT, environment, cosim_view, wired_top, ngspice
 
 D, HEADER, NETLIST, VDD = environment("offset_sweep")
 
@@ -27,6 +27,7 @@ READ = 2e-6                                      # the reading: mean over 2 us f
 JOBS = 3                                         # runs at once, one ngspice thread each
 
 cosim = cosim_view(D)
+WIRING, WIRED = wired_top("offset_sweep")
 
 
 def deck(name, ofs, arms):
@@ -35,7 +36,8 @@ def deck(name, ofs, arms):
 .include {HEADER}
 .include {NETLIST}
 .include {cosim}
-.include {ROOT}/spice/atrelo.spice
+.include {WIRING}
+.include {WIRED}
 .include {ROOT}/benches/common/if_source.inc
 .include {ROOT}/benches/common/ibias_ptat.inc
 .include {ROOT}/benches/common/loads.inc

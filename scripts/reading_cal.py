@@ -18,15 +18,15 @@ import numpy as np
 from wave import say
 from nominal_line import reading_error, SLOPE_MV_DB, PIN_1MV_V
 from reading_post import measure
-from command_bench import ROOT, environment, cosim_view, ngspice
+from command_bench import ROOT, environment, cosim_view, wired_top, ngspice
 
 D, HEADER, NETLIST, VDD = environment("reading_cal")
 TEMPS = [27, -40, 105]      # the calibration point first
 
 cosim = cosim_view(D)
 # the SPICE levels above the leaf cells: the netlist holds the cells (lim_core among them), so of
-# top.inc only the sequencer's view and the top level are taken
-REPLACE = {"top.inc": [cosim, os.path.join(ROOT, "spice/atrelo.spice")]}
+# top.inc only the sequencer's view and the top level with its wiring are taken
+REPLACE = {"top.inc": [cosim] + wired_top("reading_cal")}
 
 
 def inline(path):

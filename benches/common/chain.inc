@@ -12,3 +12,7 @@ Xcore vdd vss inp inn outp outn o1p o1n o4p o4n isum vbn vbr en lim_core
 Visum isum 0 {vdd-0.45}
 Cloadp outp 0 0.2p
 Cloadn outn 0 0.2p
+* the top-level wiring on these nets (the macro's flat extraction less the leaves' own, made by
+* make wiring: design review R30); its couplings to the block's other nets lumped to vss
+.include ../../build/wiring/atrelo_wiring.spice
+Xwire vss inp inn outp outn o1p o1n o4p o4n isum vbn vbp vbr vcm pd ibias en os_fast atrelo_wiring_chain

@@ -71,12 +71,14 @@ make test                            # the tests: both sign-off configurations, 
 | `make core-layout` | Magic draws lim_core (`layout/lim_core.tcl`), then the kit's KLayout DRC, LVS (Magic and netgen), capacitance extraction and the chain gain on the extracted netlist at the four corners, each figure printed with its view (`signoff/lim_core.toml`) |
 | `make mismatch` | 30 fixed-seed mismatch samples of the conformance run at tt (outside CI), and the spread of the error and slope |
 | `make mismatch-reading` | 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI), and the spread of its distance from the nominal line |
-| `make test` | netlists, the sequencer's model, every drawn cell and the core's extraction, the flow, then `signoff run` of `signoff/lim_core.toml`, each drawn cell's configuration and `signoff/atrelo.toml`, with each run's time |
+| `make test` | netlists, the sequencer's model, every drawn cell and the core's extraction, the flow, the top-level wiring (`make wiring`), then `signoff run` of `signoff/lim_core.toml`, each drawn cell's configuration and `signoff/atrelo.toml`, with each run's time |
 | `make netlist`, `make rtl`, `make draw` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); every drawn cell's GDS, the core's extracted netlist and the cells' pictures |
 | `make layout` | every drawn cell, then its DRC (the kit's KLayout deck), LVS (Magic and netgen) and capacitance extraction by signoff, one verdict line a cell |
 | `make wake SPEED=slow` | the same in slow mode, at each corner (`signoff/commands.toml`; no row judges it) |
 | `make model` | the real-number model against the transistors at the four corners: the `model` bench's block benches give the model's parameters, the model and a short transistor run are swept alike, and a table of slopes and errors is printed |
 | `make sweep-range` | the model's whole transfer curve at tt, 1 uV to 1 V rms in 1 dB steps, with its fitted line and the range within +-1 dB: a CSV under `build/` and `doc/model_range.png` |
+| `make wiring` | the top-level wiring that the whole-block benches take (design review R30): each leaf's own extraction, the generator's check on a flat netlist of the macro's structure with a known wiring (`tests/wiring/synthetic.py`), the macro drawn and its flat extraction, then `scripts/wiring.sh` (`scripts/wiring.py`): each top-level net's flat capacitance less the leaves' own on their ports, the couplings between top-level nets less the leaves' own, every value at least 0, in `build/wiring/`, with the o1 wires' capacitance and the unbalanced coupling into inp/inn printed in fF; stops where the macro's LVS does not match (then signoff writes no extraction) |
+| `make wiring-core` | the same generator one level down: the core's flat extraction less lim_stage and lim_rect drawn alone (`tests/wiring/core_leaves.py` copies them out of the core's GDS with their ports labelled), in `build/wiring_core/` |
 | `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) on a die of 89.8 um square with the project's power grid (`flow/pdn.tcl`: Metal1 follow-pins and one Metal4 vdd/vss pair to the die's top and bottom edges, no ring, no TopMetal), and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
 | `make datasheet RUN=DIR` | the datasheet's plots and row table from a sign-off run's folder (`scripts/datasheet.py`) |
 
@@ -136,6 +138,16 @@ numpy and matplotlib.
   an exact rewrite: 321 fingers of the core into 73 instances, dummies dropped), which runs the
   whole-block transients in about a third of the time. The stab bench opens the floor loop in
   a copy of rssi_iv's merged extraction (`build/layout/rssi_iv_brk.spice`, made by `make draw`).
+- Top-level wiring (design review R30): the whole-block benches join the leaves' own
+  extractions by the SPICE top level, so the wires between them come from the macro's flat
+  extraction less the leaves' own (`make wiring`): `benches/common/top.inc` includes the
+  subcircuit atrelo_wiring and a copy of the top level with one instance of it
+  (`build/wiring/`; LVS reads `spice/atrelo.spice` itself), `top_gates.inc` the same through
+  the split-supply copy, the command benches offset_sweep and reading_cal the same files, and
+  the decks that build part of the top level an instance of the wiring on their own nets, its
+  couplings to the block's other nets lumped to ground (`common/chain.inc`, hence chain_ac and
+  noise, and stab: atrelo_wiring_chain; bias_settle: atrelo_wiring_bias). rssi_dc (DC only) and
+  the model bench's block decks take none.
 - Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`); the
   whole-block transients on KLU, the sparse solver (the `.noise` run leaves it out), at
   reltol 3e-4 (the cells' configurations and the clear-channel bench at 1e-4: against 1e-4
