@@ -337,16 +337,27 @@ fall to en_seq's, against rssi_valid's 1 ns (design review R4). Fix: that path i
 at ss_cold, unloaded.
 
 **The gate-level sequencer does not converge while it runs.** With the routed sequencer
-active (en high, clock running), ngspice stops with 'timestep too small' at a clock edge at
-every step limit tried above 0.2 ns; at 0.2 ns it runs about 0.2 us of block time a minute.
-Cause not found; open. The power-down bench, where the logic is off, converges.
-Three recorded attempts with the logic alone on seq_pwr (a deck of its own, 8 MHz with 1 ns
-edges): gear order 2, reltol 1e-4, rshunt 1e12 and a 5 ns largest step stopped at 1.012 us
-(node xpwr.enb, as vdd_seq ramps); a 1 ns step stopped at 1.375 us, the first clock edge with
-the rail up; adding itl4 100, vntol 1e-5 and abstol 1e-11 stopped at the same point. The logic
-alone on an ideal rail also stopped at a clock edge (1.5 us, inside a buffer), so the kit's
-standard cells on its MOS models are the cause, not the header. Standing in: OpenROAD's power
-report of the routed block with a wake's activity (scripts/logic_power.sh, row logic_current).
+active (en high, clock running), ngspice stopped with 'timestep too small' at a clock edge at
+every step limit tried above 0.2 ns. Three recorded attempts with the logic alone on seq_pwr (a
+deck of its own, 8 MHz with 1 ns edges): gear order 2, reltol 1e-4, rshunt 1e12 and a 5 ns
+largest step stopped at 1.012 us (node xpwr.enb, as vdd_seq ramps); a 1 ns step stopped at
+1.375 us, the first clock edge with the rail up; adding itl4 100, vntol 1e-5 and abstol 1e-11
+stopped at the same point; the logic alone on an ideal rail stopped too (1.5 us, inside a buffer).
+Cause: not the header, the options or the initial state (the rail-off operating point converges
+by gmin stepping, the header's gate sits within 1.3 mV of vss while en is high, seq_pwr's
+extraction has no floating node). Each stop is a Newton failure at every step down to 1e-21 s,
+in the middle of an input's edge or of enq's fall (en_seq's release), with 'trouble' named at
+seq_pwr's enq or enb even where they sat still. With 0.1 ns edges the same deck ran 3 us with en at 1 us, yet
+stopped at enq's fall (0.299 us) with en at 0.1 us, the same with KLU or Sparse, gear order 1 or
+2, or abstol 1e-10 (itl4 100 with chgtol 1e-16 passed that point in a 0.45 us run). The likely
+seat is the kit's PSP model's internal noise node (NOI), tied to ground only through 1/mig, which
+the model clips at 1e-40 and which swings by decades with bias: the operating point flags those
+nodes as singular. Fix, found by trial rather than proof: cshunt=1e-16
+(0.1 fF from every node to ground, the model's internal nodes included, about 1% of a cell
+input's load) with 0.1 ns edges: the wake from power-down and the run from the valid state both
+ran (benches/seq_active.sp, about 0.2 us of block time a CPU minute). The first try at the valid
+state used .nodeset on the flops' slave nodes; the operating point went through gmin stepping
+and landed elsewhere (the wake restarted): .ic holds those nodes through the operating point.
 
 **The kit's cell models would not compile in Icarus.** Icarus 13 refuses their specify blocks
 ('ifnone with an edge-sensitive path'), and without them the delayed_* wires stay X. Fix (for
