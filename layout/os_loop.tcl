@@ -142,10 +142,10 @@ if {abs([ax rs R1_0] - $x_h) > 0.01} {error "the strings' right heads are at [ax
 set x_hl [ax rs R2_0]                       ;# left heads
 # the channel between the strings and the MIM row (Metal3, left to right), and the row itself
 set y_st [lindex [bbox rs] 3]
-set y_cp  [expr {$y_st + 1.0}]   ;# fp, fn from the strings' ends to the right column
-set y_cn  [expr {$y_st + 1.8}]
-set y_cv  [expr {$y_st + 2.6}]   ;# vdd
-set y_co  [expr {$y_st + 3.4}]   ;# os_fast, from the left edge
+set y_co  [expr {$y_st + 1.0}]   ;# os_fast, from the left edge: farthest from the MIM row (fn)
+set y_cp  [expr {$y_st + 1.8}]   ;# fp, fn from the strings' ends to the right column
+set y_cn  [expr {$y_st + 2.6}]
+set y_cv  [expr {$y_st + 3.4}]   ;# vdd, under the row
 set y_m0  [expr {$y_st + 4.5}]   ;# the MIM row's box, bottom; its fp landings 2.5 um under it
 set n_row [expr {2 * $r_nb + 2}]
 # row r (0 and n_row - 1 the dummies) is the kit's bar n_row - 1 - r, counted from the top

@@ -487,7 +487,10 @@ where 139.5 um gave 0.224), and dp and dn over the macro's o1 columns (x 74 and 
 Slips: the MIM row placed at the wrong height (its second placement left out the first's y);
 Metal2 spacing (M2.b) at the speed-up switches, whose drains went down past their gates' via
 pads (the switch block drawn upside down, sources and drains down, gates up); LVS open on fp,
-its via one row off (the strings' ends taken from the block list since). The planted fault
+its via one row off (the strings' ends taken from the block list since); os_fast on the
+channel's top track, 1.1 um under the MIM row, coupled 5.6 fF onto fn and 0.8 onto fp, a kick
+across the filter each time it falls (moved to the channel's bottom track, vdd's between: 0.9
+and 2.0 fF). The planted fault
 follows the new drawing: the switches' straps taken from the heads of sp and sn, one row off;
 on the patched copy DRC passes, LVS fails and offset_loop_fast_margin reads 30.0 deg at ss_cold
 (stab, signoff sim, 2026-12-24 22:38 UTC), against 77.4 drawn (22:39 UTC).
