@@ -72,7 +72,7 @@ set vss_r 0.0 ; set vdd_r 3.5  ;# rings' outer edges from the macro's edge (the 
 set band 7.0                   ;# the rings' band: the cells keep 1.5 um inside the vdd ring
 set x0 15.5                    ;# the cells' left edge: channel L (under the rings and to 15.5) for the columns
 set y0 $band                   ;# rssi_iv's bottom
-set c1 6.0 ; set c2 5.0 ; set c3 4.0 ; set v1 10.0
+set c1 7.0 ; set c2 5.0 ; set c3 4.0 ; set v1 10.7
 
 place rssi_iv xiv $x0 $y0
 set y_core [expr {[top_of xiv] + $c1}]
@@ -124,9 +124,9 @@ set cL_en 13.4 ; set cL_vbn 14.1 ; set cL_isum 14.8
 # C1's tracks (M2 westward; M4 for outp/outn eastward; M2 for pd/vbn eastward)
 set yc1 [expr {[top_of xiv] + 0.8}]
 set y1_rf $yc1 ; set y1_sq [expr {$yc1 + 0.8}] ; set y1_ip [expr {$yc1 + 1.6}] ; set y1_vbp [expr {$yc1 + 2.4}]
-set y1_outp [expr {$yc1 + 3.0}] ; set y1_outn [expr {$yc1 + 4.0}]
+set y1_outp [expr {$yc1 + 3.0}] ; set y1_outn [expr {$yc1 + 5.0}]   ;# 1.6 um apart: their coupling loads the last stage
 set y1_pd [expr {$yc1 + 3.2}] ; set y1_vbn [expr {$yc1 + 4.0}]
-if {$y1_vbn + 0.8 > $y_core} {error "C1 too narrow"}
+if {$y1_outn + 0.8 > $y_core} {error "C1 too narrow"}
 
 # isum: the core's top track, west, down column isum
 hw m4 $y_isum $cL_isum $xl_core 0.4
@@ -165,10 +165,11 @@ pin inn left $xl_core [ly xcore inn]
 
 # ---- V1: the bias lines' columns (M3), outp/outn down on M5 ----
 set xr_core [right_of xcore]
-set cV_outp [expr {$xr_core + 0.8}] ; set cV_outn [expr {$xr_core + 2.0}]
+set cV_outp [expr {$xr_core + 0.8}] ; set cV_outn [expr {$xr_core + 3.2}]   ;# 2 um apart, as in C1
 set i 0
-foreach net {vss vdd vbn vbr en vbp pd vcm ibias o4p o4n iped} {
-    set cV_$net [sn [expr {$xr_core + 1.5 + 0.7 * $i}]]
+foreach net {vss vdd vbn vbr en vbp pd vcm ibias o4p - o4n iped} {
+    ;# o4p and o4n a slot apart (their coupling loads stage 4)
+    if {$net ne "-"} {set cV_$net [sn [expr {$xr_core + 1.5 + 0.7 * $i}]]}
     incr i
 }
 if {$cV_iped + 0.8 > $x_rb} {error "V1 too narrow"}
