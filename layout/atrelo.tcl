@@ -86,7 +86,6 @@ select cell xbuf
 move n ${dy}um
 select clear
 set W [sn [expr {[right_of xbuf] + $band}]]
-set H [sn [expr {[top_of xos] + $c3 + $band}]]
 
 set x_v1 [right_of xcore]      ;# V1's left edge
 set x_rb [expr {$x_v1 + $v1}]  ;# the right block's left edge
@@ -96,6 +95,9 @@ place lim_rep xrep [expr {$x_rb + 4.0}] [expr {[top_of xdet] + 14.0}]
 # the logic: seq_pwr turned (outputs on its left edge, supplies on its top), wake_seq above it
 place seq_pwr xpwr [expr {$W - $band - 1.0 - 89.67}] $y_core 90
 place wake_seq xseq [expr {$W - $band - 1.0 - 89.67 - 22.33}] [expr {[top_of xpwr] + 5.3}]
+# the height: os_loop's top with C3 and the rings' band, or the logic's n-well guard ring
+# (5.7 um over wake_seq's top, drawn below) with 0.5 um to the outline, whichever is higher
+set H [sn [expr {max([top_of xos] + $c3 + $band, [top_of xseq] + 5.7 + 0.5)}]]
 puts "atrelo floorplan: W $W H $H core at $y_core os_loop at $y_os"
 
 # ---- ring ----
@@ -442,8 +444,8 @@ path m3 0.3 $cL_osf $y_c3 $cL_osf [ly xos os_fast]
 path m3 0.3 $cV_o4p $yc2_p $cV_o4p [ly xdet sp]
 path m3 0.3 $cV_o4n $yc2_n $cV_o4n [ly xdet sn]
 
-puts "atrelo: [format %.2f $W] x [format %.2f $H] um"
 select top cell
+puts "atrelo: [format %.2f $W] x [format %.2f $H] um"
 gds write $out
 if {[info exists env(MACRO_LEF)]} {lef write $env(MACRO_LEF) -hide}
 quit -noprompt
