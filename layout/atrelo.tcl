@@ -63,6 +63,15 @@ proc pin {name edge x y {w 0.4}} {
     label $name c m4
     select area label
     port make
+    # the LEF's DIRECTION and USE: the IF and RSSI nets analog, the logic's signal, the supplies
+    switch $name {
+        vdd     {port class inout ; port use power}
+        vss     {port class inout ; port use ground}
+        inp - inn - ibias           {port class input ; port use analog}
+        outp - outn - rssi - vcm    {port class output ; port use analog}
+        rssi_valid                  {port class output ; port use signal}
+        default                     {port class input ; port use signal}
+    }
     select clear
 }
 
