@@ -314,3 +314,49 @@ seq_reset). The kit's OpenROAD flow places and routes it for ihp-sg13g2 at 8 MHz
 and judged at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5%
 derate (rows flow_violations, flow_setup_slack, flow_hold_slack; `make flow`); its routed
 netlist on the kit's standard-cell transistors is the sequencer in the power-down bench.
+
+## The macro
+
+atrelo is handed over as one macro: `make macro` draws it (`layout/atrelo.tcl` places every
+drawn cell's GDS and the flow's routed sequencer, read-only, and draws the ring, the wires
+between the cells and the pins) and signs it off with `signoff/macro.toml`: the kit's DRC,
+LVS of the flat macro against the top level with the routed sequencer's standard cells,
+capacitance extraction, the LEF, the power-down current on the macro's extraction and its
+area (figures from the run named in the README's results).
+
+![atrelo, the drawn macro](atrelo_layout.png)
+
+- Size 616.41 x 348.13 um (0.2146 mm2), origin at the lower left; `build/layout/atrelo.lef`
+  (Magic's `lef write`): class BLOCK, every pin on Metal4 at the edge, obstructions over the
+  whole outline on GatPoly to Metal5 and over the offset loop's MIM array and the cells under
+  it on TopMetal1. TopMetal2 is free: the chip may route over the block on it.
+- A vss ring (outside) and a vdd ring (inside), 2 um each on Metal5, round the analog part;
+  the sequencer and seq_pwr sit in the upper right corner inside their own p+ ring (to the
+  logic's ground) and n-well ring (to vdd), their supply and ground strapped on their own to
+  the vdd and vss pins.
+- Floorplan: rssi_iv along the bottom with sfbuf at its right end; the core (st1 at the left,
+  st5 at the right) above it with the offset loop over its o1 and o4 ports; the bias cell,
+  lim_det and the replica to the core's right; the logic at the upper right, more than 150 um
+  from inp, inn and st1 to st2.
+
+| pin | edge | LEF direction, use | centre (um) | Metal4 width (um) |
+|---|---|---|---|---|
+| inp | left | input, analog | (0, 196.99) | 0.4 |
+| inn | left | input, analog | (0, 194.49) | 0.4 |
+| outp | right | output, analog | (616.41, 99.96) | 0.4 |
+| outn | right | output, analog | (616.41, 101.96) | 0.4 |
+| rssi | right | output, analog | (616.41, 46.93) | 0.4 |
+| en | top | input, signal | (376.80, 348.13) | 0.4 |
+| vcm | top | output, analog | (378.90, 348.13) | 0.4 |
+| ibias | top | input, analog | (379.60, 348.13) | 0.4 |
+| rssi_valid | top | output, signal | (487.01, 348.13) | 0.4 |
+| slow | top | input, signal | (488.41, 348.13) | 0.4 |
+| clk | top | input, signal | (489.81, 348.13) | 0.4 |
+| vss | top | inout, ground | (520.73, 348.13) | 2.0 |
+| vdd | top | inout, power | (600.41, 348.13) | 2.0 |
+
+Route inp/inn to the left edge as a pair and keep the chip's other wires off them; the
+wires inside the block (design review R30) are in every whole-block figure of this
+datasheet: the benches take each top-level net's capacitance and the couplings between them
+from the macro's flat extraction (`make wiring`), and the figures named in the README's
+results carry them.
