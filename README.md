@@ -9,8 +9,10 @@ an 8 MHz SystemVerilog wake-up sequencer (run inside ngspice through d_cosim).
 
 The whole block is built as transistors and closed at the four corners with the input's
 noise, mismatch and driver offset; every cell is drawn (the core of five stages and six
-rectifiers, and the seven leaf cells around it) and every whole-block figure is simulated on
-their extracted netlists. Beyond the specification's rows, the RSSI reading is held against
+rectifiers, and the seven leaf cells around it), and the whole block is drawn as one macro
+with its LEF, LVS-matched across every cell and the routed sequencer; every whole-block figure
+is simulated on the cells' extracted netlists with the wires between them taken from the
+macro's extraction. Beyond the specification's rows, the RSSI reading is held against
 one nominal line over temperature (the rectifiers' tails on a V_BE/R line mixed with PTAT/R). A real-number
 SystemVerilog model of the chain and RSSI takes its parameters from block benches at each
 corner; the sequencer has its own self-checking bench and reset test, and is placed and
@@ -39,7 +41,7 @@ stands in `signoff/pending`, which CI prints.
 | lim_stage, lim_rect, os_loop, rssi_iv, sfbuf, bias, lim_det, seq_pwr, lim_rep | xschem leaf cells | `xschem/*.sch` (netlisted by `make netlist` to `build/xschem/`) |
 | os_loop, sfbuf, lim_det, seq_pwr, lim_rep, bias, rssi_iv | drawn leaf cells | `layout/<cell>.tcl` (Magic, drawn by `layout/cell_layout.sh`), each with `signoff/<cell>.toml` |
 | lim_core (st1..st5, r0..r5) | SPICE, and drawn | `spice/lim_core.spice`; the layout script `layout/lim_core.tcl` (Magic) |
-| atrelo (top level) | SPICE | `spice/atrelo.spice` |
+| atrelo (top level) | SPICE, and drawn as the macro | `spice/atrelo.spice`; the layout script `layout/atrelo.tcl` (Magic), with `signoff/macro.toml` |
 | wake_seq | SystemVerilog | `rtl/wake_seq.sv`; its simulation view `spice/wake_seq_cosim.spice` |
 
 Top-level pins: vdd, vss; inp, inn (IF input, common mode from the driver, referred to
@@ -52,7 +54,9 @@ rail); slow (0 = fast RSSI filter); clk (8 MHz); rssi_valid.
 The other drawn cells: [os_loop](doc/os_loop_layout.png) (307 x 130 um, drawn for the macro's floorplan), [sfbuf](doc/sfbuf_layout.png)
 (25 x 25 um), [lim_det](doc/lim_det_layout.png) (76 x 39 um), [seq_pwr](doc/seq_pwr_layout.png) (143 x 90 um),
 [lim_rep](doc/lim_rep_layout.png) (the zero-input replica rectifier, 33 x 20 um), [bias](doc/bias_layout.png)
-(101 x 112 um) and [rssi_iv](doc/rssi_iv_layout.png) (567 x 89 um, to be folded for the macro).
+(101 x 112 um) and [rssi_iv](doc/rssi_iv_layout.png) (567 x 89 um).
+
+![atrelo, the drawn macro (616 x 348 um)](doc/atrelo_layout.png)
 
 ## Set-up and use
 
@@ -71,13 +75,14 @@ make test                            # the tests: both sign-off configurations, 
 | `make core-layout` | Magic draws lim_core (`layout/lim_core.tcl`), then the kit's KLayout DRC, LVS (Magic and netgen), capacitance extraction and the chain gain on the extracted netlist at the four corners, each figure printed with its view (`signoff/lim_core.toml`) |
 | `make mismatch` | 30 fixed-seed mismatch samples of the conformance run at tt (outside CI), and the spread of the error and slope |
 | `make mismatch-reading` | 30 fixed-seed mismatch samples of the reading at tt, 27 C (outside CI), and the spread of its distance from the nominal line |
-| `make test` | netlists, the sequencer's model, every drawn cell and the core's extraction, the flow, the top-level wiring (`make wiring`), then `signoff run` of `signoff/lim_core.toml`, each drawn cell's configuration and `signoff/atrelo.toml`, with each run's time |
+| `make test` | netlists, the sequencer's model, every drawn cell and the core's extraction, the flow, the macro and the top-level wiring (`make wiring`), then `signoff run` of `signoff/lim_core.toml`, each drawn cell's configuration, `signoff/macro.toml` and `signoff/atrelo.toml`, with each run's time |
+| `make macro` | the macro (`layout/atrelo.tcl`, drawn by `layout/macro.sh`: every drawn cell's GDS and the flow's routed sequencer read-only, the ring, the wires between the cells and the pins, at fixed coordinates), its LEF, its flat extraction with parallel fingers merged, then `signoff run signoff/macro.toml` (the kit's DRC, LVS of the flat macro against `build/spice/atrelo_lvs.spice`, the top level with the routed sequencer's standard cells on vdd_seq, extraction, the LEF, the power-down current at ff_hot on the extraction, the area), one verdict line |
 | `make netlist`, `make rtl`, `make draw` | the leaf cells' netlists from xschem; the sequencer's vvp for d_cosim (Icarus 13); every drawn cell's GDS, the core's extracted netlist and the cells' pictures |
 | `make layout` | every drawn cell, then its DRC (the kit's KLayout deck), LVS (Magic and netgen) and capacitance extraction by signoff, one verdict line a cell |
 | `make wake SPEED=slow` | the same in slow mode, at each corner (`signoff/commands.toml`; no row judges it) |
 | `make model` | the real-number model against the transistors at the four corners: the `model` bench's block benches give the model's parameters, the model and a short transistor run are swept alike, and a table of slopes and errors is printed |
 | `make sweep-range` | the model's whole transfer curve at tt, 1 uV to 1 V rms in 1 dB steps, with its fitted line and the range within +-1 dB: a CSV under `build/` and `doc/model_range.png` |
-| `make wiring` | the top-level wiring that the whole-block benches take (design review R30): each leaf's own extraction, the generator's check on a flat netlist of the macro's structure with a known wiring (`tests/wiring/synthetic.py`), the macro drawn and its flat extraction, then `scripts/wiring.sh` (`scripts/wiring.py`): each top-level net's flat capacitance less the leaves' own on their ports, the couplings between top-level nets less the leaves' own, every value at least 0, in `build/wiring/`, with the o1 wires' capacitance and the unbalanced coupling into inp/inn printed in fF; stops where the macro's LVS does not match (then signoff writes no extraction) |
+| `make wiring` | the top-level wiring that the whole-block benches take (design review R30): each leaf's own extraction, the generator's check on a flat netlist of the macro's structure with a known wiring (`tests/wiring/synthetic.py`), after the macro's drawing and flat extraction (as `make macro` makes them), `scripts/wiring.sh` (`scripts/wiring.py`): each top-level net's flat capacitance less the leaves' own on their ports, the couplings between top-level nets less the leaves' own, every value at least 0, in `build/wiring/`, with the o1 wires' capacitance and the unbalanced coupling into inp/inn printed in fF; stops where the macro's LVS does not match (then signoff writes no extraction) |
 | `make wiring-core` | the same generator one level down: the core's flat extraction less lim_stage and lim_rect drawn alone (`tests/wiring/core_leaves.py` copies them out of the core's GDS with their ports labelled), in `build/wiring_core/` |
 | `make flow` | the kit's OpenROAD flow on the sequencer (ihp-sg13g2, 8 MHz, slow and fast corners with a 5% derate) on a die of 89.8 um square with the project's power grid (`flow/pdn.tcl`: Metal1 follow-pins and one Metal4 vdd/vss pair to the die's top and bottom edges, no ring, no TopMetal), and its routed netlist as SPICE with the kit's standard cells (run by `make test`) |
 | `make datasheet RUN=DIR` | the datasheet's plots and row table from a sign-off run's folder (`scripts/datasheet.py`) |

@@ -494,3 +494,25 @@ and 2.0 fF). The planted fault
 follows the new drawing: the switches' straps taken from the heads of sp and sn, one row off;
 on the patched copy DRC passes, LVS fails and offset_loop_fast_margin reads 30.0 deg at ss_cold
 (stab, signoff sim, 2026-12-24 22:38 UTC), against 77.4 drawn (22:39 UTC).
+
+## The macro
+
+**seq_pwr's ground reached its net only through the substrate.** The macro's first LVS
+matched every device but reported seq_pwr's vss as joined to the block's vss only through
+the substrate: the Metal4 strap from the vss pin met the logic's vss but no metal of seq_pwr's
+own vss bar. Fix (layout/atrelo.tcl): a via stack on seq_pwr's vss label and a Metal4 bridge
+from it to the strap.
+
+**The logic's guard ring stood past the top edge.** The outline was taken from the analog
+stack (os_loop's top, C3 and the rings' band), but the n-well ring round the logic reaches
+5.7 um over the routed sequencer's top, which sits higher: the bounding box came out 3.5 um
+taller than the outline, so the top pins were not on the LEF's edge (its SIZE follows the
+bounding box) and signoff's LEF check still passed. Fix: the height is the higher of the two,
+and `layout/macro.sh` fails where any shape lies outside the outline that the script printed.
+
+**The output pair's coupling took 0.3 MHz off the chain.** With the top-level wiring in the
+benches, chain_bandwidth at ss_cold fell from 5.546 to 5.252 MHz, and to 5.066 at 1.32 V and
+-40 C (chain_ac, signoff sim, 2026-12-24 23:03 UTC): outp and outn ran 1 um apart on Metal4
+along C1 and 1.2 um apart on Metal5 down V1, 26 fF across the pair, which the last stage sees
+doubled. Fix: the pair 1.6 um apart in C1 and 2.4 um in V1 (C1 1 um wider): 10 fF across,
+5.349 and 5.161 MHz (23:07 UTC).
