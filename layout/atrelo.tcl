@@ -63,6 +63,15 @@ proc pin {name edge x y {w 0.4}} {
     label $name c m4
     select area label
     port make
+    # the LEF's DIRECTION and USE: the IF and RSSI nets analog, the logic's signal, the supplies
+    switch $name {
+        vdd     {port class inout ; port use power}
+        vss     {port class inout ; port use ground}
+        inp - inn - ibias           {port class input ; port use analog}
+        outp - outn - rssi - vcm    {port class output ; port use analog}
+        rssi_valid                  {port class output ; port use signal}
+        default                     {port class input ; port use signal}
+    }
     select clear
 }
 
@@ -72,7 +81,7 @@ set vss_r 0.0 ; set vdd_r 3.5  ;# rings' outer edges from the macro's edge (the 
 set band 7.0                   ;# the rings' band: the cells keep 1.5 um inside the vdd ring
 set x0 15.5                    ;# the cells' left edge: channel L (under the rings and to 15.5) for the columns
 set y0 $band                   ;# rssi_iv's bottom
-set c1 6.0 ; set c2 5.0 ; set c3 4.0 ; set v1 10.0
+set c1 7.0 ; set c2 5.0 ; set c3 4.0 ; set v1 10.7
 
 place rssi_iv xiv $x0 $y0
 set y_core [expr {[top_of xiv] + $c1}]
@@ -86,7 +95,6 @@ select cell xbuf
 move n ${dy}um
 select clear
 set W [sn [expr {[right_of xbuf] + $band}]]
-set H [sn [expr {[top_of xos] + $c3 + $band}]]
 
 set x_v1 [right_of xcore]      ;# V1's left edge
 set x_rb [expr {$x_v1 + $v1}]  ;# the right block's left edge
@@ -96,6 +104,9 @@ place lim_rep xrep [expr {$x_rb + 4.0}] [expr {[top_of xdet] + 14.0}]
 # the logic: seq_pwr turned (outputs on its left edge, supplies on its top), wake_seq above it
 place seq_pwr xpwr [expr {$W - $band - 1.0 - 89.67}] $y_core 90
 place wake_seq xseq [expr {$W - $band - 1.0 - 89.67 - 22.33}] [expr {[top_of xpwr] + 5.3}]
+# the height: os_loop's top with C3 and the rings' band, or the logic's n-well guard ring
+# (5.7 um over wake_seq's top, drawn below) with 0.5 um to the outline, whichever is higher
+set H [sn [expr {max([top_of xos] + $c3 + $band, [top_of xseq] + 5.7 + 0.5)}]]
 puts "atrelo floorplan: W $W H $H core at $y_core os_loop at $y_os"
 
 # ---- ring ----
@@ -124,9 +135,9 @@ set cL_en 13.4 ; set cL_vbn 14.1 ; set cL_isum 14.8
 # C1's tracks (M2 westward; M4 for outp/outn eastward; M2 for pd/vbn eastward)
 set yc1 [expr {[top_of xiv] + 0.8}]
 set y1_rf $yc1 ; set y1_sq [expr {$yc1 + 0.8}] ; set y1_ip [expr {$yc1 + 1.6}] ; set y1_vbp [expr {$yc1 + 2.4}]
-set y1_outp [expr {$yc1 + 3.0}] ; set y1_outn [expr {$yc1 + 4.0}]
+set y1_outp [expr {$yc1 + 3.0}] ; set y1_outn [expr {$yc1 + 5.0}]   ;# 1.6 um apart: their coupling loads the last stage
 set y1_pd [expr {$yc1 + 3.2}] ; set y1_vbn [expr {$yc1 + 4.0}]
-if {$y1_vbn + 0.8 > $y_core} {error "C1 too narrow"}
+if {$y1_outn + 0.8 > $y_core} {error "C1 too narrow"}
 
 # isum: the core's top track, west, down column isum
 hw m4 $y_isum $cL_isum $xl_core 0.4
@@ -165,10 +176,11 @@ pin inn left $xl_core [ly xcore inn]
 
 # ---- V1: the bias lines' columns (M3), outp/outn down on M5 ----
 set xr_core [right_of xcore]
-set cV_outp [expr {$xr_core + 0.8}] ; set cV_outn [expr {$xr_core + 2.0}]
+set cV_outp [expr {$xr_core + 0.8}] ; set cV_outn [expr {$xr_core + 3.2}]   ;# 2 um apart, as in C1
 set i 0
-foreach net {vss vdd vbn vbr en vbp pd vcm ibias o4p o4n iped} {
-    set cV_$net [sn [expr {$xr_core + 1.5 + 0.7 * $i}]]
+foreach net {vss vdd vbn vbr en vbp pd vcm ibias o4p - o4n iped} {
+    ;# o4p and o4n a slot apart (their coupling loads stage 4)
+    if {$net ne "-"} {set cV_$net [sn [expr {$xr_core + 1.5 + 0.7 * $i}]]}
     incr i
 }
 if {$cV_iped + 0.8 > $x_rb} {error "V1 too narrow"}
@@ -441,8 +453,8 @@ path m3 0.3 $cL_osf $y_c3 $cL_osf [ly xos os_fast]
 path m3 0.3 $cV_o4p $yc2_p $cV_o4p [ly xdet sp]
 path m3 0.3 $cV_o4n $yc2_n $cV_o4n [ly xdet sn]
 
-puts "atrelo: [format %.2f $W] x [format %.2f $H] um"
 select top cell
+puts "atrelo: [format %.2f $W] x [format %.2f $H] um"
 gds write $out
 if {[info exists env(MACRO_LEF)]} {lef write $env(MACRO_LEF) -hide}
 quit -noprompt
