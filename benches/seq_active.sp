@@ -39,6 +39,10 @@ Co4 rssi_valid 0 5f
 * transparent and follow their inputs. .ic holds these nodes through the op and frees them at
 * t = 0 (a .nodeset let gmin stepping land elsewhere: the wake restarted); ph=0 sets every node
 * to 0, where the rail is.
+* The rail itself: up in the valid state (ph=1), off in power-down (ph=0). Without it the
+* valid state's op failed (gmin and source stepping) once seq_pwr's MOS decoupling was drawn,
+* where before, the rail read 30 mV under vdd 1 ns into the run (a scratch run of the op alone).
+.ic v(vdd_seq)={ph*vdd}
 .ic v(xseq.xg.xchg__dffe_pn0p_.net5)=0 v(xseq.xg.xchg__dffe_pn0p_.net2)={ph*vdd}
 .ic v(xseq.xg.xen_s1__dff_pn0_.net5)={ph*vdd} v(xseq.xg.xen_s1__dff_pn0_.net2)=0
 .ic v(xseq.xg.xen_s2__dff_pn0_.net5)={ph*vdd} v(xseq.xg.xen_s2__dff_pn0_.net2)=0

@@ -51,7 +51,11 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
 export MAKE_TRACKS   = $(ATRELO_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(ATRELO_ROOT)/flow/fastroute.tcl
 
-# fill without decap cells (the platform's list has decap_4 and decap_8)
+# fill without decap cells (the platform's list has decap_4 and decap_8): the gaps that placement
+# leaves at 60% utilisation took about 4.5 pF of them, and the rail still dipped 61.7 mV at the
+# load of the wake's counts against the 60 mV row seq_rail_droop (signoff sim of seq_active at tt,
+# 2026-12-24 23:54 to 2026-12-25 00:01 UTC, on a scratch copy); the rail's decoupling is
+# seq_pwr's, about 40 pF (its MIM pair and the thick-oxide MOS under it)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # the transistor netlist of the routed block is written from the kit's CDL

@@ -1,9 +1,10 @@
 # seq_pwr: the sequencer's switched rail from the kit's devices (run by layout/cell_layout.sh).
 # One strip of inverter columns (NMOS below, PMOS above, gates facing the channel between):
-# thick-oxide part  en -> [inv i] -> enb -> [header] [delay inv, Cx over it] -> x -> [b1] -> [b2] -> xd
+# thick-oxide part  en -> [inv i] -> enb -> [header] [rail pull-down] [delay inv, Cx over it] -> x -> [b1] -> [b2] -> xd
 # thin-oxide part   xd, en -> [NAND] -> enq -> [four clamps] [en_seq driver]
 # The header sits at the top of the strip under vdd_seq's wide strap, where the logic's rail
-# joins; the 70x70 decoupling pair above it. Every device is drawn S G D from left to right.
+# joins; the 70x70 decoupling pair above it, thick-oxide MOS decoupling under the pair. Every
+# device is drawn S G D from left to right.
 
 if {[info exists env(CELL_GDS)]} {set out $env(CELL_GDS)} else {set out build/layout/seq_pwr_magic.gds}
 drc off
@@ -45,7 +46,7 @@ proc pmos {kind w l} {return [device $kind w $w l $l nf 1 {*}$::mos botc 1]}
 set d_hn1  [nmos sg13_hv_nmos 1 0.45]     ;# Mni, Mnd
 set d_hp2  [pmos sg13_hv_pmos 2 0.45]     ;# Mpi
 set d_hpd  [pmos sg13_hv_pmos 0.3 3]      ;# Mpd: the delay's weak pull-up
-set d_hn05 [nmos sg13_hv_nmos 0.5 0.45]   ;# Mnb1, Mnb2
+set d_hn05 [nmos sg13_hv_nmos 0.5 0.45]   ;# Mnb1, Mnb2, Mpdn
 set d_hp1  [pmos sg13_hv_pmos 1 0.45]     ;# Mpb1, Mpb2
 set d_n2   [nmos sg13_lv_nmos 2 0.13]     ;# Mna, Mnb, Mno
 set d_p1   [pmos sg13_lv_pmos 1 0.13]     ;# Mpa, Mpb
@@ -57,6 +58,10 @@ set d_hdr  [device sg13_hv_pmos w 10 l 0.45 nf 4 {*}$mos botc 1]
 # MIM: the procedure stops at 30 um; the kit's rule is 5625 um2 a device (MIM.g), 70x70 is 4900
 set d_cd   [device cap_cmim w 70 l 70 wmax 75 lmax 75]
 set d_cx   [device cap_cmim w 10 l 10]
+# MOS decoupling under the MIM pair (Cdm): n_crow rows of n_ccol devices, each cdm_nf fingers of
+# 10 x 8 um (thick oxide: no gate leakage while the rail is up)
+set n_crow 5 ; set n_ccol 3 ; set cdm_nf 5
+set d_cdm  [device sg13_hv_nmos w 10 l 8 nf $cdm_nf {*}$mos topc 1 conn_gates 1]
 
 # ---- floorplan (um) ----
 set y_vss 0.6                 ;# vss rail (Metal1 on a substrate tap)
@@ -147,8 +152,17 @@ hw m2 $y_hhi [lindex $cols 0] [lindex $cols 4] 2.4
 hw m2 $y_hlo [lindex $cols 1] [lindex $cols 3] 0.6
 set x_hr [lindex $hb 2]
 set x_hl [lindex $hb 0]
+# rail pull-down (Mpdn): a lone NMOS on enb, its drain up on Metal4 to the vdd_seq strap; it holds
+# the rail at vss while en is low
+set x_gP [expr {$x_hr + 2.0}]
+column pdn $d_hn05 "" $x_gP 1 0
+gate_in $x_gP $y_t1
+set xdP [ax npdn D]
+set ydP [dvia $xdP [ay npdn D] n]
+via 2 $xdP $ydP 0.4
+via 3 $xdP $ydP 0.4
 # delay inverter (Cx over it), then the two buffers
-set x_g3 [expr {$x_hr + 3.0}]
+set x_g3 [expr {$xdP + 2.5}]
 set xd3 [column d $d_hn1 $d_hpd $x_g3]              ;# enb -> x
 gate_in $x_g3 $y_t1
 hw m2 $y_t1 $xd1 $x_g3 0.3                          ;# enb
@@ -235,6 +249,7 @@ rect m4 $x_seq0 [expr {$y_seq - $w_seq/2}] $x_seq1 [expr {$y_seq + $w_seq/2}]
 foreach c [list [lindex $cols 0] [lindex $cols 2] [lindex $cols 4]] {
     foreach dy {-0.6 0.6} {via 2 $c [expr {$y_hhi + $dy}] 0.4; via 3 $c [expr {$y_hhi + $dy}] 0.4}
 }
+vw m4 $xdP $ydP $y_seq 0.4                          ;# the pull-down's drain
 
 # ---- Cx (x to vss) over the delay column; its top plate to x through a Metal5 landing ----
 set cxs [dsize $d_cx]
@@ -268,6 +283,51 @@ foreach c [list $cd1 $cd2] {
 vw m3 $x_vssv $y_vss [expr {$y_cd + 3.0}] 0.5
 stack $x_vssv $y_vss 1 3
 foreach dy {2.0 3.0} {stack $x_vssv [expr {$y_cd + $dy}] 3 5}
+
+# ---- MOS decoupling under the plates: thick-oxide NMOS, gates vdd_seq, sources, drains and
+# substrate vss; rows of three devices between substrate-tap strips. Each gate strap (Metal1,
+# top) climbs to Metal3 spines down to the vdd_seq strap; each row's contact columns join on a
+# Metal2 bar, and the bars and tap strips reach the vss riser at the left edge.
+set x_a0 1.2                                        ;# the array's left end (the riser at 0.4)
+set y_a0 [expr {$y_cd + 1.2}]                       ;# the first tap strip, 0.62 um clear of the n-well (NW.f1)
+set g_a 0.6                                         ;# tap strip to device
+load seq_pwr
+lassign [dsize $d_cdm] w_m h_m
+load seq_pwr
+set x_a1 [expr {$x_a0 + $n_ccol * ($w_m + 1.0) - 1.0}]
+set pitch_a [expr {0.44 + 2 * $g_a + $h_m}]
+set spines {}
+for {set r 0} {$r < $n_crow} {incr r} {
+    set y_t [expr {$y_a0 + $r * $pitch_a}]
+    tap hvpsd hvpsc $x_a0 $x_a1 $y_t
+    hw m1 $y_t $x_vssv $x_a0 0.3
+    stack $x_vssv $y_t 1 3
+    for {set c 0} {$c < $n_ccol} {incr c} {
+        set i [place $d_cdm cm${r}_$c [expr {$x_a0 + $c * ($w_m + 1.0)}] [expr {$y_t + 0.22 + $g_a}] h]
+        set yg [ay $i G]
+        set y_b [ay $i D0]
+        # contact columns D0 S1 D2 ... onto the row's Metal2 bar
+        set x0 [ax $i D0]
+        set st [expr {[ax $i S1] - $x0}]
+        for {set k 0} {$k <= $cdm_nf} {incr k} {via 1 [expr {$x0 + $k * $st}] $y_b 0.32}
+        # the gate strap to the spines: over the first and last fingers
+        foreach k [list 0 [expr {$cdm_nf - 1}]] {
+            set xs [expr {$x0 + ($k + 0.5) * $st}]
+            via 1 $xs $yg 0.3
+            via 2 $xs $yg 0.4
+            if {$r == 0} {lappend spines $xs}
+        }
+    }
+    hw m2 $y_b $x_vssv $x_a1 0.6
+    via 2 $x_vssv $y_b 0.5
+}
+set y_tl [expr {$y_a0 + $n_crow * $pitch_a}]
+tap hvpsd hvpsc $x_a0 $x_a1 $y_tl
+hw m1 $y_tl $x_vssv $x_a0 0.3
+stack $x_vssv $y_tl 1 3
+foreach xs $spines {vw m3 $xs $y_seq $yg 0.4}
+vw m3 $x_vssv $y_vss $y_tl 0.5
+puts "seq_pwr: MOS decoupling [expr {$n_crow * $n_ccol * $cdm_nf}] fingers, array top [format %.2f $y_tl] um"
 
 set width [sn [expr {max($x_end, 2 * [lindex $cds 0] + 1.0)}]]
 set height [sn [expr {$y_cd + [lindex $cds 1]}]]

@@ -132,6 +132,23 @@ T {Cx: 150 fF sets the delay with Mpd} 320 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1300 0 0 {name=Cd model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
 C {lab_pin.sym} 2000 1270 0 0 {name=l_Cd_1 sig_type=std_logic lab=vdd_seq}
 C {lab_pin.sym} 2000 1330 0 0 {name=l_Cd_2 sig_type=std_logic lab=vss}
-T {Cd: about 15 pF on the logic's rail, which gives the clock edges' charge (about 1 pC a} 2120 1240 0 0 0.2 0.2 {}
-T {cycle) so the rail dips only a few percent between the header's recharges; it can sit} 2120 1262 0 0 0.2 0.2 {}
-T {over the logic} 2120 1284 0 0 0.2 0.2 {}
+T {Cd: about 15 pF of MIM on the logic's rail, about 40 pF with Cdm under it, which gives the clock} 2120 1240 0 0 0.2 0.2 {}
+T {edges' charge (up to 1.1 pC an edge) so the rail dips under 5% between the header's recharges;} 2120 1262 0 0 0.2 0.2 {}
+T {Cdm lies under its plates} 2120 1284 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1560 0 0 {name=Mpdn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1530 0 0 {name=l_Mpdn_D sig_type=std_logic lab=vdd_seq}
+C {lab_pin.sym} 1980 1560 0 1 {name=l_Mpdn_G sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2020 1590 0 0 {name=l_Mpdn_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1560 0 0 {name=l_Mpdn_B sig_type=std_logic lab=vss}
+T {Mpdn: holds the rail at vss while en is low, where it was left to leakage (0.1 mV at ff_hot:} 2120 1500 0 0 0.2 0.2 {}
+T {with MOS decoupling on it the power-down bench stopped); the smallest thick-oxide device, 1%} 2120 1522 0 0 0.2 0.2 {}
+T {of the header's gate on enb; it also empties the rail's 40 pF after en's fall} 2120 1544 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1560 0 0 {name=Mcd l=8u w=10u ng=1 m=75 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1530 0 0 {name=l_Mcd_D sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1560 0 1 {name=l_Mcd_G sig_type=std_logic lab=vdd_seq}
+C {lab_pin.sym} 220 1590 0 0 {name=l_Mcd_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1560 0 0 {name=l_Mcd_B sig_type=std_logic lab=vss}
+T {Cdm: MOS decoupling under Cd, 75 fingers of 10 x 8 um thick oxide, about 25 pF in inversion} 320 1500 0 0 0.2 0.2 {}
+T {(4.2 fF/um2 at tt). The edge that loads the wake's counts takes about 1.1 pC: on Cd alone the} 320 1522 0 0 0.2 0.2 {}
+T {rail fell 76 mV, against 5% of vdd. Thick oxide: no gate current while the rail is up; 8 um} 320 1544 0 0 0.2 0.2 {}
+T {fingers keep the channel RC near 0.2 ns; every terminal at vss once the rail is off} 320 1566 0 0 0.2 0.2 {}

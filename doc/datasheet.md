@@ -206,7 +206,8 @@ The other drawn cells (`make layout`: each DRC clean and LVS matched in its own 
 strings in 200 um bars interleaved segment by segment, p1 n1 n2 p2 .., the four MIM units as one
 1 x 4 row, the aux pair between its returns and tails),
 sfbuf (25 x 25 um), lim_det (76 x 39 um), seq_pwr (143 x 90 um, the header beside the
-vdd_seq strap), lim_rep (33 x 20 um, the replica drawn as the core's rectifiers), bias
+vdd_seq strap; the rail's decoupling, about 40 pF, a 70 x 70 um MIM pair with 75 thick-oxide
+NMOS fingers of 10 x 8 um under it; a small pull-down holds the rail at vss in power-down), lim_rep (33 x 20 um, the replica drawn as the core's rectifiers), bias
 (101 x 112 um: the unit fingers in one array with the reference diode in its centre and
 dummies at the ends, the pnp's eight emitters and R beside them, the output and its copy
 interdigitated) and rssi_iv (567 x 89 um: the isum mirror's halves interdigitated, the

@@ -359,6 +359,57 @@ ran (benches/seq_active.sp, about 0.2 us of block time a CPU minute). The first 
 state used .nodeset on the flops' slave nodes; the operating point went through gmin stepping
 and landed elsewhere (the wake restarted): .ic holds those nodes through the operating point.
 
+**The sequencer's rail fell 76 mV at the load of the wake's counts (seq_active, tt).** vdd minus
+the lowest vdd_seq read 75.9 mV against the row's 60 (5% of vdd), at the clock edge that loads
+os_cnt and rf_cnt and sets os_fast and rf_short at once (0.626 us in the bench); 32.5 mV in the
+valid state. Cause: seq_pwr's Cd (15 pF of MIM) was sized for about 1 pC a cycle, but that one
+edge draws about 1.1 pC within a nanosecond, faster than the header recharges the rail: 1.1 pC
+over 15 pF is 73 mV, the rest the header's drop.
+Three recorded attempts:
+1. Decap cells in the flow's fill (FILL_CELLS with sg13g2_decap_4 and decap_8, as the
+   platform's default list, and the routed CDL written with its fillers so that the netlist
+   holds them): the gaps that placement leaves at 60% utilisation took 105 decap_8 and 38
+   decap_4, about 350 um2 of thin-oxide gate (about 4.5 pF): 61.7 mV at the same edge, still
+   a miss (signoff sim on a scratch copy, 2026-12-24 23:54:59 to 2026-12-25 00:01:44 UTC;
+   the valid state's operating point failed in that run, below). Not kept: the flow's fill
+   stays fill cells alone.
+2. Thick-oxide MOS decoupling under the MIM pair, in seq_pwr's outline as drawn: 15
+   sg13_hv_nmos of 5 fingers of 10 x 8 um, gates on vdd_seq, sources, drains and substrate on
+   vss, in five rows between substrate-tap strips (4.2 fF/um2 in inversion at tt, about 25 pF;
+   about 40 pF on the rail in all). Thick oxide draws no gate current while the rail is up, and
+   every terminal sits at vss once the rail is off. 32.4 mV at the same edge, 13.6 mV in the
+   valid state (signoff sim, 2026-12-25 00:07:19 to 00:12:01 UTC); but the power-down bench
+   then stopped at its first step (below).
+3. Fix (xschem/seq_pwr.sch, layout/seq_pwr.tcl): the decoupling of attempt 2 and a pull-down
+   on the rail while en is low (Mpdn, below): 32.4 mV at the counts' load, 13.6 mV in the valid
+   state; en_seq's delay 199.8 ns, the rail up 89.0 ns before en_seq (146.6 before: the header
+   charges more capacitance), rssi_valid 0.29 ns after en's fall (signoff sim, 2026-12-25
+   00:43:32 to 00:47:36 UTC).
+
+**The valid state's operating point failed with more decoupling on the rail.** With either
+change above, the second transient of seq_active (the valid state, its flops held by .ic)
+stopped before its first step: gmin stepping, then source stepping, failed with the kit's PSP
+noise nodes (NOI) in the flops flagged singular, and 'trouble with node vdd_seq' at the initial
+timepoint. The same operating point with the old seq_pwr converged; with the new one, more gmin
+steps and itl1 500 did not help (scratch runs of that op alone, 2026-12-25 00:03 to 00:07 UTC). Fix
+(benches/seq_active.sp): .ic holds vdd_seq too, at vdd in the valid state and at 0 in
+power-down, as the flops' nodes are held: the operating point converges by dynamic gmin
+stepping.
+
+**The power-down bench stopped at its first step with MOS decoupling on a floating rail.** ipd at
+ff_hot with seq_pwr's MOS decoupling stopped with 'timestep too small' about 2 ps into the run
+(the trouble named at the input source's common mode), where the rail, off, sat at 0.12 mV, held
+only by leakage. Any MOS capacitance there did it: the thick-oxide NMOS as drawn, the same merged
+into one instance, a thin-oxide NMOS, a thick-oxide PMOS with its well on the rail or on vdd, and
+with cshunt too; an ideal 25 pF in its place ran (1.507 uA), and so did the MOS with the sparse
+solver in place of KLU (stopped by hand at 2.2 us) or with a 0.1 ns print step, which changes
+KLU's first step (1.507 uA: the decoupling adds nothing in power-down).
+Scratch runs of the bench's deck, 2026-12-25 00:17 to 00:43 UTC. Fix (seq_pwr): Mpdn, the
+smallest thick-oxide NMOS, gate on enb, holds vdd_seq at vss while en is low, so a switched-off
+rail is never left floating; with it the bench, unchanged, read 1.507 uA (signoff sim,
+2026-12-25 00:44:53 to 00:49:20 UTC), and the wake at ff_hot (14.38 us) and typ at ss_cold,
+which start in power-down with the RTL sequencer, ran (signoff sim, 00:51 to 00:56 UTC).
+
 **The kit's cell models would not compile in Icarus.** Icarus 13 refuses their specify blocks
 ('ifnone with an edge-sensitive path'), and without them the delayed_* wires stay X. Fix (for
 the power check's own copy): specify blocks left out and each delayed_* wire tied to its pin.
