@@ -10,7 +10,7 @@ CORE      := signoff/lim_core.toml
 # the drawn leaf cells besides the core: layout/<cell>.tcl, each with signoff/<cell>.toml
 DRAWN     := sfbuf lim_det os_loop seq_pwr lim_rep bias rssi_iv
 # those the block's configuration simulates with their parallel fingers merged (the core's too)
-MERGED    := sfbuf lim_det bias rssi_iv
+MERGED    := sfbuf lim_det seq_pwr bias rssi_iv
 # the macro's leaves, each with its own configuration and extraction (the wiring subtracts theirs)
 LEAVES    := lim_core os_loop rssi_iv sfbuf bias lim_det seq_pwr lim_rep
 CELLS     := lim_stage lim_rect os_loop rssi_iv sfbuf bias lim_det seq_pwr lim_rep

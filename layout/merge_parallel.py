@@ -1,4 +1,4 @@
-"""Merge an extracted netlist's parallel identical MOS fingers into one instance with m (exact), drop dummies."""
+"""Merge an extracted netlist's parallel identical MOS fingers (thin and thick oxide) into one instance with m (exact), drop dummies."""
 import collections, re, sys
 
 src, dst = sys.argv[1], sys.argv[2]
@@ -6,7 +6,7 @@ lines = open(src).read().replace("\n+", " ").split("\n")
 out, groups, order, dropped = [], collections.OrderedDict(), [], 0
 for line in lines:
     p = line.split()
-    if not p or not p[0].upper().startswith("X") or len(p) < 6 or "_lv_" not in p[5]:
+    if not p or not p[0].upper().startswith("X") or len(p) < 6 or not ("_lv_" in p[5] or "_hv_" in p[5]):
         out.append(line)
         continue
     d, g, s, b, model = p[1:6]
