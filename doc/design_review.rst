@@ -5,7 +5,7 @@ Every finding of the atrelo design review (R1 to R10, R11 to R15 from its review
 first cut, R16 to R21 from its round on the drawn cells, R22 to R27 from its review of the
 held reading), the three cases of its second round (S1 to S3), and the project's own review
 items, each with the failing case, its severity, the fix, the test or run that covers it, and
-the result. The macro's findings (R28 to R32) are named with their tests; of them only R31, the logic's die, is built, and the others wait for the macro, which is not built yet. Runs are named by bench (``benches/``) and corner; "CI" is
+the result. The macro's findings (R28 to R32) each have their test, run on the drawn macro (``make macro``, ``signoff/macro.toml``). Runs are named by bench (``benches/``) and corner; "CI" is
 ``make test`` (``signoff run`` of ``signoff/lim_core.toml``, each drawn cell's configuration
 and ``signoff/atrelo.toml``), whose figures are in the README's results. Whole-block figures
 are on transistors: every cell drawn and extracted (``lim_core``, ``os_loop``, ``sfbuf``,
@@ -91,8 +91,8 @@ the tree's present figures are in the datasheet.
      - ``ipd`` (row ``powerdown_current``), ff_hot, the routed sequencer at transistor level
        on its switched supply, clock on, CI
      - met: 1.916 uA (the logic 2.1 nA through the header; its rail 0.9 mV). Before the
-       switch 5.76 uA, and 9.05 uA with the clock tree on the ungated clock. The logic
-       running at gate level is not simulated yet (pending ``seq_pwr-active``)
+       switch 5.76 uA, and 9.05 uA with the clock tree on the ungated clock. The routed logic
+       running on its switched rail at transistor level: ``seq_active`` at tt (R16)
    * - R7 d_cosim bridges at the wrong levels
      - dac_bridge's 1.0 V high and 0.5 V undefined: switch gates off their rails
      - serious
@@ -222,14 +222,22 @@ the tree's present figures are in the datasheet.
      - idd at tt, 264.6 uA, with the sequencer as its d_cosim view, whose supply carries no
        current
      - moderate
-     - the routed sequencer's own current added: at transistor level on vdd_seq ngspice stops
-       with 'timestep too small' (three recorded attempts, and the logic alone on an ideal rail;
-       Design failures), so OpenROAD's power report of the routed block with its parasitics and
-       a wake's activity stands in (``scripts/logic_power.sh``)
+     - the routed sequencer's own current added from OpenROAD's power report of the routed
+       block with its parasitics and a wake's activity (``scripts/logic_power.sh``); the routed
+       logic run at transistor level on vdd_seq through the drawn seq_pwr (a wake from
+       power-down, and en's fall from the valid state), after 0.1 ns input edges and a 0.1 fF
+       shunt on every node let ngspice run it (Design failures); seq_pwr's rail decoupled by
+       about 40 pF (its MIM pair and 75 thick-oxide fingers under it) for the count-load edge
      - ``logic_power`` (row ``logic_current``, tt) and the goal ``supply_with_logic_ua``
-       (supply_current plus the logic's, at most 290 uA), CI; ``seq_pwr``'s own row
-       ``header_drop`` at the logic's current (25 uA), four corners, CI
-     - open (pending ``seq_pwr-active``): the logic 19.38 uA once rssi_valid is high and 21.47 uA during the wake (typical Liberty); supply_current 264.6 uA plus 19.4, 284.0 uA at tt against 290 (goal met); the header drops 8.4 to 16.3 mV at 25 uA; the rail's droop, en_seq's delay loaded and rssi_valid's fall at gate level not run (the clean-clone CI run of commit 3dec021 (2026-12-23, from 19:25 UTC))
+       (supply_current plus the logic's, at most 290 uA), CI; ``seq_active`` at tt (rows
+       ``seq_enseq_delay``, ``seq_rail_lead``, ``seq_rail_droop``, ``seq_valid_fall``), CI;
+       ``seq_pwr``'s own row ``header_drop`` at the logic's current (25 uA), four corners, CI
+     - met (signoff sim of ``seq_active`` at tt, 2026-12-25 01:01 to 01:06 UTC):
+       en_seq 199.8 ns after en with the logic loaded (at most 200), the rail within 30 mV of
+       vdd 89.0 ns before it, the rail's lowest 32.4 mV under vdd (at most 60; 75.9 mV on
+       seq_pwr's 15 pF of MIM alone, 61.7 mV with decap cells as the flow's fill), rssi_valid
+       down 0.29 ns after en falls; the logic at transistor level 13.2 uA over two counting
+       cycles and 9.0 uA once valid (no routed wires); logic_current 19.4 uA (OpenROAD)
    * - R17 the offset sweep wakes from a warm loop
      - offset_range at ss_cold: each point of one long run started from the last point's
        cancelling voltage on the 34 pF capacitor
@@ -340,32 +348,32 @@ the tree's present figures are in the datasheet.
      - the cells as drawn add up to about 0.17 mm2 before the ring and the wiring
      - serious
      - the budget from the cells as drawn (at most 0.22 mm2, goal 0.18) with two shrinks: os_loop folded, the logic's die
-     - the macro's area row, not built yet
-     - not run: the logic's die is shrunk (R31); os_loop is redrawn for the floorplan, 306.6 x 129.5 um (0.040 mm2, was 0.082), chain_bandwidth at ss_cold 5.546 MHz on it with the rest of the block as it is (chain_ac, signoff sim, 2026-12-24 22:39 UTC; the first fold's 5.22 MHz and its cause in Design failures)
+     - the macro's area row and goal (``signoff/macro.toml``), CI
+     - row met, goal open: 616.41 x 348.13 um, 0.2146 mm2 (signoff run of ``signoff/macro.toml``, 2026-12-25 01:02 to 01:04 UTC); os_loop 306.6 x 129.5 um (0.040 mm2, was 0.082), the logic's die 89.8 um square (R31). The goal is pending with three recorded attempts and its analysis (the leaves alone take 0.161 mm2)
    * - R29 the macro's own LVS and DRC would fail
      - LVS against a top level with ideal elements; leaves written back by Magic lose EXTBlock
      - serious
-     - LVS against a top level with no ideal element; every GDS read with ``gds readonly true``
-     - the macro's DRC and LVS, not built yet
-     - not run
+     - LVS against a top level with no ideal element (``build/spice/atrelo_lvs.spice``: the routed sequencer's standard cells on vdd_seq directly); every GDS read with ``gds readonly true``; the wiring only in the benches' include
+     - the macro's DRC (the kit's deck, one thread) and LVS (flat, every cell and the routed logic), CI
+     - met (the same run): DRC clean, LVS matched, 3,414 MOS fingers flat
    * - R30 a hierarchical extraction cannot give the top-level wiring
      - Magic books a parent's wire against its children's inner nodes
      - serious
-     - the wiring from the macro's flat extraction, less the leaves' own port capacitance
-     - the wiring generator's figures and every binding row with the wiring, not built yet
-     - not run
+     - the wiring from the macro's flat extraction, less the leaves' own port capacitance (``scripts/wiring.py``, ``make wiring``), in every whole-block bench and in the decks that build part of the top level
+     - the generator's check on a flat netlist with a known wiring (``tests/wiring/synthetic.py``); rows ``o1_wire`` (at most 20 fF) and ``input_coupling`` (at most 0.1 fF); every binding row with the wiring included, CI
+     - o1 wires 0.53 and 0.68 fF, unbalanced coupling into inp/inn 0 fF (no extracted coupling from the aggressors; make wiring, 2026-12-25 01:10 UTC); chain_bandwidth at ss_cold 5.35 MHz with it (5.55 without; the output pair's coupling, 26 fF then 10 fF: Design failures). One project row is open with the wiring: clear_channel_early at ss_cold, +5 mV, 1.34 us, which reads 1.305 us with the wiring taken out (pending, with its analysis)
    * - R31 the flow's default power grid takes TopMetal2 and a 17.5 um margin
      - the platform's grid: 5 um rings and 2.2 um stripes on TopMetal1 and TopMetal2, a 17.5 um core margin, a die of 150.6 um square (0.0227 mm2)
      - serious
      - the project's grid (``flow/pdn.tcl``): Metal1 follow-pins and one Metal4 vdd/vss pair of 2 um straps to the die's top and bottom edges, no ring, no TopMetal; a 4 um core margin at 60% utilisation
-     - rows ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``, ``logic_current``, ``powerdown_current`` (its gate-level sequencer is the routed netlist), CI; the routed GDS read with KLayout for its layers. The macro's LEF, the other half of the test, is not built yet
-     - met (the clean-clone CI run of commit a84f332, 2026-12-24 from 19:25 UTC, and signoff sim on a scratch copy from 18:40 UTC): a die of 89.8 um square (0.0081 mm2), no shape on TopMetal1 or TopMetal2, the two Metal4 straps from y = 0 to 89.8 um; violations 0, setup slack 37.3 ns, hold slack 0.11 ns, logic_current 19.4 uA, powerdown_current 1.507 uA at ff_hot
+     - rows ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``, ``logic_current``, ``powerdown_current``, CI; the macro's LEF (signoff's lef check), CI
+     - met: a die of 89.8 um square (0.0081 mm2), no shape on TopMetal2 in the macro; violations 0, setup slack 37.35 ns, hold slack 0.105 ns; the LEF's check passes, every pin on Metal4 at the edge with its direction and use, obstructions GatPoly to TopMetal1 (the macro's run above)
    * - R32 CI would pass 75 minutes with the macro
      - the macro adds a configuration in series (DRC, flat extractions, LEF, a transient)
      - minor
-     - the macro's configuration within 5 minutes; each configuration's time recorded
+     - the macro's configuration within 5 minutes (its power-down transient on the flat netlist with parallel fingers merged); each configuration's time recorded
      - the README's CI times
-     - the macro's configuration is not built yet; CI without it 55 to 59 minutes (the clean-clone runs of a84f332 and bacece8, README)
+     - the macro's configuration 84 to 94 s (signoff run, 2026-12-24 23:58 and 2026-12-25 01:04 UTC); CI's wall time in the README
 
 Crossings
 ---------
