@@ -153,6 +153,20 @@ numpy and matplotlib.
   couplings to the block's other nets lumped to ground (`common/chain.inc`, hence chain_ac and
   noise, and stab: atrelo_wiring_chain; bias_settle: atrelo_wiring_bias). rssi_dc (DC only) and
   the model bench's block decks take none.
+- Macro (`layout/atrelo.tcl`, the datasheet's section "The macro"): rssi_iv along the bottom
+  with sfbuf at its right end level with vfil; the core above it, st1 at the left edge; os_loop
+  over the core with its aux pair's dp/dn straight over the core's o1 ports (each o1 wire
+  under 1 fF) and its strings' heads over o4; the bias cell, lim_det and the replica in a
+  column right of the core; the logic at the upper right in its own p+ and n-well rings, its
+  supplies strapped to their own pins. Channels: L (left, the columns to rssi_iv and os_loop),
+  C1 (between rssi_iv and the core), C2 (o1/o4 up), V1 (the bias lines' columns, outp/outn
+  down on Metal5). outp and outn run 2 um apart: at 1 um their 26 fF across the pair took
+  0.3 MHz off the chain at ss_cold.
+- The routed sequencer at transistor level (`benches/seq_active.sp`, tt): the flow's netlist
+  on the kit's standard cells, on vdd_seq through the drawn seq_pwr, with 0.1 ns input edges
+  and a 0.1 fF shunt on every node (`cshunt`), without which ngspice stopped at the clock
+  edges; vdd_seq is decoupled by about 40 pF (seq_pwr's MIM pair and 75 thick-oxide fingers
+  under it) for the edge that loads the wake's counts.
 - Simulation: gear integration of order 2 and a 1 TOhm shunt on every node (`rshunt`); the
   whole-block transients on KLU, the sparse solver (the `.noise` run leaves it out), at
   reltol 3e-4 (the cells' configurations and the clear-channel bench at 1e-4: against 1e-4
@@ -266,12 +280,14 @@ the sum of its runs' times, a command bench's own threads not counted apart):
 ## Open items
 
 `signoff/pending` lists everything not met or not built yet, with its reason; CI prints
-it: the routed sequencer running at transistor level (ngspice stops at its clock edges; its
-current comes from OpenROAD's power report meanwhile); the slope held within 3% at ff_hot
-(`slope_held`) and the calibrated reading at ff's process and supply (`reading_cal`), each
-with its three recorded attempts and the best figure; and the planted bias fault that the
-model's own conformance no longer catches now that the rectifiers are on vbr (a listed miss;
-the same patch moves the reading 17 to 25 dB off the nominal line in a scratch run). The macro (every cell placed, its LEF and top-level
-LVS) is not built yet: it places the drawn cells, which are now all drawn.
-`doc/design_review.rst` is the design review table (R1 to R27, S1 to S3, the crossings),
+it: the slope held within 3% at ff_hot (`slope_held`) and the calibrated reading at ff's
+process and supply (`reading_cal`), each with its three recorded attempts and the best
+figure; the macro's area goal of 0.18 mm2 (0.2146 mm2 drawn, the area row of 0.22 mm2 met),
+with its three recorded attempts; `clear_channel_early` at ss_cold with +5 mV of driver
+offset (rssi_valid rises 1.34 us before the RSSI's centred mean is within its band; the same
+with the wiring taken out), with its analysis and no recorded attempt yet; and the planted
+bias fault that the model's own conformance no longer catches now that the rectifiers are on
+vbr (a listed miss; the same patch moves the reading 17 to 25 dB off the nominal line in a
+scratch run).
+`doc/design_review.rst` is the design review table (R1 to R32, S1 to S3, the crossings),
 `doc/failures.md` the design failures met and their fixes.
