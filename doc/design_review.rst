@@ -361,7 +361,7 @@ the tree's present figures are in the datasheet.
      - serious
      - the wiring from the macro's flat extraction, less the leaves' own port capacitance (``scripts/wiring.py``, ``make wiring``), in every whole-block bench and in the decks that build part of the top level
      - the generator's check on a flat netlist with a known wiring (``tests/wiring/synthetic.py``); rows ``o1_wire`` (at most 20 fF) and ``input_coupling`` (at most 0.1 fF); every binding row with the wiring included, CI
-     - o1 wires 0.53 and 0.68 fF, unbalanced coupling into inp/inn 0 fF (no extracted coupling from the aggressors; make wiring, 2026-12-25 01:10 UTC); chain_bandwidth at ss_cold 5.35 MHz with it (5.55 without; the output pair's coupling, 26 fF then 10 fF: Design failures). One project row is open with the wiring: clear_channel_early at ss_cold, +5 mV, 1.34 us, which reads 1.305 us with the wiring taken out (pending, with its analysis)
+     - o1 wires 0.53 and 0.68 fF, unbalanced coupling into inp/inn 0 fF (no extracted coupling from the aggressors; make wiring, 2026-12-25 01:10 UTC); chain_bandwidth at ss_cold 5.35 MHz with it (5.55 without; the output pair's coupling, 26 fF then 10 fF: Design failures). One project row is open with the wiring: clear_channel_early at ss_cold, +5 mV, 1.32 us in the clean-clone CI run of commit e14368b (every other row met at every corner there), which reads 1.305 us with the wiring taken out (pending, with its analysis)
    * - R31 the flow's default power grid takes TopMetal2 and a 17.5 um margin
      - the platform's grid: 5 um rings and 2.2 um stripes on TopMetal1 and TopMetal2, a 17.5 um core margin, a die of 150.6 um square (0.0227 mm2)
      - serious
@@ -373,7 +373,7 @@ the tree's present figures are in the datasheet.
      - minor
      - the macro's configuration within 5 minutes (its power-down transient on the flat netlist with parallel fingers merged); each configuration's time recorded
      - the README's CI times
-     - the macro's configuration 84 to 94 s (signoff run, 2026-12-24 23:58 and 2026-12-25 01:04 UTC); CI's wall time in the README
+     - met: the macro's configuration 104 s, CI 4,489 s (74.8 minutes) on 8 cores, each configuration's and each bench's time in the README (the clean-clone CI run of commit e14368b, 2026-12-25 01:17 to 02:35 UTC); the block's rows took 27% more run time than before the macro (not yet traced to the redrawn os_loop, the wiring or seq_pwr's decoupling)
 
 Crossings
 ---------

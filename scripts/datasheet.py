@@ -45,6 +45,8 @@ VIEW = {
     "flow": "routed gates (OpenROAD)",
     "logic_power": "routed gates (OpenROAD power, typical Liberty)",
     "ipd": "extracted cells, gate-level sequencer",
+    "seq_active": "routed gates at transistor level on extracted seq_pwr",
+    "wiring": "the macro's flat extraction less the cells' own",
 }
 DEFAULT_VIEW = "extracted cells, RTL sequencer in d_cosim"
 

@@ -182,47 +182,63 @@ numpy and matplotlib.
 
 ## Results
 
-Run: the clean-clone CI run of commit bacece8, 2026-12-24 17:08 to 18:08 UTC (`bash .ci/run` with an
-empty HOME and the shared documents beside the clone, which runs `make test`). Every cell's
+Run: the clean-clone CI run of commit e14368b, 2026-12-25 01:17 to 02:35 UTC (`bash .ci/run` with
+an empty HOME and the shared documents beside the clone, which runs `make test`). Every cell's
 configuration SIGNOFF PASS (lim_core, sfbuf, lim_det, os_loop, seq_pwr, lim_rep, bias,
-rssi_iv); signoff/atrelo.toml ended SIGNOFF OPEN: 54 of 56 rows passed, both goals, 2 of 3 faults.
-What did not pass is in `signoff/pending` with its records: slope_held and reading_cal at
-ff_hot, and the model_bias_diode fault (a listed miss). Whole-block figures are on
-transistors with every cell extracted; the model's are the real-number model against its own
-transistor run; the logic's are the RTL in Icarus and the routed gates. Every row, with its
-view, is in the datasheet ([doc/datasheet.md](doc/datasheet.md)); the specification's rows and
-the held reading's:
+rssi_iv); the macro's (signoff/macro.toml) SIGNOFF OPEN: DRC, LVS, extraction, LEF and the
+power-down and area rows passed, its area goal open; signoff/atrelo.toml SIGNOFF OPEN: 59 of 62
+rows passed, both goals, 2 of 3 faults. What did not pass is in `signoff/pending` with its
+records: slope_held and reading_cal at ff_hot, clear_channel_early at ss_cold with +5 mV of
+driver offset, the macro's area goal, and the model_bias_diode fault (a listed miss).
+Whole-block figures are on transistors with every cell extracted and the wires between the
+cells from the macro's flat extraction (`make wiring`: every whole-block bench, chain_ac,
+noise, stab and bias_settle carry them; rssi_dc and the model bench's block decks do not); the
+model's are the real-number model against its own transistor run; the logic's are the RTL in
+Icarus, the routed gates, and the routed gates at transistor level (seq_active). Every row,
+with its view, is in the datasheet ([doc/datasheet.md](doc/datasheet.md)); the specification's
+rows, the held reading's, and the macro's:
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | chain_gain | >= 55 dB | 76.7 | 73.1 | 80.7 | 72.1 |
-| rssi_conformance | <= 2 dB | 0.560 | 0.751 | 0.658 | 0.986 |
+| rssi_conformance | <= 2 dB | 0.559 | 0.748 | 0.658 | 0.980 |
 | wake_time | <= 20 us | 14.5 | 14.8 | 14.9 | 14.4 |
-| slow_ripple | <= 0.3 dB | 0.071 | 0.238 | 0.061 | 0.125 |
+| slow_ripple | <= 0.3 dB | 0.070 | 0.237 | 0.060 | 0.123 |
 | input_noise | <= 15 nV/rtHz |  | 11.9 |  |  |
 | supply_current | <= 300 uA | 269.6 |  |  |  |
 | powerdown_current | <= 2 uA |  |  |  | 1.51 |
-| model_slope | <= 5 % | 0.101 | 0.763 | 0.244 | 0.124 |
+| model_slope | <= 5 % | 0.101 | 0.761 | 0.244 | 0.127 |
 | model_range (stretch) | >= 60 dB | 76 | 72 | 66 | 63 |
-| chain_bandwidth (stretch) | >= 5 MHz | 7.71 | 8.48 | 5.51 | 9.92 |
-| reading | <= 1.5 dB | 0.85 / 0.49 / 1.41 (-40 / 27 / 105 C) |  |  |  |
-| reading_supply | <= 1.5 dB | 0.65 / 0.70 (1.08 / 1.32 V) |  |  |  |
-| reading_cal | <= 1.5 dB |  | 1.14 |  | 1.82 (pending) |
-| slope_held | 3.8615 to 4.1003 mV/dB | 3.979 | 3.926 | 3.936 | 3.807 (pending) |
-| vbr_settle | <= 10 us | 8.33 | 9.04 | 8.49 | 9.03 |
+| chain_bandwidth (stretch) | >= 5 MHz | 7.49 | 8.21 | 5.36 | 9.63 |
+| reading | <= 1.5 dB | 0.84 / 0.50 / 1.42 (-40 / 27 / 105 C) |  |  |  |
+| reading_supply | <= 1.5 dB | 0.66 / 0.68 (1.08 / 1.32 V) |  |  |  |
+| reading_cal | <= 1.5 dB |  | 1.15 |  | 1.82 (pending) |
+| slope_held | 3.8615 to 4.1003 mV/dB | 3.977 | 3.924 | 3.934 | 3.807 (pending) |
+| vbr_settle | <= 10 us | 8.34 | 9.06 | 8.52 | 9.05 |
 | floor_loop_margin | >= 45 deg | 51.5 | 54.6 | 52.9 | 57.7 |
 | rssi_top_margin | >= 0 V | 0.243 | 0.112 | 0.127 | 0.169 |
+| clear_channel_early | <= 0 us | 0 / 0 | 0 / 0 | 1.32 (pending) / 0 | 0 / 0 |
+| o1_wire | <= 20 fF | 0.68 (the macro's extraction, no corner) |  |  |  |
+| input_coupling | <= 0.1 fF | 0 (the same) |  |  |  |
+| seq_enseq_delay | <= 200 ns | 199.8 |  |  |  |
+| seq_rail_droop | <= 60 mV | 32.4 |  |  |  |
+| seq_valid_fall | <= 1 ns | 0.29 |  |  |  |
+| macro powerdown_current | <= 2 uA |  |  |  | 1.507 |
+| macro area | <= 0.22 mm2 | 0.2146 (goal 0.18, pending) |  |  |  |
 
-supply_current with the logic's current (goal supply_with_logic_ua, at most 290 uA): 289.0 uA
-at tt. powerdown_current 1.507 uA at ff_hot (goal 1.6 uA). Untrimmed, the reading holds within
--2.98 to +2.08 dB of the nominal line over the four corners' processes and supplies from -40 to
-105 C (reading_cal's raw readings and reading's, the same run), where the PTAT/R tails
-gave -17.4 to +15.2 dB.
+clear_channel_early's two figures are with +5 and -5 mV of driver offset. The macro's
+power-down current is on its flat extraction with the routed sequencer's transistors
+(signoff/macro.toml); the block's on the cells' extractions joined by the SPICE top level with
+the wiring. supply_current with the logic's current (goal supply_with_logic_ua, at most 290
+uA): 289.1 uA at tt (logic_current 19.41 uA). seq_rail_lead: the rail within 30 mV of vdd 89.0
+ns before en_seq rises.
 
 Mismatch of the conformance run (`make mismatch`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
-signoff sim, 2026-12-24 18:35 to 19:18 UTC, on the circuits of commit bacece8): err_db 0.52 to
-0.75 dB (sigma 0.066), the slope 3.972 mV/dB with sigma 0.050, the rssi pin at 100 uV 0.170 to
-0.197 V; CI's eight samples are its first eight, with the same figures.
+signoff sim, 2026-12-24 18:35 to 19:18 UTC, on the circuits of commit bacece8, before the
+macro's wiring and the redrawn os_loop and seq_pwr): err_db 0.52 to 0.75 dB (sigma 0.066), the
+slope 3.972 mV/dB with sigma 0.050, the rssi pin at 100 uV 0.170 to 0.197 V; CI's eight samples
+(row conformance_mismatch, this run, with the wiring) are met. The 30 samples have not been run
+on the present circuits.
 
 Mismatch of the reading (`make mismatch-reading`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
 signoff sim, 2026-12-24 08:03 to 08:31 UTC, on the circuits of commit a91c01c): its largest
@@ -231,51 +247,50 @@ distance from the nominal line 0.63 to 4.72 dB (mean 2.23, sigma 1.17), its offs
 rms, within 1.30 dB. A part is read within 1.5 dB only after its one-point calibration
 (datasheet, "The reading").
 
-CI's wall time: 3,553 s (59 minutes) on 8 cores, within the 60 minutes aimed at; the clean-clone
-run of commit a84f332 (the logic's die shrunk, 2026-12-24 19:25 to 20:20 UTC) took 3,324 s with
-the same rows, goals and faults, and its flow, logic_current and powerdown_current rows as
-above to the third figure (setup slack 37.3 ns, hold slack 0.113 ns). CI's limit
-is 120; the clean-clone run of e3697d3 took 4,829 s, that of dee0da0 6,956 s, and CI's own run
-of 93f9d91 reached 120 minutes and was stopped). The cell configurations took 6 to 14 s each
-and the block's 3,377 s: its rows 3,052 s, its faults 324 s (the model_bias_diode fault's model
-bench at four corners, two at a time). The time went down by KLU in every whole-block
-transient, reltol 3e-4 and trtol 7 in the block's configuration (the clear-channel bench keeps
-reltol 1e-4 and trtol 1), the model bench's transistor run beside its model runs, and the
-block's longest rows first: the rows' 88 runs took 23,787 run-seconds, against 30,757 in the run
-of e3697d3, and their span (17:11:37 to 18:02:25 UTC, 3,048 s) is within 3% of that sum shared
-evenly over 8 cores. Each bench's runs (`python3 scripts/bench_times.py build/signoff/atrelo`:
-the sum of its runs' times, a command bench's own threads not counted apart):
+CI's wall time: 4,489 s (74.8 minutes) on 8 cores, within the 75 minutes aimed at (CI's limit
+is 120; the clean-clone run of bacece8, before the macro, took 3,553 s, that of a84f332 3,324
+s). The set-up, netlists, cells, flow, macro and wiring took about 160 s; the cell
+configurations 7 to 13 s each; the macro's 104 s (its transient on the flat netlist at ff_hot
+with parallel fingers merged; R32: within 5 minutes); the block's 4,150 s: its rows 3,879 s,
+its faults about 270 s. The rows' 90 runs took 29,977 run-seconds against 23,787 in the run of
+bacece8: the conformance runs 9,639 s for 7,576 and the clear channel's 7,926 for 6,061, about
+27% longer each with the redrawn os_loop, the wiring and seq_pwr's decoupling in the netlist
+(which of them takes the time is not measured yet); the new seq_active bench 214 s. Each
+bench's runs (`python3 scripts/bench_times.py build/signoff/atrelo`: the sum of its runs'
+times, a command bench's own threads not counted apart):
 
 | bench | runs | sum of run times (s) | longest run (s) |
 |---|---|---|---|
-| conform | 12 | 7,576 | 692 |
-| clear | 8 | 6,061 | 820 |
-| reading | 5 | 1,370 | 298 |
-| ripple | 4 | 1,213 | 312 |
-| recover | 4 | 988 | 260 |
-| model | 4 | 757 | 209 |
-| wake_neg | 4 | 727 | 190 |
-| conform_offset | 1 | 689 | 689 |
-| wake_pos | 4 | 627 | 172 |
-| reading_cal | 2 | 618 | 315 |
-| noise_check | 4 | 596 | 167 |
-| wake | 4 | 548 | 148 |
-| ipd | 1 | 411 | 411 |
-| mode | 1 | 345 | 345 |
-| stab | 4 | 341 | 92 |
-| typ | 1 | 216 | 216 |
-| offset_sweep | 1 | 178 | 178 |
-| wake_offset | 1 | 151 | 151 |
-| idd | 1 | 126 | 126 |
-| opcheck | 4 | 125 | 35 |
-| bias_settle | 4 | 73 | 21 |
-| seq | 1 | 28 | 28 |
-| chain_ac | 6 | 10 | 3 |
-| rssi_dc | 4 | 10 | 4 |
-| flow | 1 | 2 | 2 |
+| conform | 12 | 9,639 | 864 |
+| clear | 8 | 7,926 | 1,084 |
+| reading | 5 | 1,674 | 353 |
+| ripple | 4 | 1,442 | 369 |
+| recover | 4 | 1,235 | 330 |
+| wake_neg | 4 | 1,012 | 275 |
+| conform_offset | 1 | 884 | 884 |
+| wake_pos | 4 | 845 | 253 |
+| wake | 4 | 829 | 214 |
+| noise_check | 4 | 738 | 218 |
+| model | 4 | 727 | 193 |
+| reading_cal | 2 | 659 | 337 |
+| mode | 1 | 431 | 431 |
+| stab | 4 | 346 | 95 |
+| ipd | 1 | 253 | 253 |
+| offset_sweep | 1 | 243 | 243 |
+| typ | 1 | 240 | 240 |
+| seq_active | 1 | 214 | 214 |
+| wake_offset | 1 | 188 | 188 |
+| opcheck | 4 | 178 | 54 |
+| idd | 1 | 144 | 144 |
+| bias_settle | 4 | 80 | 24 |
+| seq | 1 | 23 | 23 |
+| chain_ac | 6 | 12 | 3 |
+| rssi_dc | 4 | 9 | 3 |
+| logic_power | 1 | 2 | 2 |
+| flow | 1 | 1 | 1 |
 | noise | 1 | 1 | 1 |
-| logic_power | 1 | 1 | 1 |
-| all | 88 | 23,787 | |
+| wiring | 1 | 0 | 0 |
+| all | 90 | 29,977 | |
 
 ## Open items
 

@@ -102,68 +102,74 @@ sim on the drawn cells, 2026-12-24 04:40 to 04:54 UTC) it met all three: mode_ch
 
 <!-- row table: written by scripts/datasheet.py; edit the script, not the table -->
 
-Figures from the clean-clone CI run of commit bacece8 (2026-12-24, 17:08 to 18:08 UTC). A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
+Figures from the clean-clone CI run of commit e14368b, 2026-12-25 01:17 to 02:35 UTC. A blank cell is a corner the row is not run at; 'miss' marks a figure outside its limit (stretch rows gate nothing).
 
 | row | kind | limit | tt | ss_hot | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|---|
 | chain_gain | binding | ≥ 55 dB | 76.7 | 73.1 | 80.7 | 72.1 | extracted core, os_loop and bias | chain_ac |
-| rssi_conformance | binding | ≤ 2 dB | 0.56 | 0.751 | 0.658 | 0.986 | extracted cells, RTL sequencer in d_cosim | conform |
+| rssi_conformance | binding | ≤ 2 dB | 0.559 | 0.748 | 0.658 | 0.98 | extracted cells, RTL sequencer in d_cosim | conform |
 | wake_time | binding | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted cells, RTL sequencer in d_cosim | wake |
-| slow_ripple | binding | ≤ 0.3 dB | 0.0706 | 0.238 | 0.0607 | 0.125 | extracted cells, RTL sequencer in d_cosim | ripple |
+| slow_ripple | binding | ≤ 0.3 dB | 0.0695 | 0.237 | 0.0596 | 0.123 | extracted cells, RTL sequencer in d_cosim | ripple |
 | input_noise | binding | ≤ 15 nV/rtHz |  | 11.9 |  |  | extracted core, os_loop and bias | noise |
 | supply_current | binding | ≤ 300 uA | 269.6 |  |  |  | extracted cells, RTL sequencer in d_cosim | idd |
 | powerdown_current | binding | ≤ 2 uA |  |  |  | 1.51 | extracted cells, gate-level sequencer | ipd |
-| model_slope | binding | ≤ 5 % | 0.101 | 0.763 | 0.244 | 0.124 | model against transistors (extracted cells; one rectifier's DC law from lim_rect's schematic) | model |
+| model_slope | binding | ≤ 5 % | 0.101 | 0.761 | 0.244 | 0.127 | model against transistors (extracted cells; one rectifier's DC law from lim_rect's schematic) | model |
 | model_range | stretch | ≥ 60 dB | 76 | 72 | 66 | 63 | model | model |
-| chain_bandwidth | stretch | ≥ 5 MHz | 7.71 | 8.48 | 5.51 | 9.92 | extracted core, os_loop and bias | chain_ac |
-| limiting_typ | binding | ≥ -6 dB | -0.328 |  |  |  | extracted cells, RTL sequencer in d_cosim | typ |
-| limiting | binding | ≥ -6 dB | -0.334 | -0.478 | -0.45 | -1.6 | extracted cells, RTL sequencer in d_cosim | conform |
-| conformance_mismatch | binding | ≤ 2 dB | 0.529 to 0.754 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
-| offset_loop_margin | binding | ≥ 45 deg | 78.5 | 82.6 | 74.6 | 81.8 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
-| offset_loop_fast_margin | binding | ≥ 45 deg | 81.3 | 84 | 77.9 | 83.8 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
+| chain_bandwidth | stretch | ≥ 5 MHz | 7.49 | 8.21 | 5.36 | 9.63 | extracted core, os_loop and bias | chain_ac |
+| limiting_typ | binding | ≥ -6 dB | -0.297 |  |  |  | extracted cells, RTL sequencer in d_cosim | typ |
+| limiting | binding | ≥ -6 dB | -0.304 | -0.466 | -0.447 | -1.6 | extracted cells, RTL sequencer in d_cosim | conform |
+| conformance_mismatch | binding | ≤ 2 dB | 0.53 to 0.744 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
+| offset_loop_margin | binding | ≥ 45 deg | 78.5 | 82.6 | 74.7 | 81.8 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
+| offset_loop_fast_margin | binding | ≥ 45 deg | 80.8 | 83.7 | 77.2 | 83.5 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
 | floor_loop_margin | binding | ≥ 45 deg | 51.5 | 54.6 | 52.9 | 57.7 | extracted cells; the floor loop opened in a copy of rssi_iv's extraction | stab |
 | seq_bench | binding | ≤ 0 count | 0 |  |  |  | RTL in Icarus | seq |
 | seq_reset | binding | ≤ 0 count | 0 |  |  |  | RTL in Icarus | seq |
 | flow_violations | binding | ≤ 0 count | 0 |  |  |  | routed gates (OpenROAD) | flow |
-| flow_setup_slack | binding | ≥ 0 ns | 37.2 |  |  |  | routed gates (OpenROAD) | flow |
-| flow_hold_slack | binding | ≥ 0 ns | 0.11 |  |  |  | routed gates (OpenROAD) | flow |
+| flow_setup_slack | binding | ≥ 0 ns | 37.3 |  |  |  | routed gates (OpenROAD) | flow |
+| flow_hold_slack | binding | ≥ 0 ns | 0.105 |  |  |  | routed gates (OpenROAD) | flow |
 | clear_channel_valid | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
-| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
-| gate_rail_clear | project | ≤ 10 mV | 0.142 / 0.142 | 0.264 / 0.264 | 0.338 / 0.338 | 0.333 / 0.333 | extracted cells, RTL sequencer in d_cosim | clear |
-| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.663 |  | extracted cells, RTL sequencer in d_cosim | conform_offset |
-| reading | project | ≤ 1.5 dB | 0.488 to 1.41 (3 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
-| reading_supply | project | ≤ 1.5 dB | 0.647 / 0.701 |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
-| reading_cal | project | ≤ 1.5 dB |  | 1.14 |  | 1.82 miss | extracted cells, RTL sequencer in d_cosim | reading_cal |
-| vbr_settle | project | ≤ 10 us | 8.33 | 9.04 | 8.49 | 9.03 | extracted bias | bias_settle |
-| vbr_ring | project | ≤ 0.2 % | 0.0156 | 0.0285 | 0.00557 | 0.0346 | extracted bias | bias_settle |
-| vbr_ring_diode | project | ≤ 0.2 % | 0.000304 | 0.000612 | 0.000101 | 0.000812 | extracted bias | bias_settle |
+| clear_channel_early | project | ≤ 0 us | 0 / 0 | 0 / 0 | 1.32 / 0 miss | 0 / 0 | extracted cells, RTL sequencer in d_cosim | clear |
+| gate_rail_clear | project | ≤ 10 mV | 0.233 / 0.233 | 0.265 / 0.265 | 0.228 / 0.228 | 0.281 / 0.281 | extracted cells, RTL sequencer in d_cosim | clear |
+| rssi_conformance_offset | project | ≤ 2 dB |  |  | 0.659 |  | extracted cells, RTL sequencer in d_cosim | conform_offset |
+| reading | project | ≤ 1.5 dB | 0.5 to 1.42 (3 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
+| reading_supply | project | ≤ 1.5 dB | 0.659 / 0.682 |  |  |  | extracted cells, RTL sequencer in d_cosim | reading |
+| reading_cal | project | ≤ 1.5 dB |  | 1.15 |  | 1.82 miss | extracted cells, RTL sequencer in d_cosim | reading_cal |
+| vbr_settle | project | ≤ 10 us | 8.34 | 9.06 | 8.52 | 9.05 | extracted bias | bias_settle |
+| vbr_ring | project | ≤ 0.2 % | 0.0159 | 0.0292 | 0.00569 | 0.0355 | extracted bias | bias_settle |
+| vbr_ring_diode | project | ≤ 0.2 % | 0.00032 | 0.000629 | 0.000105 | 0.00085 | extracted bias | bias_settle |
 | mode_change_early | project | ≤ 0 us | 0 |  |  |  | extracted cells, RTL sequencer in d_cosim | mode |
 | mode_valid_first | project | ≥ 125 ns | 125.0 |  |  |  | extracted cells, RTL sequencer in d_cosim | mode |
-| gate_rail_mode | project | ≤ 10 mV | 0.142 |  |  |  | extracted cells, RTL sequencer in d_cosim | mode |
+| gate_rail_mode | project | ≤ 10 mV | 0.233 |  |  |  | extracted cells, RTL sequencer in d_cosim | mode |
 | rssi_floor | project | ≥ 0.1 V | 0.184 | 0.211 | 0.169 | 0.204 | extracted rssi_iv, sfbuf and bias | rssi_dc |
 | rssi_top_margin | project | ≥ 0 V | 0.243 | 0.112 | 0.127 | 0.169 | extracted rssi_iv, sfbuf and bias | rssi_dc |
 | rssi_floor_block | project | ≥ 0.1 V | 0.186 | 0.193 | 0.192 | 0.184 | extracted cells, RTL sequencer in d_cosim | conform |
 | ibias_ptat | project | ≤ 1 % | 0.0581 | 0.0723 | 0.512 | 0.0872 | extracted cells, RTL sequencer in d_cosim | opcheck |
-| offset_hp | project | ≤ 200 kHz | 99.4 | 59.4 | 119.3 | 80.7 | extracted core, os_loop and bias | chain_ac |
-| offset_hp_cold | project | ≤ 200 kHz | 139.8 |  |  | 162.8 | extracted core, os_loop and bias | chain_ac |
+| offset_hp | project | ≤ 200 kHz | 99.5 | 59.5 | 119.4 | 80.8 | extracted core, os_loop and bias | chain_ac |
+| offset_hp_cold | project | ≤ 200 kHz | 139.9 |  |  | 163.0 | extracted core, os_loop and bias | chain_ac |
 | valid_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | wake |
-| gate_rail_wake | project | ≤ 10 mV | 0.142 | 0.265 | 0.338 | 0.333 | extracted cells, RTL sequencer in d_cosim | wake |
-| gate_rail_conform | project | ≤ 10 mV | 0.142 | 0.264 | 0.338 | 0.332 | extracted cells, RTL sequencer in d_cosim | conform |
-| gate_rail_ripple | project | ≤ 10 mV | 0.163 | 0.265 | 0.338 | 0.333 | extracted cells, RTL sequencer in d_cosim | ripple |
+| gate_rail_wake | project | ≤ 10 mV | 0.233 | 0.265 | 0.228 | 0.28 | extracted cells, RTL sequencer in d_cosim | wake |
+| gate_rail_conform | project | ≤ 10 mV | 0.233 | 0.265 | 0.228 | 0.281 | extracted cells, RTL sequencer in d_cosim | conform |
+| gate_rail_ripple | project | ≤ 10 mV | 0.233 | 0.265 | 0.228 | 0.28 | extracted cells, RTL sequencer in d_cosim | ripple |
 | wake_offset_time | project | ≤ 20 us |  |  | 14.9 |  | extracted cells, RTL sequencer in d_cosim | wake_offset |
 | wake_offset_early | project | ≤ 0 us |  |  | 0 |  | extracted cells, RTL sequencer in d_cosim | wake_offset |
 | strong_signal_recovery | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | recover |
-| conform_drift | project | ≤ 0.05 dB | 0.0357 | 0.0433 | 0.0339 | 0.0264 | extracted cells, RTL sequencer in d_cosim | conform |
+| conform_drift | project | ≤ 0.05 dB | 0.0355 | 0.0442 | 0.0347 | 0.0259 | extracted cells, RTL sequencer in d_cosim | conform |
 | wake_offset_pos_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted cells, RTL sequencer in d_cosim | wake_pos |
 | wake_offset_neg_time | project | ≤ 20 us | 14.5 | 14.8 | 14.9 | 14.4 | extracted cells, RTL sequencer in d_cosim | wake_neg |
 | wake_offset_pos_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | wake_pos |
 | wake_offset_neg_early | project | ≤ 0 us | 0 | 0 | 0 | 0 | extracted cells, RTL sequencer in d_cosim | wake_neg |
 | offset_range | project | ≥ 7.4 mV |  |  | 10 |  | extracted cells, RTL sequencer in d_cosim | offset_sweep |
-| rssi_floor_mismatch | project | ≥ 0.1 V | 0.179 to 0.196 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
-| noise_source | project | -10 to 10 % | -0.722 | -0.64 | -0.577 | -0.875 | extracted cells, RTL sequencer in d_cosim | noise_check |
+| rssi_floor_mismatch | project | ≥ 0.1 V | 0.18 to 0.198 (8 runs) |  |  |  | extracted cells, RTL sequencer in d_cosim | conform |
+| noise_source | project | -10 to 10 % | -0.396 | -0.609 | -0.551 | -0.796 | extracted cells, RTL sequencer in d_cosim | noise_check |
 | model_conformance | project | ≤ 2 dB | 0.861 | 0.724 | 0.931 | 0.72 | model | model |
 | logic_current | project | ≤ 25 uA | 19.4 |  |  |  | routed gates (OpenROAD power, typical Liberty) | logic_power |
-| slope_held | project | 3.8615 to 4.1003 mV/dB | 3.98 | 3.93 | 3.94 | 3.81 miss | extracted cells, RTL sequencer in d_cosim | conform |
+| seq_enseq_delay | project | ≤ 200 ns | 199.8 |  |  |  | routed gates at transistor level on extracted seq_pwr | seq_active |
+| seq_rail_lead | project | ≥ 0 ns | 89 |  |  |  | routed gates at transistor level on extracted seq_pwr | seq_active |
+| seq_rail_droop | project | ≤ 60 mV | 32.4 |  |  |  | routed gates at transistor level on extracted seq_pwr | seq_active |
+| seq_valid_fall | project | ≤ 1 ns | 0.291 |  |  |  | routed gates at transistor level on extracted seq_pwr | seq_active |
+| slope_held | project | 3.8615 to 4.1003 mV/dB | 3.98 | 3.92 | 3.93 | 3.81 miss | extracted cells, RTL sequencer in d_cosim | conform |
+| o1_wire | project | ≤ 20 fF | 0.683 |  |  |  | the macro's flat extraction less the cells' own | wiring |
+| input_coupling | project | ≤ 0.1 fF | 0 |  |  |  | the macro's flat extraction less the cells' own | wiring |
 
 <!-- end of row table -->
 
