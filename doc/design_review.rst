@@ -160,7 +160,7 @@ the tree's present figures are in the datasheet.
      - pedestal mirror fingers 6u/6u (PMOS x6) and 8u/8u (NMOS sink)
      - ``conform`` with eight mismatch samples at tt (rows ``conformance_mismatch``,
        ``rssi_floor_mismatch``), CI; ``rssi_dc`` with 30 mismatch samples at tt and ss_cold (a ``signoff sim`` run, 2026-12-23 05:08 UTC)
-     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold; the whole block's pin at 100 uV over the 30 samples of ``make mismatch`` (signoff sim, 2026-12-24 18:35 to 19:18 UTC, the circuits of commit bacece8; datasheet) 0.170 to 0.197 V, sigma 7.7 mV
+     - met: eight samples 0.166 to 0.188 V at 100 uV (CI); rssi_dc floor sigma 3.1 mV at tt (about 14 mV before the fix), least of 30 samples 0.126 V at ss_cold; the whole block's pin at 100 uV over the 30 samples of ``make mismatch`` (signoff sim, 2026-12-25 02:35 to 03:25 UTC, on the circuits of commit e14368b, with the macro's wiring; datasheet) 0.172 to 0.199 V, sigma 7.6 mV
    * - R14 the wake starts from an unsettled state
      - five benches reached their operating point only by ngspice's transient fallback
      - serious

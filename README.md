@@ -234,11 +234,9 @@ uA): 289.1 uA at tt (logic_current 19.41 uA). seq_rail_lead: the rail within 30 
 ns before en_seq rises.
 
 Mismatch of the conformance run (`make mismatch`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
-signoff sim, 2026-12-24 18:35 to 19:18 UTC, on the circuits of commit bacece8, before the
-macro's wiring and the redrawn os_loop and seq_pwr): err_db 0.52 to 0.75 dB (sigma 0.066), the
-slope 3.972 mV/dB with sigma 0.050, the rssi pin at 100 uV 0.170 to 0.197 V; CI's eight samples
-(row conformance_mismatch, this run, with the wiring) are met. The 30 samples have not been run
-on the present circuits.
+signoff sim, 2026-12-25 02:35 to 03:25 UTC, on the circuits of commit e14368b, with the macro's wiring): err_db 0.53 to 0.75 dB (mean 0.60, sigma 0.066), the slope 3.966 mV/dB with sigma 0.050,
+the rssi pin at 100 uV 0.172 to 0.199 V (sigma 7.6 mV); CI's eight samples (row
+conformance_mismatch) are its first eight.
 
 Mismatch of the reading (`make mismatch-reading`, 30 fixed-seed samples at tt, 1.2 V, 27 C;
 signoff sim, 2026-12-24 08:03 to 08:31 UTC, on the circuits of commit a91c01c): its largest

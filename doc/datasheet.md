@@ -174,11 +174,10 @@ Figures from the clean-clone CI run of commit e14368b, 2026-12-25 01:17 to 02:35
 <!-- end of row table -->
 
 Mismatch of the conformance run (`make mismatch`: 30 fixed-seed samples at tt, 1.2 V, 27 C,
-transistors with the input's noise; signoff sim, 2026-12-24 18:35 to 19:18 UTC, on the circuits
-of commit bacece8): err_db 0.52 to 0.75 dB (mean 0.60, sigma 0.066; conformance_mismatch, at
-most 2 dB), the fitted slope 3.972 mV/dB with sigma 0.050 (3.823 to 4.051), the rssi pin at
-100 uV 0.170 to 0.197 V (mean 0.186, sigma 7.7 mV; at least 0.1 V). CI's eight samples are the
-first eight of these.
+transistors with the input's noise; signoff sim, 2026-12-25 02:35 to 03:25 UTC, on the circuits of commit e14368b, with the macro's wiring): err_db 0.53 to 0.75 dB (mean 0.60, sigma 0.066;
+conformance_mismatch, at most 2 dB), the fitted slope 3.966 mV/dB with sigma 0.050 (3.815 to
+4.045), the rssi pin at 100 uV 0.172 to 0.199 V (mean 0.186, sigma 7.6 mV; at least 0.1 V).
+CI's eight samples are the first eight of these.
 
 ## Curves
 
