@@ -161,7 +161,8 @@ numpy and matplotlib.
   supplies strapped to their own pins. Channels: L (left, the columns to rssi_iv and os_loop),
   C1 (between rssi_iv and the core), C2 (o1/o4 up), V1 (the bias lines' columns, outp/outn
   down on Metal5). outp and outn run 2 um apart: at 1 um their 26 fF across the pair took
-  0.3 MHz off the chain at ss_cold.
+  0.3 MHz off the chain at ss_cold (chain_ac, signoff sim, 2026-12-24 23:03 and 23:07 UTC;
+  Design failures).
 - The routed sequencer at transistor level (`benches/seq_active.sp`, tt): the flow's netlist
   on the kit's standard cells, on vdd_seq through the drawn seq_pwr, with 0.1 ns input edges
   and a 0.1 fF shunt on every node (`cshunt`), without which ngspice stopped at the clock

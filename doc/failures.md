@@ -578,3 +578,12 @@ benches, chain_bandwidth at ss_cold fell from 5.546 to 5.252 MHz, and to 5.066 a
 along C1 and 1.2 um apart on Metal5 down V1, 26 fF across the pair, which the last stage sees
 doubled. Fix: the pair 1.6 um apart in C1 and 2.4 um in V1 (C1 1 um wider): 10 fF across,
 5.349 and 5.161 MHz (23:07 UTC).
+
+**The clear channel's RSSI not settled at rssi_valid (ss_cold, +5 mV), not mended yet.** With
+the redrawn os_loop the clear bench at ss_cold with +5 mV of driver offset reads
+clear_channel_early 1.32 us (the clean-clone CI run of commit e14368b, 2026-12-25 from 01:17
+UTC): the RSSI's 10 us centred mean is 3.8 mV over its final value at rssi_valid and inside
+its 3.12 mV band only 1.3 us later. Not the wiring (1.305 us with it taken out, a scratch run
+ended 2026-12-25 00:56 UTC) and not the offset loop (its filter flat from 12 us). Cause not
+found yet: a tail of about 5 us in the RSSI after rf_short falls, seen smaller at tt and
+ss_hot. No fix yet; the row stands in the pending list.
