@@ -13,7 +13,8 @@ rectifiers, and the seven leaf cells around it), and the whole block is drawn as
 with its LEF, LVS-matched across every cell and the routed sequencer; every whole-block figure
 is simulated on the cells' extracted netlists with the wires between them taken from the
 macro's extraction. Beyond the specification's rows, the RSSI reading is held against
-one nominal line over temperature (the rectifiers' tails on a V_BE/R line mixed with PTAT/R). A real-number
+one nominal line over temperature (the rectifiers' tails on a V_BE/R line mixed with PTAT/R), with
+2 pF || 100 kOhm on rssi (a lighter load reads higher). A real-number
 SystemVerilog model of the chain and RSSI takes its parameters from block benches at each
 corner; the sequencer has its own self-checking bench and reset test, and is placed and
 routed by the kit's OpenROAD flow, whose gate-level netlist is in the power-down current.
@@ -46,8 +47,9 @@ stands in `signoff/pending`, which CI prints.
 
 Top-level pins: vdd, vss; inp, inn (IF input, common mode from the driver, referred to
 vcm); vcm (replica of the chain's common mode); outp, outn (limiter outputs); rssi; ibias
-(10 uA at 27 C, PTAT/R, while en is high); en (1 = on; 0 = power-down, every node held at a
-rail); slow (0 = fast RSSI filter); clk (8 MHz); rssi_valid.
+(10 uA at 27 C, PTAT/R, while en is high); en (1 = on, raised only once vdd is within 1.08 to
+1.32 V; 0 = power-down, every node held at a rail); slow (0 = fast RSSI filter); clk (8 MHz);
+rssi_valid.
 
 ![lim_core, the drawn core](doc/lim_core_layout.png)
 

@@ -30,13 +30,13 @@ run that made each figure is named beside it.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | differential IF input, 100 uV to 32 mV rms; common mode from the driver, referred to vcm; tolerates ±5 mV of driver offset |
 | vcm | analog out | replica of the chain's common mode (0.81 V at tt: chain_ac's operating point in the run named under Electrical characteristics), for the driver's common-mode feedback; high impedance, no load current |
-| outp, outn | analog out | limiter outputs (st5), about 1.5 V pp differential when limiting (typ at tt, the same run); load at most 0.2 pF |
-| rssi | analog out | RSSI voltage, rising with input; load 2 pF in parallel with 100 kOhm or lighter |
+| outp, outn | analog out | limiter outputs (st5), about 1.5 V pp differential when limiting (typ at tt, the same run); limiting from 1 mV rms up (below it not fully limited at the hot corners: at 100 uV rms and ff_hot more than 6 dB under the top level's swing); load at most 0.2 pF |
+| rssi | analog out | RSSI voltage, rising with input; load 2 pF in parallel with 100 kOhm or lighter (the nominal line holds at 2 pF in parallel with 100 kOhm; a lighter load reads higher: "The reading") |
 | ibias | current in | 10 uA at 27 C, proportional to T/R_rppd (a bandgap core's ΔVbe over an rppd resistor), supplied while en is high; not counted in the supply current |
-| en | digital in | 1 = on; 0 = power-down: bias off, sequencer reset and its clock gated |
+| en | digital in | 1 = on; 0 = power-down: bias off, sequencer reset and its clock gated. Raise en only once vdd is within 1.08 to 1.32 V: raised during a slow supply ramp, rssi_valid can rise while the RSSI is still several dB low |
 | slow | digital in | 0 = fast RSSI filter, 1 = slow |
 | clk | digital in | 8 MHz sequencer clock; may stop while en is low |
-| rssi_valid | digital out | high only while the RSSI is valid |
+| rssi_valid | digital out | high only while the RSSI is valid, with en raised on a supply within range (en, above) |
 
 ## Operating conditions
 
@@ -93,8 +93,11 @@ run again since.
 
 Every row of the specification and of the project's own checks, with its limit and its
 figure at each corner. "binding" rows are the specification's, "stretch" rows its goals,
-"project" rows the design review's and the project's own checks. In the run below the mode
-bench's three rows (mode_change_early, mode_valid_first, gate_rail_mode) gave no value: its
+"project" rows the design review's and the project's own checks. limiting_typ and limiting
+are taken from 1 mV rms up (the smallest swing at 1 mV rms and above over the top level's);
+below 1 mV rms the outputs are not fully limited at the hot corners, and at 100 uV rms and
+ff_hot the swing falls more than the rows' 6 dB under the top level's. In the run below the
+mode bench's three rows (mode_change_early, mode_valid_first, gate_rail_mode) gave no value: its
 post script found the RSSI still moving 0.40 mV over the bench's last 10 us (it asks for a
 tenth of the 1 dB band, 0.38 mV); the bench now runs 100 us, and so run alone at tt (signoff
 sim on the drawn cells, 2026-12-24 04:40 to 04:54 UTC) it met all three: mode_change_early
@@ -236,9 +239,11 @@ intercept). The nominal line is the conformance fit at tt, 1.2 V, 27 C:
 
     rssi = 264.64 mV + 3.9809 mV/dB x (input in dB re 1 mV rms)
 
-(`scripts/nominal_line.py`; fast mode, 2 pF || 100 kOhm on the pin). From the clean-clone CI
-run of commit bacece8 (2026-12-24, from 17:08 UTC), transistors, six levels from 100 uV to
-32 mV rms with the input's noise, each read as the mean of its last 5 us:
+(`scripts/nominal_line.py`; fast mode). The line holds with 2 pF || 100 kOhm on rssi: the
+output follower's level moves with its load, so a lighter load reads higher, and a platform
+with another load takes its one-point calibration with its own load in place. From the
+clean-clone CI run of commit bacece8 (2026-12-24, from 17:08 UTC), transistors, six levels
+from 100 uV to 32 mV rms with the input's noise, each read as the mean of its last 5 us:
 
 | condition | largest distance from the nominal line | row |
 |---|---|---|
@@ -281,9 +286,10 @@ One-point calibration: with the input at a known level (1 mV rms, say) at 27 C, 
 - Drive inp/inn from a stage whose common-mode feedback refers to vcm. The offset loop
   cancels up to about 10 mV of driver offset at ss_cold, the corner with the least range
   (project row offset_range).
-- The RSSI reads against one nominal line (next section) with no trim at the typical
-  process over temperature and supply; a platform that needs the process corners too stores
-  one offset in dB, taken at one level at 27 C, and subtracts it.
+- The RSSI reads against one nominal line ("The reading") with no trim at the typical
+  process over temperature and supply, with 2 pF || 100 kOhm on rssi; a lighter load reads
+  higher. A platform with another load, or that needs the process corners too, stores one
+  offset in dB, taken at one level at 27 C with its own load in place, and subtracts it.
 - Read the RSSI only while rssi_valid is high. After a strong signal the sequencer may
   drop rssi_valid for a rerun of the speed-ups (about 14 us).
 
