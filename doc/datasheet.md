@@ -31,7 +31,7 @@ run that made each figure is named beside it.
 | inp, inn | analog in | differential IF input, 100 uV to 32 mV rms; common mode from the driver, referred to vcm; tolerates ±5 mV of driver offset |
 | vcm | analog out | replica of the chain's common mode (0.81 V at tt: chain_ac's operating point in the run named under Electrical characteristics), for the driver's common-mode feedback; high impedance, no load current |
 | outp, outn | analog out | limiter outputs (st5), about 1.5 V pp differential when limiting (typ at tt, the same run); limiting from 1 mV rms up (below it not fully limited at the hot corners: at 100 uV rms and ff_hot more than 6 dB under the top level's swing); load at most 0.2 pF |
-| rssi | analog out | RSSI voltage, rising with input; load 2 pF in parallel with 100 kOhm or lighter (the nominal line holds at 2 pF in parallel with 100 kOhm; a lighter load reads higher: "The reading") |
+| rssi | analog out | RSSI voltage, rising with input; load 2 pF in parallel with 100 kOhm or lighter (a lighter load reads higher against the nominal line: "The reading") |
 | ibias | current in | 10 uA at 27 C, proportional to T/R_rppd (a bandgap core's ΔVbe over an rppd resistor), supplied while en is high; not counted in the supply current |
 | en | digital in | 1 = on; 0 = power-down: bias off, sequencer reset and its clock gated. Raise en only once vdd is within 1.08 to 1.32 V: raised during a slow supply ramp, rssi_valid can rise while the RSSI is still several dB low |
 | slow | digital in | 0 = fast RSSI filter, 1 = slow |
