@@ -165,6 +165,13 @@ stack $x_row $y_nc 1 3
 vw m3 $x_row $y_nc [dict get $y_chan vss]
 via 2 $x_row [dict get $y_chan vss]
 touch chan vss $x_row
+# a second substrate tie in the 0.9 um between MTb and MNw, joined on Metal1 to MTb's source
+# (vss): every part of the NMOS row's n+ diffusion within 20 um of a tie (LU.b), with the left
+# tie and Rs's guard ring
+set x_tie [expr {([lindex [bbox MTb] 2] + [lindex [bbox MNw] 0]) / 2.0}]
+rect psd [expr {$x_tie - 0.22}] [expr {$y_nc - 0.6}] [expr {$x_tie + 0.22}] [expr {$y_nc + 0.6}]
+rect psc [expr {$x_tie - 0.15}] [expr {$y_nc - 0.5}] [expr {$x_tie + 0.15}] [expr {$y_nc + 0.5}]
+hw m1 $y_nc [lindex [columns MTb 1] 1] $x_tie
 
 # ---- links on Metal3 left of the rows: gate lines to the channel ----
 set k 0

@@ -226,6 +226,13 @@ gate contacts (M1.b, eight places), and the 41 um PMOS row had n-well ties only 
 (LU.a, its middle 20.9 um from a tie). Fix: the stacks 0.9 um up the Metal1; ties on both sides
 of the matched diode and mirror group.
 
+**lim_det: the NMOS row's middle more than 20 um from a substrate tie.** The row had one
+substrate tie, at its left end, with Rs's guard ring beyond its right end, so the right end of
+MTb and the left end of MNw lay up to 25.2 um from a tie (LU.b, two places, at x 27.0 and
+32.7 um). Signoff's DRC passed it: the kit's deck flags only a diffusion with no part within
+20 um of a tie. Fix: a second tie in the 0.9 um between MTb and MNw, joined on Metal1 to MTb's
+source; the cell's size is unchanged and its extraction moved by 0.07 fF at most.
+
 **os_loop: MIM units cut to 30 um.** The kit's Magic cap_cmim procedure clamps w and l to 30 um
 unless told otherwise. Fix: wmax 75 and lmax 75 (the kit allows 75 x 75 um).
 
