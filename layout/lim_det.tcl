@@ -158,8 +158,7 @@ set x_rows [expr {max($x_pend, $x_nend)}]
 
 # n-well over the PMOS row (ties in it, above); substrate tie left of the NMOS row, to vss
 rect nwell [expr {$x_row - 0.6}] [expr {$y_pc - 2.6}] [expr {$x_pend - $gap + 0.6}] [expr {$y_pc + 2.6}]
-rect psd [expr {$x_row - 0.22}] [expr {$y_nc - 0.6}] [expr {$x_row + 0.22}] [expr {$y_nc + 0.6}]
-rect psc [expr {$x_row - 0.15}] [expr {$y_nc - 0.5}] [expr {$x_row + 0.15}] [expr {$y_nc + 0.5}]
+ptap [expr {$x_row - 0.15}] [expr {$y_nc - 0.5}] [expr {$x_row + 0.15}] [expr {$y_nc + 0.5}]
 vw m1 $x_row [expr {$y_nc - 0.5}] [expr {$y_nc + 0.5}]
 stack $x_row $y_nc 1 3
 vw m3 $x_row $y_nc [dict get $y_chan vss]
@@ -169,8 +168,7 @@ touch chan vss $x_row
 # (vss): every part of the NMOS row's n+ diffusion within 20 um of a tie (LU.b), with the left
 # tie and Rs's guard ring
 set x_tie [expr {([lindex [bbox MTb] 2] + [lindex [bbox MNw] 0]) / 2.0}]
-rect psd [expr {$x_tie - 0.22}] [expr {$y_nc - 0.6}] [expr {$x_tie + 0.22}] [expr {$y_nc + 0.6}]
-rect psc [expr {$x_tie - 0.15}] [expr {$y_nc - 0.5}] [expr {$x_tie + 0.15}] [expr {$y_nc + 0.5}]
+ptap [expr {$x_tie - 0.15}] [expr {$y_nc - 0.5}] [expr {$x_tie + 0.15}] [expr {$y_nc + 0.5}]
 hw m1 $y_nc [lindex [columns MTb 1] 1] $x_tie
 
 # ---- links on Metal3 left of the rows: gate lines to the channel ----
